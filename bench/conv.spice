@@ -1,0 +1,28 @@
+OKEMIX conversion, linear then gain mode
+.include spice/okemix.spice
+.include bench/board.spice
+
+.param frf = 2.6e9
+.param prf = -30
+.param lo_amp = 0.2
+.param mode0 = 0
+.param mode1 = 1
+.param tmode = 96n
+
+Vdd vdd 0 {vdd}
+Xboard vdd port rfa lop lon ib mode ifp ifn outp outn okemix_board
+Xdut vdd 0 ib mode lop lon rfa ifp ifn outp outn okemix
+
+* Windows of 20 IF cycles (53.5 ns): linear 40 to 93.5 ns, gain 135 to 188.5 ns.
+.tran 10p 190n 0 10p
+.save v(port) v(xboard.xrf.emf) v(rfa) v(xdut.rfb) v(outp) v(outn) i(vdd)
+.options reltol=1e-4
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata conv.txt v(port) v(xboard.xrf.emf) v(rfa) v(xdut.rfb) v(outp) v(outn) i(vdd)
+.endc
+.end

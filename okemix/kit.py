@@ -1,0 +1,72 @@
+"""Model set-up for our own hand runs of ngspice on sky130A."""
+
+import os
+import subprocess
+from pathlib import Path
+
+CORNERS = {
+    "tt": {"process": "tt", "vdd": 1.2, "temp": 27, "rescap": "res_typical__cap_typical",
+           "res": "nom", "cap": "nom"},
+    "ss_cold": {"process": "ss", "vdd": 1.08, "temp": 0, "rescap": "res_high__cap_high",
+                "res": "high", "cap": "high"},
+    "ff_hot": {"process": "ff", "vdd": 1.32, "temp": 70, "rescap": "res_low__cap_low",
+               "res": "low", "cap": "low"},
+}
+
+
+def combined_dir():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("error: PDK_ROOT is not set")
+    path = Path(root) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
+    if not path.is_dir():
+        raise SystemExit(f"error: no sky130A models under {path}")
+    return path
+
+
+def model_lines(corner):
+    """The .include lines for one corner, from the kit's faster combined set."""
+    if corner not in CORNERS:
+        raise SystemExit(f"error: unknown corner {corner!r}")
+    spec = CORNERS[corner]
+    base = combined_dir()
+    cont = base / "continuous"
+    proc = spec["process"]
+    files = [
+        cont / f"parameters_fet_{proc}.spice",
+        cont / f"parameters_res_{spec['res']}.spice",
+        cont / f"parameters_cap_{spec['cap']}.spice",
+        cont / "models_global.spice",
+        cont / "models_fet.spice",
+        cont / "models_bjt.spice",
+        cont / "models_diodes.spice",
+        cont / "models_resistors.spice",
+        cont / "models_capacitors.spice",
+        base / "corners" / f"{proc}.spice",
+        base / "corners" / proc / "specialized_cells.spice",
+        base / "rescap" / f"{spec['rescap']}.spice",
+        base / "rescap" / f"{spec['rescap']}__lin.spice",
+    ]
+    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1",
+             ".param process_mc_factor=1 mismatch_factor=1"]
+    lines += [f".include {f}" for f in files]
+    lines.append(f".temp {spec['temp']}")
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(deck_text, workdir, name="run"):
+    """Run one batch deck in workdir, fail loudly on any ngspice error."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / f"{name}.sp"
+    deck.write_text(deck_text)
+    (workdir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
+                          capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    (workdir / f"{name}.log").write_text(log)
+    bad = [ln for ln in log.splitlines()
+           if ln.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in ln]
+    if proc.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed in {workdir / name}.sp: " + "; ".join(bad[:3]))
+    return log
