@@ -1,0 +1,122 @@
+"""Figures of the conv bench: conversion gain, S11, balun error and power in each mode."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from okemix.spectrum import MeasureError, db, dominance_db, read_wrdata, tone, wrap_deg
+from okemix.sparam import s11_db
+
+FIF = 374e6
+WINDOW = 20 / FIF
+WINDOWS = {"lin": 40e-9, "gain": 135e-9}  # window starts, as timed in bench/conv.spice
+COLUMNS = ["time", "v(port)", "v(xboard.xrf.emf)", "v(rfa)", "v(xdut.rfb)",
+           "v(outp)", "v(outn)", "v(vdd)", "i(vdd)"]
+SOURCE_OHM = 50.0
+
+
+def balun_error(v_a, v_b):
+    """Signed amplitude (dB) and phase (deg from 180) error of node B against node A."""
+    ratio = v_b / v_a
+    return db(ratio), wrap_deg(np.degrees(np.angle(ratio)) - 180.0)
+
+
+def worst_high(values):
+    """The largest value, for figures held to a maximum."""
+    return max(values)
+
+
+def worst_low(values):
+    """The smallest value, for figures held to a minimum."""
+    return min(values)
+
+
+def worst_magnitude(values):
+    """The signed value of largest magnitude."""
+    return max(values, key=abs)
+
+
+def mode_figures(data, frf, start):
+    stop = start + WINDOW
+    t = data["time"]
+    v_rfa = tone(t, data["v(rfa)"], frf, start, stop)
+    v_rfb = tone(t, data["v(xdut.rfb)"], frf, start, stop)
+    out = data["v(outp)"] - data["v(outn)"]
+    v_if = tone(t, out, FIF, start, stop)
+    v_port = tone(t, data["v(port)"], frf, start, stop)
+    v_emf = tone(t, data["v(xboard.xrf.emf)"], frf, start, stop)
+    if abs(v_rfa) == 0 or abs(v_emf - v_port) == 0:
+        raise MeasureError("no RF signal at the pad")
+    z_in = SOURCE_OHM * v_port / (v_emf - v_port)
+    amp, phase = balun_error(v_rfa, v_rfb)
+    inside = (t >= start) & (t <= stop)
+    power = -np.mean(data["v(vdd)"][inside] * data["i(vdd)"][inside])
+    return {
+        "cg_db": db(v_if / v_rfa),
+        "s11_db": s11_db(frf, z_in, SOURCE_OHM),
+        "if_dominance_db": dominance_db(t, out, FIF, start, stop),
+        "balun_amp": amp,
+        "balun_phase": phase,
+        "p_mw": power * 1e3,
+    }
+
+
+def figures(data, frf):
+    lin = mode_figures(data, frf, WINDOWS["lin"])
+    gain = mode_figures(data, frf, WINDOWS["gain"])
+    amp = worst_magnitude([lin["balun_amp"], gain["balun_amp"]])
+    phase = worst_magnitude([lin["balun_phase"], gain["balun_phase"]])
+    return {
+        "cg_lin_db": lin["cg_db"],
+        "cg_gain_db": gain["cg_db"],
+        "cg_step_db": gain["cg_db"] - lin["cg_db"],
+        "s11_lin_db": lin["s11_db"],
+        "s11_gain_db": gain["s11_db"],
+        "s11_db": worst_high([lin["s11_db"], gain["s11_db"]]),
+        "if_dominance_lin_db": lin["if_dominance_db"],
+        "if_dominance_gain_db": gain["if_dominance_db"],
+        "if_dominance_db": worst_low([lin["if_dominance_db"], gain["if_dominance_db"]]),
+        "balun_amp_err_db": abs(amp),
+        "balun_phase_err_deg": abs(phase),
+        "balun_amp_signed_db": amp,
+        "balun_phase_signed_deg": phase,
+        "p_lin_mw": lin["p_mw"],
+        "p_gain_mw": gain["p_mw"],
+    }
+
+
+def frequency_from(args_value, name):
+    value = args_value if args_value is not None else os.environ.get(name)
+    if value is None:
+        raise MeasureError(f"no frequency: give it or set {name}")
+    try:
+        value = float(value)
+    except ValueError:
+        raise MeasureError(f"{name} is not a number: {value!r}") from None
+    if not 1e9 < value < 5e9:
+        raise MeasureError(f"RF frequency {value} Hz is out of range")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("data", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/conv.txt)")
+    parser.add_argument("--frf", type=float)
+    args = parser.parse_args(argv)
+    try:
+        path = args.data or Path(os.environ.get("SIGNOFF_DIR", ".")) / "conv.txt"
+        frf = frequency_from(args.frf, "SIGNOFF_FRF")
+        values = figures(read_wrdata(path, COLUMNS), frf)
+    except MeasureError as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
