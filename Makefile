@@ -1,6 +1,7 @@
 PYTHON ?= .venv/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid test signoff mixer clean
+.PHONY: all gmid test signoff check mixer clean
 
 all: gmid
 
@@ -16,7 +17,10 @@ mixer: gmid
 	signoff sim signoff/okemix.toml conv --corner tt
 
 signoff: gmid
-	signoff run signoff/okemix.toml
+	@cat signoff/pending
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+check: test signoff
 
 clean:
 	rm -rf build

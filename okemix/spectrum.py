@@ -25,8 +25,11 @@ def read_wrdata(path, columns):
     missing = [name for name in columns if name not in header]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)} in the header")
+    rows = [ln.split() for ln in lines[1:] if ln.strip()]
+    if any(len(row) != len(header) for row in rows):
+        raise MeasureError(f"{path}: too few rows or ragged columns")
     try:
-        data = np.array([[float(x) for x in ln.split()] for ln in lines[1:] if ln.strip()])
+        data = np.array([[float(x) for x in row] for row in rows])
     except ValueError as err:
         raise MeasureError(f"{path}: unreadable number ({err})") from None
     if data.ndim != 2 or data.shape[0] < 100 or data.shape[1] != len(header):

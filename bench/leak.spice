@@ -1,0 +1,29 @@
+OKEMIX LO leakage at the RF port, RF source at rest
+.include spice/okemix.spice
+.include bench/board.spice
+
+* RF EMF of about 1e-13 V, so the source is at rest but keeps its 50 ohm.
+.param frf = 2.6e9
+.param prf = -240
+.param lo_amp = 0.2
+.param mode0 = 0
+.param mode1 = 0
+.param tmode = 1
+
+Vdd vdd 0 {vdd}
+Xboard vdd port rfa lop lon ib mode ifp ifn outp outn okemix_board
+Xdut vdd 0 ib mode lop lon rfa ifp ifn outp outn okemix
+
+* One window of 20 IF cycles (53.5 ns) from 20 ns.
+.tran 10p 74n 0 10p
+.save v(port) v(xboard.xrf.emf)
+.options reltol=1e-4
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata leak.txt v(port) v(xboard.xrf.emf)
+.endc
+.end

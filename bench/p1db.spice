@@ -1,0 +1,28 @@
+OKEMIX input compression, linear mode, one RF level
+.include spice/okemix.spice
+.include bench/board.spice
+
+.param frf = 2.6e9
+.param prf = -30
+.param lo_amp = 0.2
+.param mode0 = 0
+.param mode1 = 0
+.param tmode = 1
+
+Vdd vdd 0 {vdd}
+Xboard vdd port rfa lop lon ib mode ifp ifn outp outn okemix_board
+Xdut vdd 0 ib mode lop lon rfa ifp ifn outp outn okemix
+
+* One window of 20 IF cycles (53.5 ns) from 40 ns, as in conv.
+.tran 10p 94n 0 10p
+.save v(xboard.xrf.emf) v(outp) v(outn)
+.options reltol=1e-4
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata p1db.txt v(xboard.xrf.emf) v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,152 @@
+"""Linear-mode input 1 dB compression point, one short transient a level."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+from okemix.kit import run_ngspice
+from okemix.spectrum import MeasureError, db, read_wrdata, tone
+
+FIF = 374e6
+WINDOW = (40e-9, 40e-9 + 20 / FIF)  # as timed in bench/p1db.spice
+COLUMNS = ["time", "v(xboard.xrf.emf)", "v(outp)", "v(outn)"]
+
+REFERENCE_DBM = -30.0
+START_DBM = -18.0
+STEP_DB = 3.0
+LAST_DBM = 10.0
+RESOLUTION_DB = 0.2
+DROP_DB = 1.0
+
+
+def search(gain_at, reference=REFERENCE_DBM, start=START_DBM, step=STEP_DB,
+           last=LAST_DBM, resolution=RESOLUTION_DB):
+    """Level where the gain first falls DROP_DB below its value at the reference.
+
+    gain_at(level) gives the gain in dB at one available power in dBm. The gain
+    may rise first, because the balanced input expands before it compresses.
+    Returns (p1db, trace), where trace lists (level, gain) in the order run.
+    """
+    trace = []
+
+    def drop(level):
+        gain = gain_at(level)
+        trace.append((level, gain))
+        return reference_gain - gain
+
+    reference_gain = gain_at(reference)
+    trace.append((reference, reference_gain))
+
+    # step up until the gain is more than 1 dB down
+    low, low_drop = reference, 0.0
+    level = start
+    while True:
+        level_drop = drop(level)
+        if level_drop > DROP_DB:
+            high, high_drop = level, level_drop
+            break
+        low, low_drop = level, level_drop
+        if level >= last:
+            raise MeasureError(f"no 1 dB drop up to {last:g} dBm "
+                               f"(gain {-level_drop:+.2f} dB from the reference there)")
+        level = min(level + step, last)
+
+    # bisect the bracket
+    while high - low > resolution:
+        middle = 0.5 * (low + high)
+        middle_drop = drop(middle)
+        if middle_drop > DROP_DB:
+            high, high_drop = middle, middle_drop
+        else:
+            low, low_drop = middle, middle_drop
+
+    share = (DROP_DB - low_drop) / (high_drop - low_drop)
+    return low + share * (high - low), trace
+
+
+def level_gain(data, frf):
+    """IF amplitude at the load over the RF source EMF, in dB."""
+    start, stop = WINDOW
+    time = data["time"]
+    emf = tone(time, data["v(xboard.xrf.emf)"], frf, start, stop)
+    out = tone(time, data["v(outp)"] - data["v(outn)"], FIF, start, stop)
+    if abs(emf) == 0:
+        raise MeasureError("no RF at the source")
+    return db(out / emf)
+
+
+def netlist_top(root, netlist):
+    """spice/okemix.spice with its leaf includes replaced by signoff's cells."""
+    text = (root / "spice" / "okemix.spice").read_text()
+    leaf = re.compile(r"^\.include\s+okemix_\w+\.spice\s*$", re.IGNORECASE | re.MULTILINE)
+    if not leaf.search(text):
+        raise MeasureError("spice/okemix.spice includes no leaf cell")
+    text = leaf.sub("", text)
+    return f".include {netlist}\n" + text
+
+
+def level_deck(root, workdir, header, netlist, level):
+    deck = (root / "bench" / "p1db.spice").read_text()
+    lines = deck.splitlines()
+    title, body = lines[0], lines[1:]
+    top = workdir / "okemix_top.spice"
+    top.write_text(netlist_top(root, netlist))
+    out = []
+    for line in body:
+        if re.match(r"^\.include\s+spice/okemix\.spice", line):
+            out.append(f".include {top}")
+        elif re.match(r"^\.include\s+bench/board\.spice", line):
+            out.append(f".include {root / 'bench' / 'board.spice'}")
+        elif re.match(r"^\.end\s*$", line):
+            continue
+        elif re.match(r"^\.param\s+(prf|frf)\b", line):
+            continue
+        else:
+            out.append(line)
+    # models, vdd and frf of the run come last, so they stand over the deck's defaults
+    out += [f".include {header}", f".param prf = {level:.4f}", ".end"]
+    return title + "\n" + "\n".join(out) + "\n"
+
+
+def run_level(root, workdir, header, netlist, level, frf):
+    folder = workdir / f"level_{level:+08.3f}"
+    folder.mkdir(parents=True, exist_ok=True)
+    run_ngspice(level_deck(root, folder, header, netlist, level), folder, "p1db")
+    return level_gain(read_wrdata(folder / "p1db.txt", COLUMNS), frf)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.parse_args(argv)
+    root = Path.cwd()
+    try:
+        workdir = Path(environment("SIGNOFF_DIR"))
+        header = Path(environment("SIGNOFF_HEADER"))
+        netlist = Path(environment("SIGNOFF_NETLIST"))
+        frf = float(environment("SIGNOFF_FRF"))
+        for path in (header, netlist):
+            if not path.is_file():
+                raise MeasureError(f"{path}: no such file")
+        p1db, trace = search(lambda level: run_level(root, workdir, header, netlist, level, frf))
+    except (MeasureError, RuntimeError, ValueError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+    for level, gain in trace:
+        print(f"level {level:+.2f} dBm: gain {gain:.3f} dB", file=sys.stderr)
+    print(f"p1db_dbm = {p1db:.3f}")
+    print(f"p1db_reference_gain_db = {trace[0][1]:.3f}")
+    print(f"p1db_levels = {len(trace)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
