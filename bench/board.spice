@@ -8,15 +8,18 @@
 .param flo = {frf - fif}
 
 * RF SOURCE, 50 OHM, AND THE FIXED MATCH
-* Lumped match at Q 50. The series capacitor sits at the pad, because RFA
-* carries the source-node DC. The bond wire and pad are package estimates.
+* The pad looks like about 6 + j10 ohm and the bond wire adds j16. Cser trims
+* that series reactance and Csh at the port completes the low-pass L match.
+* Cser sits at the pad because RFA carries the source-node DC. The match is
+* tuned to the 1 nH bond wire estimate and keeps -8 dB only within about
+* 0.1 nH of it.
 .subckt okemix_board_rf port rfa
-Vrf emf 0 dc 0 sin(0 {sqrt(0.4 * pwr(10, prf / 10))} {frf})
+Vrf emf 0 dc 0 ac 1 sin(0 {sqrt(0.4 * pwr(10, prf / 10))} {frf})
 Rrf emf port 50
-Lsh port lsh 1.2n                          $ shunt arm of the L match
-Rsh lsh 0 0.392                          $ Q 50 at 2.6 GHz
-Cser port cser 2.3p                        $ series arm, blocks the pad DC
-Rser cser bond 0.532                   $ Q 50 at 2.6 GHz
+Csh port csh 2.9p                          $ shunt arm
+Rsh csh 0 0.422                            $ Q 50 at 2.6 GHz
+Cser port cser 9p                          $ series arm
+Rser cser bond 0.136                       $ Q 50 at 2.6 GHz
 Lbond bond bondr 1n                        $ bond wire estimate
 Rbond bondr rfa 0.1
 Cpad rfa 0 100f                            $ pad estimate

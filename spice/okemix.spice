@@ -5,30 +5,38 @@
 .include okemix_tank.spice
 .include okemix_buf.spice
 
+.subckt okemix_tnet rfa rfb vss
+Xtcap rfm_c rfb vss okemix_tcap
+
+* ON-DIE BALUN COILS
+* The kit has no inductor device and Magic extracts none, so the two spirals
+* beside the core stay lumped here.
+Lt1 rfa lt1_r 0.65n                         $ sized with CT and CB over the cap corners
+Rt1 lt1_r rfm 1.062                        $ Q 10 at 2.6 GHz
+Lt2 rfm lt2_r 0.65n                         $ equal to Lt1
+Rt2 lt2_r rfb 1.062                        $ Q 10 at 2.6 GHz
+
+* WIRE ESTIMATES
+* CT is only about 7 ohm at 2.6 GHz, so the junction-to-CT run must stay short
+* and wide. 0.3 nH here would give about 5 dB and 90 degrees of error at 2.69 GHz.
+Lw_ct rfm rfm_w 50p
+Rw_ct rfm_w rfm_c 0.1
+Cw_rfa rfa vss 60f
+Cw_rfm rfm vss 30f
+Cw_rfb rfb vss 60f
+.ends okemix_tnet
+
 .subckt okemix vdd vss ib mode lop lon rfa ifp ifn outp outn
 * blocks
-Xtcap rfm_c rfb vss okemix_tcap
+Xtnet rfa rfb vss okemix_tnet
 Xbias ib nb sa_t sb_t vss okemix_bias
 Xquad lop_w lon_w rfa rfb ifp ifn vdd vss okemix_quad
 Xtank ifp ifn mode vdd vss okemix_tank
 Xbuf ifp ifn outp outn nb vdd vss okemix_buf
 
-* ON-DIE BALUN COILS
-* Lumped models of the two spirals beside the core, Q 10 at 2.6 GHz. The kit
-* has no inductor device and Magic extracts none, so they stay lumped here.
-Lt1 rfa lt1_r 0.7n
-Rt1 lt1_r rfm 1.144                  $ Q 10 at 2.6 GHz
-Lt2 rfm lt2_r 0.7n
-Rt2 lt2_r rfb 1.144                  $ Q 10 at 2.6 GHz
-
 * WIRE ESTIMATES
-Lw_ct rfm rfm_w 50p                        $ coil junction to the CT array
-Rw_ct rfm_w rfm_c 0.1
 Rw_ta sa_t rfa 0.2                         $ tail drains to the source nodes
 Rw_tb sb_t rfb 0.2
-Cw_rfa rfa vss 60f
-Cw_rfm rfm vss 30f
-Cw_rfb rfb vss 60f
 Rw_lop lop lop_w 1
 Rw_lon lon lon_w 1
 Cw_lop lop_w vss 20f

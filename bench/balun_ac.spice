@@ -1,0 +1,56 @@
+OKEMIX T-network balun and input match, AC across the band
+.include spice/okemix.spice
+.include bench/board.spice
+
+.param frf = 2.6e9
+.param prf = -30
+.param gnode = 15.4m
+.param cnode = 0.25p
+.param gscale = 1
+
+* SOURCE-NODE LOADS
+* Quad pair plus tail at each source node, read from the conv transient at tt
+* as RF current over RF voltage. The capacitance is 0.30 pF at ss_cold and
+* 0.21 pF at ff_hot, which moves the errors by under 0.1 dB and 0.1 degree.
+Rla rfa 0 {1 / (gnode * gscale)}
+Cla rfa 0 {cnode}
+Rlb rfb 0 {1 / (gnode * gscale)}
+Clb rfb 0 {cnode}
+
+Xrf port rfa okemix_board_rf
+Xtnet rfa rfb 0 okemix_tnet
+
+.save v(port) v(rfa) v(rfb) v(xrf.emf)
+
+.control
+set num_threads=1
+let amp_worst = 0
+let phase_worst = 0
+let s11_worst = -100
+
+foreach scale 0.85 1.0 1.15
+  alterparam gscale = $scale
+  reset
+  ac lin 20 2.5e9 2.69e9
+  let ratio = v(rfb) / v(rfa)
+  let amp = vecmax(abs(db(ratio)))
+  let phase = vecmax(abs(180 - abs(ph(ratio) * 180 / 3.14159265358979)))
+  let s11 = vecmax(db((2 * v(port) - v(xrf.emf)) / v(xrf.emf)))
+  echo "scale $scale: amp $&amp dB, phase $&phase deg, s11 $&s11 dB"
+  if amp > amp_worst
+    let amp_worst = amp
+  end
+  if phase > phase_worst
+    let phase_worst = phase
+  end
+  if s11 > s11_worst
+    let s11_worst = s11
+  end
+  destroy all
+end
+
+echo "tnet_amp_err_db = $&amp_worst"
+echo "tnet_phase_err_deg = $&phase_worst"
+echo "tnet_s11_db = $&s11_worst"
+.endc
+.end

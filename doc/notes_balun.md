@@ -1,0 +1,98 @@
+# Balun, T-network capacitors and input match
+
+## Design
+
+The RF pad (RFA) drives the source node of quad pair A directly. The T-network `okemix_tnet` (in spice/okemix.spice) drives the source node of pair B (RFB) in antiphase. It holds two on-die coils LT from RFA to RFM and from RFM to RFB, the shunt capacitor CT at RFM and the output capacitor CB at RFB, both in `okemix_tcap`. RFM and RFB are internal nets of `okemix`. The coils are lumped, with a series resistance that gives Q 10 at 2.6 GHz, because the kit has no inductor device and Magic extracts none.
+
+| Part | Value | Made of |
+|:--|:--|:--|
+| LT (two coils) | 0.65 nH, 1.062 ohm | lumped, Q 10 at 2.6 GHz |
+| CT | 8.93 pF at nominal cap (7.88 to 10.05 pF over the cap corners) | 11 units of cap_mim_m3_1, 20 x 20 um |
+| CB | 6.50 pF at nominal cap (5.73 to 7.31 pF) | 8 units of cap_mim_m3_1, 20 x 20 um |
+| Junction to CT wire | 50 pH, 0.1 ohm | estimate |
+| RFA, RFM, RFB wire | 60 fF, 30 fF, 60 fF | estimate |
+
+A 20 um unit reads 0.812 pF at nominal cap, 0.914 pF at cap high and 0.716 pF at cap low (+12.6% and -11.8%), measured by AC on a single unit. All units are equal and 20 um.
+
+CT is only about 7 ohm at 2.6 GHz, so inductance in series with it detunes the T. With 0.3 nH between the coil junction and CT instead of 50 pH, the linear sweep gives about 5 dB and 90 degrees of error at 2.69 GHz. The wire from the junction to the CT array must therefore be drawn short and wide.
+
+### Source-node load
+
+Each source node is loaded by its quad pair and its tail sink. We measured that load in a copy of the conv deck (hand-run in build/, not part of the project), with a zero-volt source in series between each node and its pair plus tail. The admittance is the RF tone of that current over the RF tone of the node voltage, taken over the linear-mode window with the LO running.
+
+| Corner | G at RFA | G at RFB | C at RFA | C at RFB |
+|:--|:--|:--|:--|:--|
+| tt | 15.4 to 15.5 mS | 15.4 mS | 0.24 to 0.25 pF | 0.25 pF |
+| ss_cold | 15.8 to 15.9 mS | 15.6 mS | 0.30 pF | 0.29 to 0.30 pF |
+| ff_hot | 14.9 to 15.0 mS | 14.9 to 15.0 mS | 0.20 to 0.21 pF | 0.22 pF |
+
+The conductance is near 15.4 mS, not the 20 mS first assumed. The balun_ac bench loads RFA and RFB each with 15.4 mS (swept at 0.85, 1.0 and 1.15) and 0.25 pF.
+
+### Choice of LT, CT and CB
+
+We fitted a linear model of the network, the node loads and the board match in numpy (build/diag, not landed). It reproduces the first-cut conv results within 0.1 dB of balun amplitude, 0.5 degree of phase and 0.3 dB of S11 at all three corners. We then searched LT from 0.4 to 1.2 nH, CT from 5 to 23 units and CB from 1 to 13 units, at cap low, nominal and cap high, node conductance at 0.85 to 1.15 of typical, and 2.5, 2.6 and 2.69 GHz, with the match fitted for each candidate. The pick is the one with the largest worst-case margin to 2 dB, 15 degrees and -8 dB together.
+
+The phase error cannot go much below 9 degrees over the cap spread. Phase is what limits the network, and S11 is what limits the match. The first-cut values (LT 0.7 nH, CT 13 units, CB 6 units) gave 18 degrees at ss_cold and 2.69 GHz.
+
+### Board match
+
+The pad looks like 5.5 + j9 to 7.8 + j10 ohm at tt across the band (from the conv data), and the 1 nH bond wire adds about j16. The match is a low-pass L. Cser (9 pF) at the pad trims the series reactance and blocks the source-node DC, and Csh (2.9 pF) at the port completes the transformation. Both have Q 50 at 2.6 GHz. The bond wire (1 nH, 0.1 ohm) and pad (100 fF) estimates are kept.
+
+The match depends on the bond wire. In the linear sweep the worst S11 is -11.8 dB at 1 nH, -10.1 dB at 0.9 nH and -9.8 dB at 1.1 nH, so the bond wire must be known within about 0.1 nH.
+
+Vrf now carries `ac 1` for the AC bench. The transient is unchanged by it.
+
+## Results
+
+Every figure below is from the schematic (no layout exists yet).
+
+### conv
+
+Run with `signoff sim signoff/okemix.toml conv --corner CORNER` from the worktree root, on the final files.
+
+| Corner | frf (GHz) | cg_lin (dB) | cg_gain (dB) | cg_step (dB) | S11 lin (dB) | S11 gain (dB) | balun amp (dB) | balun phase (deg) | if_dominance (dB) | p_lin (mW) |
+|:--|:--|:--|:--|:--|:--|:--|:--|:--|:--|:--|
+| tt | 2.5 | 6.42 | 10.61 | 4.19 | -16.78 | -16.49 | 0.72 | 4.62 | 24.63 | 6.56 |
+| tt | 2.6 | 6.36 | 10.57 | 4.20 | -20.56 | -19.74 | 0.81 | 1.58 | 25.44 | 6.56 |
+| tt | 2.69 | 6.39 | 10.60 | 4.21 | -13.84 | -13.54 | 0.72 | 1.60 | 25.83 | 6.56 |
+| ss_cold | 2.5 | 8.59 | 12.15 | 3.57 | -27.80 | -28.48 | 0.81 | 0.35 | 28.40 | 5.42 |
+| ss_cold | 2.6 | 8.67 | 12.25 | 3.58 | -18.40 | -17.96 | 0.57 | 4.54 | 28.86 | 5.42 |
+| ss_cold | 2.69 | 8.84 | 12.43 | 3.59 | -12.82 | -12.59 | 0.12 | 9.35 | 28.97 | 5.42 |
+| ff_hot | 2.5 | 4.28 | 8.25 | 3.97 | -12.58 | -12.29 | 0.20 | 8.80 | 21.29 | 7.80 |
+| ff_hot | 2.6 | 4.11 | 8.10 | 3.99 | -17.54 | -16.89 | 0.56 | 6.28 | 22.46 | 7.80 |
+| ff_hot | 2.69 | 4.02 | 8.01 | 3.99 | -14.31 | -13.98 | 0.73 | 3.92 | 23.09 | 7.80 |
+
+The rows balun_amp, balun_phase and s11 are met at all three corners. The gain_step row still fails at ss_cold and ff_hot, as it did before this work, and belongs to the tank.
+
+### balun_ac
+
+Run with `signoff sim signoff/okemix.toml balun_ac --corner CORNER`. Each figure is the worst over 20 points from 2.5 to 2.69 GHz and the three node conductances.
+
+| Corner | tnet_amp_err_db | tnet_phase_err_deg | tnet_s11_db |
+|:--|:--|:--|:--|
+| tt | 0.85 | 5.28 | -12.61 |
+| ss_cold | 0.84 | 9.01 | -12.11 |
+| ff_hot | 0.79 | 9.87 | -12.23 |
+
+We propose three own rows on this bench, at every corner and with no `at` parameters, because the bench sweeps frequency itself.
+
+| Row | Figure | Limit |
+|:--|:--|:--|
+| balun_ac_amp | balun_ac.tnet_amp_err_db | max 2 dB |
+| balun_ac_phase | balun_ac.tnet_phase_err_deg | max 15 deg |
+| balun_ac_s11 | balun_ac.tnet_s11_db | max -8 dB |
+
+## Failures and attempts
+
+- **S11 near -2 dB in the first cut.** The match was sized for a pad of about 7 ohm with little inductance. The pad is in fact 5 + j9 ohm, and the bond wire adds j16. The 2.3 pF series capacitor (-j27) therefore nearly cancelled the whole series arm, leaving about 6 ohm at the shunt coil, which an L match of that value cannot raise to 50 ohm. The match was redesigned around the measured pad impedance.
+- **Balun phase of 17.9 degrees at ss_cold and 2.69 GHz in the first cut.** The network had not been chosen over the cap spread. LT 0.65 nH, CT 11 units and CB 8 units bring the worst conv phase to 9.4 degrees.
+- **S11, attempt 1.** A high-pass L match (Cser 1.4 pF at the pad, Lsh 1.35 nH at the port) with the new network gave a worst conv S11 of -12.35 dB at tt, -13.47 dB at ss_cold and -11.72 dB at ff_hot, and -11.29 dB worst in balun_ac (ff_hot).
+- **S11, attempt 2 (kept).** The low-pass L match above gave -13.54, -12.59 and -12.29 dB in conv and -12.11 dB worst in balun_ac (ss_cold), with less sensitivity to the bond wire.
+- **Gain step and cg_lin move slightly with the match.** Against the first cut, cg_step falls by up to 0.025 dB (tt 4.21 to 4.22 dB became 4.19 to 4.21 dB, ff_hot 3.99 to 4.00 dB became 3.97 to 3.99 dB). cg_lin falls by about 0.01 dB at ff_hot at 2.5 and 2.6 GHz and rises at every other point. if_dominance rises by 5 to 8 dB. With the old match and the new network, tt gave a step of 4.21 to 4.22 dB again, so the change comes from the matched source impedance at RFA and not from the balun. Both matches tried show it.
+
+## Not run and open
+
+- p1db and leak were not run. With the port matched, RFA carries about 6.1 mV at -30 dBm instead of 3.8 mV, so the input 1 dB point in available power will fall by about 4 dB. LO leakage that the first cut reflected at the port now leaves it, so lo_leak_dbm should be rerun.
+- The numpy search and the node-load measurement were hand runs in build/ and are not part of the project.
+- The proposed balun_ac rows are not in signoff/okemix.toml yet.
+- No layout exists, so every figure is from the schematic with estimated wire loads.
