@@ -4,14 +4,14 @@ OKEMIX T-network balun and input match, AC across the band
 
 .param frf = 2.6e9
 .param prf = -30
-.param gnode = 15.4m
-.param cnode = 0.25p
+.param gnode = 21m
+.param cnode = 0.35p
 .param gscale = 1
 
 * SOURCE-NODE LOADS
-* Quad pair plus tail at each source node, read from the conv transient at tt
-* as RF current over RF voltage. The capacitance is 0.30 pF at ss_cold and
-* 0.21 pF at ff_hot, which moves the errors by under 0.1 dB and 0.1 degree.
+* Quad pair plus tail at each source node, read at tt as the RF current over
+* the RF voltage in a copy of the quad_tail run at -30 dBm (21.1 and 20.9 mS,
+* 0.35 and 0.36 pF at RFA and RFB).
 Rla rfa 0 {1 / (gnode * gscale)}
 Cla rfa 0 {cnode}
 Rlb rfb 0 {1 / (gnode * gscale)}

@@ -1,17 +1,24 @@
 * okemix_tank
 .subckt okemix_tank ifp ifn mode vdd vss
-* tank capacitors
-XCp ifp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCn ifn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* linear pair
-XRlp ifp xlp vss sky130_fd_pr__res_high_po w=5.73 l=1.27
-XRln ifn xln vss sky130_fd_pr__res_high_po w=5.73 l=1.27
-XMl xlp mode xln vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=15.95 pd=105.8 ps=116.4
-* gain pair
-XRgp ifp xgp vss sky130_fd_pr__res_high_po w=5.73 l=4.35
-XRgn ifn xgn vss sky130_fd_pr__res_high_po w=5.73 l=4.35
-XMg xgp modeb xgn vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=15.95 pd=105.8 ps=116.4
-* MODE inverter
+* TANK CAPACITORS
+* Sized with the quad drains, buffer gate and wiring on the node, so the tank alone
+* resonates near 378 MHz and the loaded node at 374 MHz.
+XCp ifp vss sky130_fd_pr__cap_mim_m3_1 w=50.8 l=50.8
+XCn ifn vss sky130_fd_pr__cap_mim_m3_1 w=50.8 l=50.8
+
+* LINEAR PAIR
+XRlp ifp xlp vss sky130_fd_pr__res_high_po w=5.73 l=1.2 $ 141 ohm, for 125 ohm a side with the coil and quad across it
+XRln ifn xln vss sky130_fd_pr__res_high_po w=5.73 l=1.2 $ 141 ohm
+XMl xlp mode xln vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 $ 18 ohm on at tt, 38 ohm at ss_cold
+
+* GAIN PAIR
+* The switch is half the linear one, so its on resistance takes about the same share
+* of the pair resistance in both modes.
+XRgp ifp xgp vss sky130_fd_pr__res_high_po w=5.73 l=4.48 $ 327 ohm, for 235 ohm a side with the coil and quad across it
+XRgn ifn xgn vss sky130_fd_pr__res_high_po w=5.73 l=4.48 $ 327 ohm
+XMg xgp modeb xgn vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 $ 35 ohm on at tt, 76 ohm at ss_cold
+
+* MODE INVERTER
 XMip modeb mode vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMin modeb mode vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends okemix_tank
