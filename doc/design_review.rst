@@ -49,14 +49,15 @@ them; a finding whose test belongs to a later part says so.
        loses 1.8 dB at cap high, so the gain step falls below 4.5 dB.
      - costs gain_step margin
      - Loaded Q at most 3 in the gain mode, so the linear mode runs near Q 1.6.
-     - tank_ac at every corner (own row on the gain-mode Q). cg_step_db at ss_cold
-       and ff_hot.
+     - tank_ac at every corner (own rows tank_step and tank_tuning). cg_step_db at
+       every corner. The loaded gain-mode Q reads about 3.4 at ss_cold by a hand
+       estimate and stands in signoff/pending.
    * - R5
      - A follower of a few mS into 1 mS plus j4.7 mS at 374 MHz loses 5 to 7 dB,
        so cg_lin fails at tt.
      - blocks cg_lin
      - Follower gm of at least 13 mS at ff_hot, gm/gds of at least 10.
-     - buf_ac at every corner (own row on the follower gain).
+     - buf_ac at every corner (own rows buffer_gain, buffer_gm and buffer_gm_gds).
    * - R6
      - The model's switching efficiency taken from the large-signal steering
        curve reads 2 to 3 dB above the transistors.
@@ -86,10 +87,23 @@ them; a finding whose test belongs to a later part says so.
        halves R and loses 6 dB.
      - blocks cg_lin if misread
      - R is 125 and 235 ohm per side.
-     - tank_ac prints the per-side impedance in each mode.
+     - tank_ac prints the per-side impedance in each mode (own row
+       tank_linear_side, 100 to 170 ohm).
    * - R10
      - A DC sweep of input current against source voltage gives the model an
        unbounded IIP3, because the sink holds the average pair current.
      - stretch iip3 and the datasheet wrong
      - The model's input stage keeps the tail constraint.
      - Belongs to the model, not built yet (listed in signoff/pending).
+   * - R11
+     - With the balun coils on the board, package inductance sits in series with
+       CT, which is only about 7 ohm at 2.6 GHz. With 0.3 nH between the coil
+       junction and CT, balun_ac at tt reads 5.4 dB and 88 degrees of error
+       (hand edit of the wire estimate, one run), against 0.98 dB and 6.5 degrees
+       with the 50 pH estimate.
+     - blocks balun_amp and balun_phase
+     - Both coils are spirals on the die beside the core, modelled lumped at Q 10.
+       RFM and RFB are internal nets, not pins. The wire from the coil junction
+       to CT is estimated at 50 pH and 0.1 ohm and must be drawn short and wide.
+     - balun_ac at every corner (own rows tnet_amp, tnet_phase and tnet_s11),
+       which holds the T-network with its wire estimate. conv at every corner.

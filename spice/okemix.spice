@@ -18,7 +18,7 @@ Rt2 lt2_r rfb 1.062                        $ Q 10 at 2.6 GHz
 
 * WIRE ESTIMATES
 * CT is only about 7 ohm at 2.6 GHz, so the junction-to-CT run must stay short
-* and wide. 0.3 nH here would give about 5 dB and 90 degrees of error at 2.69 GHz.
+* and wide. 0.3 nH here gives 5.4 dB and 88 degrees in balun_ac at tt.
 Lw_ct rfm rfm_w 50p
 Rw_ct rfm_w rfm_c 0.1
 Cw_rfa rfa vss 60f

@@ -14,7 +14,7 @@ The RF pad (RFA) drives the source node of quad pair A directly. The T-network `
 
 A 20 um unit reads 0.812 pF at nominal cap, 0.914 pF at cap high and 0.716 pF at cap low (+12.6% and -11.8%), measured by AC on a single unit. All units are equal and 20 um.
 
-CT is only about 7 ohm at 2.6 GHz, so inductance in series with it detunes the T. With 0.3 nH between the coil junction and CT instead of 50 pH, the linear sweep gives about 5 dB and 90 degrees of error at 2.69 GHz. The wire from the junction to the CT array must therefore be drawn short and wide.
+CT is only about 7 ohm at 2.6 GHz, so inductance in series with it detunes the T. With 0.3 nH between the coil junction and CT instead of 50 pH, balun_ac at tt reads 5.4 dB and 88 degrees of error (one run with the wire estimate edited by hand). The wire from the junction to the CT array must therefore be drawn short and wide.
 
 ### Source-node load
 
@@ -26,7 +26,7 @@ Each source node is loaded by its quad pair and its tail sink. We measured that 
 | ss_cold | 15.8 to 15.9 mS | 15.6 mS | 0.30 pF | 0.29 to 0.30 pF |
 | ff_hot | 14.9 to 15.0 mS | 14.9 to 15.0 mS | 0.20 to 0.21 pF | 0.22 pF |
 
-The conductance is near 15.4 mS, not the 20 mS first assumed. The balun_ac bench loads RFA and RFB each with 15.4 mS (swept at 0.85, 1.0 and 1.15) and 0.25 pF.
+The conductance was near 15.4 mS, not the 20 mS first assumed. The quad's larger tails later raised it, and a copy of the quad_tail run of the joined mixer at -30 dBm reads 21.1 and 20.9 mS with 0.35 pF at tt. The balun_ac bench loads RFA and RFB each with 21 mS (swept at 0.85, 1.0 and 1.15) and 0.35 pF.
 
 ### Choice of LT, CT and CB
 
@@ -44,11 +44,11 @@ Vrf now carries `ac 1` for the AC bench. The transient is unchanged by it.
 
 ## Results
 
-Every figure below is from the schematic (no layout exists yet).
+These runs were made on the block's first cut before the balun, quad and tank work was joined, with the other blocks as they stood then. The joined mixer's figures are in the README. Every figure below is from the schematic (no layout exists yet).
 
 ### conv
 
-Run with `signoff sim signoff/okemix.toml conv --corner CORNER` from the worktree root, on the final files.
+Run with `signoff sim signoff/okemix.toml conv --corner CORNER`.
 
 | Corner | frf (GHz) | cg_lin (dB) | cg_gain (dB) | cg_step (dB) | S11 lin (dB) | S11 gain (dB) | balun amp (dB) | balun phase (deg) | if_dominance (dB) | p_lin (mW) |
 |:--|:--|:--|:--|:--|:--|:--|:--|:--|:--|:--|
@@ -74,13 +74,13 @@ Run with `signoff sim signoff/okemix.toml balun_ac --corner CORNER`. Each figure
 | ss_cold | 0.84 | 9.01 | -12.11 |
 | ff_hot | 0.79 | 9.87 | -12.23 |
 
-We propose three own rows on this bench, at every corner and with no `at` parameters, because the bench sweeps frequency itself.
+Three own rows hold this bench at every corner, with no `at` parameters, because the bench sweeps frequency itself.
 
 | Row | Figure | Limit |
 |:--|:--|:--|
-| balun_ac_amp | balun_ac.tnet_amp_err_db | max 2 dB |
-| balun_ac_phase | balun_ac.tnet_phase_err_deg | max 15 deg |
-| balun_ac_s11 | balun_ac.tnet_s11_db | max -8 dB |
+| tnet_amp | balun_ac.tnet_amp_err_db | max 2 dB |
+| tnet_phase | balun_ac.tnet_phase_err_deg | max 15 deg |
+| tnet_s11 | balun_ac.tnet_s11_db | max -8 dB |
 
 ## Failures and attempts
 
@@ -92,7 +92,6 @@ We propose three own rows on this bench, at every corner and with no `at` parame
 
 ## Not run and open
 
-- p1db and leak were not run. With the port matched, RFA carries about 6.1 mV at -30 dBm instead of 3.8 mV, so the input 1 dB point in available power will fall by about 4 dB. LO leakage that the first cut reflected at the port now leaves it, so lo_leak_dbm should be rerun.
+- With the port matched, RFA carries about 6.1 mV at -30 dBm instead of 3.8 mV, so the input 1 dB point in available power fell by about 4 dB (p1db at tt read -0.8 dBm before the match and -4.6 dBm after it, with the first-cut quad).
 - The numpy search and the node-load measurement were hand runs in build/ and are not part of the project.
-- The proposed balun_ac rows are not in signoff/okemix.toml yet.
 - No layout exists, so every figure is from the schematic with estimated wire loads.

@@ -34,7 +34,7 @@ bench/buf_ac.spice runs okemix_buf alone. Each gate is driven from a source at V
 
 ## Results
 
-Schematic transistors, one run per corner, `signoff sim signoff/okemix.toml BENCH --corner CORNER`.
+These runs were made on the block's first cut before the balun, quad and tank work was joined, with the other blocks as they stood then. The joined mixer's figures are in the README. Schematic transistors, one run per corner, `signoff sim signoff/okemix.toml BENCH --corner CORNER`.
 
 | Figure | tt | ss_cold | ff_hot |
 |:--|:--|:--|:--|
@@ -57,20 +57,20 @@ Schematic transistors, one run per corner, `signoff sim signoff/okemix.toml BENC
 
 A hand run of the whole mixer with the LO at rest and the same differential drive on the IF nodes gave the loaded per-side impedance. At tt it reads 119 ohm (linear) and 217 ohm (gain), with zero phase at 375 and 372 MHz. At ss_cold it reads 139 and 239 ohm with resonance near 355 MHz, and at ff_hot 100 and 176 ohm near 397 MHz. The quad at rest is not the switching quad, so these are estimates. The loaded gain-mode Q from them is about 2.8 at tt, 3.4 at ss_cold (high resistors) and 2.2 at ff_hot.
 
-The conv runs at these corners still miss s11 (about -2 dB) and, at ss_cold and 2.69 GHz, balun_phase (18.0 degrees). Neither belongs to this block.
+The conv runs at these corners still missed s11 (about -2 dB) and, at ss_cold and 2.69 GHz, balun_phase (18.0 degrees), both fixed by the new match and T-network.
 
-## Proposed rows
+## Own rows
 
 | Row | Figure | Limit | Reason |
 |:--|:--|:--|:--|
 | tank_step | tank_ac.tank_step_db | at least 5 dB | the quad's loading takes 0.8 to 0.9 dB off the tank's own step, and conv needs 4 dB |
-| tank_f0 | tank_ac.tank_gain_f0_hz | 340 to 410 MHz | the MIM spread moves the tank by about 6%, and a 9% detuning takes about 0.7 dB off the step at the loaded Q |
-| tank_lin_r | tank_ac.tank_lin_side_ohm | 100 to 170 ohm | holds the linear-mode gain and the step, covering the resistor and switch spread |
-| buf_gain | buf_ac.buf_gain_db | at least -2.5 dB | the follower loss in the gain budget |
-| buf_gm | buf_ac.buf_gm_ms | at least 13 mS | the follower gm that keeps the loss within 2.5 dB into 1 kohm and 2 pF |
-| buf_gm_gds | buf_ac.buf_gm_gds | at least 10 | output conductance of the follower |
+| tank_tuning | tank_ac.tank_gain_f0_hz | 340 to 410 MHz | the MIM spread moves the tank by about 6%, and a 9% detuning takes about 0.7 dB off the step at the loaded Q |
+| tank_linear_side | tank_ac.tank_lin_side_ohm | 100 to 170 ohm | holds the linear-mode gain and the step, covering the resistor and switch spread |
+| buffer_gain | buf_ac.buf_gain_db | at least -2.5 dB | the follower loss in the gain budget |
+| buffer_gm | buf_ac.buf_gm_ms | at least 13 mS | the follower gm that keeps the loss within 2.5 dB into 1 kohm and 2 pF |
+| buffer_gm_gds | buf_ac.buf_gm_gds | at least 10 | output conductance of the follower |
 
-A row on tank_gain_q is not proposed, because the bench holds the tank without the quad. The loaded Q of 3 that the gain-mode design aims at can only be read with the quad on the node.
+There is no row on tank_gain_q, because the bench holds the tank without the quad. The loaded Q of 3 that the gain-mode design aims at can only be read with the quad on the node, and the hand estimate of 3.4 at ss_cold stands in signoff/pending.
 
 ## Design failures and attempts
 
@@ -81,6 +81,5 @@ A row on tank_gain_q is not proposed, because the bench holds the tank without t
 
 ## Not run
 
-- p1db, leak and the mismatch samples were not run with these sizes.
 - The crossings (slow and cold, fast and hot at low supply) were not run.
 - The tank and buffer are not drawn, and nothing here is extracted.
