@@ -83,7 +83,7 @@ Both commands make the Python virtual environment (.venv, from requirements.txt)
 | buf_ac | okemix_buf alone into 1 kohm and 2 pF | buf_gain_db, buf_gm_ms, buf_gm_gds | 1.6 s |
 | balun_ac | T-network with the board match and the source-node loads, AC | tnet_amp_err_db, tnet_phase_err_deg, tnet_s11_db | 2.0 s |
 
-CPU times are user plus system time of `signoff sim signoff/okemix.toml BENCH --corner ss_cold`, schematic, one ngspice thread a run. The whole `signoff run` took 39 s of wall time on 8 cores.
+CPU times are user plus system time of `signoff sim signoff/okemix.toml BENCH --corner ss_cold`, schematic, one ngspice thread a run. The whole of CI (`.ci/run` on a clean clone with an empty HOME, pytest and `signoff run`) took 55 s of wall time on 8 cores.
 
 ## Layout of the repository
 
