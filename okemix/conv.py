@@ -1,12 +1,10 @@
 """Figures of the conv bench: conversion gain, S11, balun error and power in each mode."""
 
-import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
+from okemix import post
 from okemix.spectrum import MeasureError, db, dominance_db, read_wrdata, tone, wrap_deg
 from okemix.sparam import s11_db
 
@@ -88,34 +86,8 @@ def figures(data, frf):
     }
 
 
-def frequency_from(args_value, name):
-    value = args_value if args_value is not None else os.environ.get(name)
-    if value is None:
-        raise MeasureError(f"no frequency: give it or set {name}")
-    try:
-        value = float(value)
-    except ValueError:
-        raise MeasureError(f"{name} is not a number: {value!r}") from None
-    if not 1e9 < value < 5e9:
-        raise MeasureError(f"RF frequency {value} Hz is out of range")
-    return value
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/conv.txt)")
-    parser.add_argument("--frf", type=float)
-    args = parser.parse_args(argv)
-    try:
-        path = args.data or Path(os.environ.get("SIGNOFF_DIR", ".")) / "conv.txt"
-        frf = frequency_from(args.frf, "SIGNOFF_FRF")
-        values = figures(read_wrdata(path, COLUMNS), frf)
-    except MeasureError as err:
-        print(f"error: {err}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return post.run(argv, __doc__, "conv.txt", COLUMNS, figures, 4)
 
 
 if __name__ == "__main__":
