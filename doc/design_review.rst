@@ -3,8 +3,10 @@ Design review of the plan
 
 The plan was reviewed before design work by working concrete cases through it at
 the worst corner with real loads. Each finding below is kept with the fix taken
-and the test or run that covers it. Figures quoted here name the run that gave
-them; a finding whose test belongs to a later part says so.
+and the test or run that covers it. Figures in a failing case are hand
+calculations of the review unless a run is named. Figures from our runs are from
+the schematic and name the run. A finding whose test belongs to a later part
+says so.
 
 .. list-table::
    :header-rows: 1
@@ -99,8 +101,8 @@ them; a finding whose test belongs to a later part says so.
      - With the balun coils on the board, package inductance sits in series with
        CT, which is only about 7 ohm at 2.6 GHz. With 0.3 nH between the coil
        junction and CT, balun_ac at tt reads 5.4 dB and 88 degrees of error
-       (hand edit of the wire estimate, one run), against 0.98 dB and 6.5 degrees
-       with the 50 pH estimate.
+       (one signoff sim run with the wire estimate edited by hand, schematic),
+       against 0.98 dB and 6.5 degrees with the 50 pH estimate.
      - blocks balun_amp and balun_phase
      - Both coils are spirals on the die beside the core, modelled lumped at Q 10.
        RFM and RFB are internal nets, not pins. The wire from the coil junction

@@ -12,6 +12,6 @@ XMtb tb nb vss vss sky130_fd_pr__nfet_01v8 w=391 l=0.5 nf=46 ad=56.69 as=59.16 p
 
 * NB filter
 * Keeps RF on one tail drain off the other tail through the shared gate
-XRnb ib nb vss sky130_fd_pr__res_high_po w=1.41 l=20
-XCnb nb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XRnb ib nb vss sky130_fd_pr__res_high_po w=1.41 l=20 $ about 4.7 kohm, carries no DC
+XCnb nb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, about 40 MHz corner with XRnb, far below the RF
 .ends okemix_bias

@@ -12,7 +12,7 @@ The RF pad (RFA) drives the source node of quad pair A directly. The T-network `
 | Junction to CT wire | 50 pH, 0.1 ohm | estimate |
 | RFA, RFM, RFB wire | 60 fF, 30 fF, 60 fF | estimate |
 
-A 20 um unit reads 0.812 pF at nominal cap, 0.914 pF at cap high and 0.716 pF at cap low (+12.6% and -11.8%), measured by AC on a single unit. All units are equal and 20 um.
+A 20 um unit reads 0.812 pF at nominal cap, 0.914 pF at cap high and 0.716 pF at cap low (+12.6% and -11.8%), measured by a hand AC run of a single unit in ngspice at each cap corner. All units are equal and 20 um.
 
 CT is only about 7 ohm at 2.6 GHz, so inductance in series with it detunes the T. With 0.3 nH between the coil junction and CT instead of 50 pH, balun_ac at tt reads 5.4 dB and 88 degrees of error (one run with the wire estimate edited by hand). The wire from the junction to the CT array must therefore be drawn short and wide.
 
@@ -36,9 +36,9 @@ The phase error cannot go much below 9 degrees over the cap spread. Phase is wha
 
 ### Board match
 
-The pad looks like 5.5 + j9 to 7.8 + j10 ohm at tt across the band (from the conv data), and the 1 nH bond wire adds about j16. The match is a low-pass L. Cser (9 pF) at the pad trims the series reactance and blocks the source-node DC, and Csh (2.9 pF) at the port completes the transformation. Both have Q 50 at 2.6 GHz. The bond wire (1 nH, 0.1 ohm) and pad (100 fF) estimates are kept.
+The pad looks like 5.5 + j9 to 7.8 + j10 ohm at tt across the band (from the saved nodes of the first-cut conv run at tt, schematic), and the 1 nH bond wire adds about j16. The match is a low-pass L. Cser (9 pF) at the pad trims the series reactance and blocks the source-node DC, and Csh (2.9 pF) at the port completes the transformation. Both have Q 50 at 2.6 GHz. The bond wire (1 nH, 0.1 ohm) and pad (100 fF) estimates are kept.
 
-The match depends on the bond wire. In the linear sweep the worst S11 is -11.8 dB at 1 nH, -10.1 dB at 0.9 nH and -9.8 dB at 1.1 nH, so the bond wire must be known within about 0.1 nH.
+The match depends on the bond wire. In the numpy model of the network (a hand run, not in the project) the worst S11 is -11.8 dB at 1 nH, -10.1 dB at 0.9 nH and -9.8 dB at 1.1 nH, so the bond wire must be known within about 0.1 nH.
 
 Vrf now carries `ac 1` for the AC bench. The transient is unchanged by it.
 
