@@ -21,7 +21,7 @@ There is no transconductance pair. The RF pad is the source node of one half of 
  IF coils 33n (Q 20), IFP and IFN to VDD     IB --> bias mirror --> tail sinks at SA and SB, buffer sinks
 ```
 
-The two balun coils are spirals on the die beside the core, modelled lumped at Q 10, and RFM and RFB are internal nets. CT is only about 7 ohm at 2.6 GHz, so the short wire from the coil junction to CT is part of the design (50 pH and 0.1 ohm estimated).
+The two balun coils are spirals on the die beside the core, modelled lumped at Q 10, and RFM and RFB are internal nets. CT is only about 7 ohm at 2.6 GHz, so the short wire from the coil junction to CT is part of the design (50 pH and 0.1 ohm estimated). The RF bond wire (1 nH) and pad (100 fF) are estimates in the board model, and the match holds -8 dB only within about 0.1 nH of that bond wire. The supply and ground bond wires are not modelled yet.
 
 ## Pins
 
