@@ -8,19 +8,29 @@ OKEMIX T-network balun and input match, AC across the band
 .param cnode = 0.35p
 .param gscale = 1
 
+* STRAP AND COUPLING CASES
+* The rows set these to twice the held strap values and to a coil coupling of
+* plus and minus 0.05, the cases that Magic's extraction cannot see.
+.param ct_strap = 50p
+.param cb_strap = 20p
+.param coil_k = 0
+
 * SOURCE-NODE LOADS
 * Quad pair plus tail at each source node, read at tt as the RF current over
 * the RF voltage in a copy of the quad_tail run at -30 dBm (21.1 and 20.9 mS,
 * 0.35 and 0.36 pF at RFA and RFB).
-Rla rfa 0 {1 / (gnode * gscale)}
-Cla rfa 0 {cnode}
-Rlb rfb 0 {1 / (gnode * gscale)}
-Clb rfb 0 {cnode}
+Rla rfa vss_die {1 / (gnode * gscale)}
+Cla rfa vss_die {cnode}
+Rlb rfb vss_die {1 / (gnode * gscale)}
+Clb rfb vss_die {cnode}
 
-Xrf port rfa okemix_board_rf
-Xtnet rfa rfb 0 okemix_tnet
+* The whole die VSS return stays, so the pad sees the same input loop as in conv.
+Vdd vdd 0 {vdd}
+Xrf port rfa vss_die okemix_board_rf
+Xsupply vdd vdd_die vss_die okemix_board_supply
+Xtnet rfa rfb vss_die okemix_tnet lw_ct={ct_strap} lw_cb={cb_strap} kcoil={coil_k}
 
-.save v(port) v(rfa) v(rfb) v(xrf.emf)
+.save v(port) v(rfa) v(rfb) v(vss_die) v(xrf.emf)
 
 .control
 set num_threads=1
@@ -32,7 +42,7 @@ foreach scale 0.85 1.0 1.15
   alterparam gscale = $scale
   reset
   ac lin 20 2.5e9 2.69e9
-  let ratio = v(rfb) / v(rfa)
+  let ratio = (v(rfb) - v(vss_die)) / (v(rfa) - v(vss_die))
   let amp = vecmax(abs(db(ratio)))
   let phase = vecmax(abs(180 - abs(ph(ratio) * 180 / 3.14159265358979)))
   let s11 = vecmax(db((2 * v(port) - v(xrf.emf)) / v(xrf.emf)))

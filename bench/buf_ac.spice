@@ -1,4 +1,4 @@
-OKEMIX output buffer gain into the IF load
+OKEMIX output buffer gain into the IF load, behind the output pads
 .include spice/okemix.spice
 .include bench/board.spice
 
@@ -22,9 +22,9 @@ Rsp srcp ifp {rside}
 Rsn srcn ifn {rside}
 
 Xdut ifp ifn outp outn nb vbuf 0 okemix_buf
-Xload outp outn okemix_board_load
+Xload outp outn loadp loadn 0 okemix_board_load
 
-.save v(ifp) v(ifn) v(outp) v(outn) i(vbuf)
+.save v(ifp) v(ifn) v(outp) v(outn) v(loadp) v(loadn) i(vbuf)
 + @m.xdut.xmfp.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xmfp.msky130_fd_pr__nfet_01v8_lvt[gds]
 + @m.xdut.xmfp.msky130_fd_pr__nfet_01v8_lvt[gmbs] @m.xdut.xmfn.msky130_fd_pr__nfet_01v8_lvt[gm]
 
@@ -52,7 +52,7 @@ echo "buf_vds_v = $&buf_vds_v"
 
 * GAIN AT THE IF
 ac lin 1 374e6 374e6
-let gain = (v(outp) - v(outn)) / (v(ifp) - v(ifn))
+let gain = (v(loadp) - v(loadn)) / (v(ifp) - v(ifn))
 let buf_gain_db = db(gain)
 let buf_phase_deg = 180 / 3.14159265 * phase(gain)
 echo "buf_gain_db = $&buf_gain_db"

@@ -10,12 +10,12 @@ OKEMIX conversion, linear then gain mode
 .param tmode = 96n
 
 Vdd vdd 0 {vdd}
-Xboard vdd port rfa lop lon ib mode ifp ifn outp outn okemix_board
-Xdut vdd 0 ib mode lop lon rfa ifp ifn outp outn okemix
+Xboard vdd vdd_die vss_die rfa lop lon ib mode ifp ifn outp_die outn_die port outp outn okemix_board
+Xdut vdd_die vss_die ib mode lop lon rfa ifp ifn outp_die outn_die okemix
 
 * Windows of 20 IF cycles (53.5 ns): linear 40 to 93.5 ns, gain 135 to 188.5 ns.
 .tran 10p 190n 0 10p
-.save v(port) v(xboard.xrf.emf) v(rfa) v(xdut.rfb) v(outp) v(outn) v(vdd) i(vdd)
+.save v(port) v(xboard.xrf.emf) v(rfa) v(xdut.rfb) v(vss_die) v(outp) v(outn) v(vdd) i(vdd)
 .options reltol=1e-4
 
 .control
@@ -23,6 +23,6 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata conv.txt v(port) v(xboard.xrf.emf) v(rfa) v(xdut.rfb) v(outp) v(outn) v(vdd) i(vdd)
+wrdata conv.txt v(port) v(xboard.xrf.emf) v(rfa) v(xdut.rfb) v(vss_die) v(outp) v(outn) v(vdd) i(vdd)
 .endc
 .end

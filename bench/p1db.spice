@@ -10,8 +10,8 @@ OKEMIX input compression, linear mode, one RF level
 .param tmode = 1
 
 Vdd vdd 0 {vdd}
-Xboard vdd port rfa lop lon ib mode ifp ifn outp outn okemix_board
-Xdut vdd 0 ib mode lop lon rfa ifp ifn outp outn okemix
+Xboard vdd vdd_die vss_die rfa lop lon ib mode ifp ifn outp_die outn_die port outp outn okemix_board
+Xdut vdd_die vss_die ib mode lop lon rfa ifp ifn outp_die outn_die okemix
 
 * One window of 20 IF cycles (53.5 ns) from 40 ns, as in conv.
 .tran 10p 94n 0 10p

@@ -10,17 +10,17 @@ OKEMIX quad pair and tail currents at -15 dBm, linear mode
 .param tmode = 1u
 
 Vdd vdd 0 {vdd}
-Xboard vdd port rfa lop lon ib mode ifp ifn outp outn okemix_board
+Xboard vdd vdd_die vss_die rfa lop lon ib mode ifp ifn outp outn port loadp loadn okemix_board
 
 * MIXER FROM THE LEAF CELLS
 * This is the okemix netlist opened up, so that 0 V ammeters can sit between
 * each quad source pin and its source node and at each tail drain. It must be
 * kept in step with spice/okemix.spice when the top level changes.
-Xtnet rfa rfb 0 okemix_tnet
-Xbias ib nb tail_a tail_b 0 okemix_bias
-Xquad lop_w lon_w quad_a quad_b ifp ifn vdd 0 okemix_quad
-Xtank ifp ifn mode vdd 0 okemix_tank
-Xbuf ifp ifn outp outn nb vdd 0 okemix_buf
+Xtnet rfa rfb vss_die okemix_tnet
+Xbias ib nb tail_a tail_b vss_die okemix_bias
+Xquad lop_w lon_w quad_a quad_b ifp ifn vdd_die vss_die okemix_quad
+Xtank ifp ifn mode vdd_die vss_die okemix_tank
+Xbuf ifp ifn outp outn nb vdd_die vss_die okemix_buf
 
 Vpair_a quad_a rfa 0
 Vpair_b quad_b rfb 0
@@ -31,20 +31,31 @@ Rw_ta sa_t rfa 0.2
 Rw_tb sb_t rfb 0.2
 Rw_lop lop lop_w 1
 Rw_lon lon lon_w 1
-Cw_lop lop_w 0 20f
-Cw_lon lon_w 0 20f
-Cw_ifp ifp 0 40f
-Cw_ifn ifn 0 40f
-Cw_outp outp 0 30f
-Cw_outn outn 0 30f
-Cw_nb nb 0 20f
+Cw_lop lop_w vss_die 20f
+Cw_lon lon_w vss_die 20f
+Cw_ifp ifp vss_die 40f
+Cw_ifn ifn vss_die 40f
+Cw_outp outp vss_die 30f
+Cw_outn outn vss_die 30f
+Cw_nb nb vss_die 20f
+
+* KNEE OF THE TAIL SINKS
+* A second okemix_bias, fed like the first, with both tail drains on one swept
+* source. Its knee stands in for the sinks' saturation voltage, so the headroom
+* needs no device names and works on the extracted cell too.
+Xib_knee vdd ib_knee okemix_board_bias
+Xbias_knee ib_knee nb_knee knee_a knee_b vss_die okemix_bias
+Cw_nb_knee nb_knee vss_die 20f
+Vknee knee vss_die dc 0.5
+Vknee_a knee knee_a 0
+Vknee_b knee knee_b 0
 
 * RUN
 * Only 60 to 120 ns is kept (about 130 LO cycles). The pair minimum is steady
 * to within 2% from 20 ns on.
 .tran 10p 120n 60n 10p
-.save i(vpair_a) i(vpair_b) i(vtail_a) i(vtail_b) v(tail_a) v(tail_b)
-+ @m.xbias.xmta.msky130_fd_pr__nfet_01v8[vdsat] @m.xbias.xmtb.msky130_fd_pr__nfet_01v8[vdsat]
+.save i(vpair_a) i(vpair_b) i(vtail_a) i(vtail_b) v(tail_a) v(tail_b) v(vss_die)
++ v(knee) i(vknee_a) i(vknee_b)
 .options reltol=1e-4
 
 .control
@@ -65,11 +76,31 @@ let tail_a_ma = 1e3 * mean(i(vtail_a))
 let tail_b_ma = 1e3 * mean(i(vtail_b))
 let source_a_v = mean(v(tail_a))
 let source_b_v = mean(v(tail_b))
-let headroom_a = v(tail_a) - @m.xbias.xmta.msky130_fd_pr__nfet_01v8[vdsat]
-let headroom_b = v(tail_b) - @m.xbias.xmtb.msky130_fd_pr__nfet_01v8[vdsat]
-let sink_headroom_a_v = vecmin(headroom_a)
-let sink_headroom_b_v = vecmin(headroom_b)
+let drain_a = v(tail_a) - v(vss_die)
+let drain_b = v(tail_b) - v(vss_die)
+let drain_a_min_v = vecmin(drain_a)
+let drain_b_min_v = vecmin(drain_b)
 print pair_a_min_ma pair_b_min_ma pair_min_ma tail_a_ma tail_b_ma
-print source_a_v source_b_v sink_headroom_a_v sink_headroom_b_v
+print source_a_v source_b_v drain_a_min_v drain_b_min_v
+set drain_a_min = "$&drain_a_min_v"
+set drain_b_min = "$&drain_b_min_v"
+
+* KNEE
+* The saturation line is fitted from 0.4 to 0.6 V, so channel-length modulation
+* is not counted as loss. The knee is where the sink falls 8% below that line,
+* which sits 3 to 14 mV above the model's vdsat at the three corners.
+dc vknee 0 0.8 2m
+let drain = v(knee)
+let sink_a = i(vknee_a)
+let sink_b = i(vknee_b)
+let slope_a = (sink_a[300] - sink_a[200]) / (drain[300] - drain[200])
+let slope_b = (sink_b[300] - sink_b[200]) / (drain[300] - drain[200])
+let short_a = sink_a / (sink_a[300] + slope_a * (drain - drain[300]))
+let short_b = sink_b / (sink_b[300] + slope_b * (drain - drain[300]))
+meas dc knee_a_v when short_a=0.92 rise=1
+meas dc knee_b_v when short_b=0.92 rise=1
+let sink_headroom_a_v = $drain_a_min - knee_a_v
+let sink_headroom_b_v = $drain_b_min - knee_b_v
+print sink_headroom_a_v sink_headroom_b_v
 .endc
 .end

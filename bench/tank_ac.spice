@@ -8,7 +8,7 @@ OKEMIX IF tank per-side impedance, linear then gain mode
 .param tmode = 1
 
 Vdd vdd 0 {vdd}
-Xif ifp ifn vdd okemix_board_ifcoils
+Xif ifp ifn vdd 0 okemix_board_ifcoils
 Xmode mode okemix_board_mode
 Xdut ifp ifn mode vdd 0 okemix_tank
 

@@ -11,7 +11,7 @@ from okemix.sparam import s11_db
 FIF = 374e6
 WINDOW = 20 / FIF
 WINDOWS = {"lin": 40e-9, "gain": 135e-9}  # window starts, as timed in bench/conv.spice
-COLUMNS = ["time", "v(port)", "v(xboard.xrf.emf)", "v(rfa)", "v(xdut.rfb)",
+COLUMNS = ["time", "v(port)", "v(xboard.xrf.emf)", "v(rfa)", "v(xdut.rfb)", "v(vss_die)",
            "v(outp)", "v(outn)", "v(vdd)", "i(vdd)"]
 SOURCE_OHM = 50.0
 
@@ -40,8 +40,10 @@ def worst_magnitude(values):
 def mode_figures(data, frf, start):
     stop = start + WINDOW
     t = data["time"]
-    v_rfa = tone(t, data["v(rfa)"], frf, start, stop)
-    v_rfb = tone(t, data["v(xdut.rfb)"], frf, start, stop)
+    # source nodes against die VSS, which moves on its bond wires
+    die_vss = data["v(vss_die)"]
+    v_rfa = tone(t, data["v(rfa)"] - die_vss, frf, start, stop)
+    v_rfb = tone(t, data["v(xdut.rfb)"] - die_vss, frf, start, stop)
     out = data["v(outp)"] - data["v(outn)"]
     v_if = tone(t, out, FIF, start, stop)
     v_port = tone(t, data["v(port)"], frf, start, stop)
@@ -52,6 +54,7 @@ def mode_figures(data, frf, start):
     amp, phase = balun_error(v_rfa, v_rfb)
     inside = (t >= start) & (t <= stop)
     power = -np.mean(data["v(vdd)"][inside] * data["i(vdd)"][inside])
+    offset = np.mean(out[inside])
     return {
         "cg_db": db(v_if / v_rfa),
         "s11_db": s11_db(frf, z_in, SOURCE_OHM),
@@ -59,6 +62,7 @@ def mode_figures(data, frf, start):
         "balun_amp": amp,
         "balun_phase": phase,
         "p_mw": power * 1e3,
+        "offset_mv": offset * 1e3,
     }
 
 
@@ -82,6 +86,8 @@ def figures(data, frf):
         "balun_amp_signed_db": amp,
         "balun_phase_signed_deg": phase,
         "p_lin_mw": lin["p_mw"],
+        "if_offset_lin_mv": lin["offset_mv"],
+        "if_offset_gain_mv": gain["offset_mv"],
         "p_gain_mw": gain["p_mw"],
     }
 

@@ -5,22 +5,29 @@
 .include okemix_tank.spice
 .include okemix_buf.spice
 
-.subckt okemix_tnet rfa rfb vss
-Xtcap rfm_c rfb vss okemix_tcap
+.subckt okemix_tnet rfa rfb vss lw_ct=50p lw_cb=20p kcoil=0
+Xtcap rfa rfm_c rfb_c vss okemix_tcap
 
 * ON-DIE BALUN COILS
 * The kit has no inductor device and Magic extracts none, so the two spirals
-* beside the core stay lumped here.
+* beside the core stay lumped here, with their coupling.
 Lt1 rfa lt1_r 0.65n                         $ sized with CT and CB over the cap corners
 Rt1 lt1_r rfm 1.062                        $ Q 10 at 2.6 GHz
 Lt2 rfm lt2_r 0.65n                         $ equal to Lt1
 Rt2 lt2_r rfb 1.062                        $ Q 10 at 2.6 GHz
+Kt Lt1 Lt2 {kcoil}
+
+* STRAPS TO CT AND CB
+* CT is only about 7 ohm at 2.6 GHz. Magic extracts no inductance, so the
+* drawn straps are held here by their estimates (doc/layout.md). The CT star
+* estimates to under 10 pH and is held at 50 pH. The CB feed estimates to
+* about 10 pH and is held at 20 pH.
+Lw_ct rfm rfm_w {lw_ct}
+Rw_ct rfm_w rfm_c 0.1
+Lw_cb rfb rfb_w {lw_cb}
+Rw_cb rfb_w rfb_c 0.05
 
 * WIRE ESTIMATES
-* CT is only about 7 ohm at 2.6 GHz, so the junction-to-CT run must stay short
-* and wide. 0.3 nH here gives 5.4 dB and 88 degrees in balun_ac at tt.
-Lw_ct rfm rfm_w 50p
-Rw_ct rfm_w rfm_c 0.1
 Cw_rfa rfa vss 60f
 Cw_rfm rfm vss 30f
 Cw_rfb rfb vss 60f

@@ -1,7 +1,17 @@
 * okemix_tcap
-.subckt okemix_tcap rfm rfb vss
-* CT, 11 units of 20 um, 8.9 pF at nominal cap
-* CT and CB set for the least balun error and S11 from cap low to cap high
+.subckt okemix_tcap rfa rfm rfb vss
+* CA, 4 units of 20 um, 3.2 pF at nominal cap
+* Resonates most of the pad's inductive susceptance, so the pad reads about
+* 20 ohm instead of 5 + j10 and the match is far less sensitive to the input loop.
+XCA1 rfa vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCA2 rfa vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCA3 rfa vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCA4 rfa vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* CT, two halves of 5 units of 20 um, 8.1 pF at nominal cap
+* One unit under the least-error value, because it then holds the balun from
+* 50 to 100 pH of strap between the coil junction and CT. Each half is fed from
+* the star at the coil junction.
 XCT1 rfm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCT2 rfm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCT3 rfm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -12,7 +22,6 @@ XCT7 rfm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCT8 rfm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCT9 rfm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCT10 rfm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XCT11 rfm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * CB, 8 units of 20 um, 6.5 pF at nominal cap
 XCB1 rfb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20

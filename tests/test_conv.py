@@ -17,7 +17,7 @@ def by_mode(time, linear, gain):
 
 def synthetic(path, gain_lin=2.0, gain_gain=4.0, z_lin=100.0, z_gain=200.0,
               amp_lin_db=0.0, amp_gain_db=0.0, phase_lin=0.0, phase_gain=0.0,
-              spur=0.1, swap_rfb=False, current=5e-3):
+              spur=0.1, swap_rfb=False, current=5e-3, bounce=0.0, offset=0.0):
     """A conv run with known figures in each mode."""
     time = np.arange(0, STOP, STEP)
     w_rf = 2 * np.pi * FRF * time
@@ -32,11 +32,14 @@ def synthetic(path, gain_lin=2.0, gain_gain=4.0, z_lin=100.0, z_gain=200.0,
     rfb = 0.4 - rfa_amp * ratio * np.cos(w_rf + 0.3 + phase)
     if swap_rfb:
         rfb = rfa.copy()
+    die_vss = bounce * np.cos(w_rf - 1.1)
+    rfa += die_vss
+    rfb += die_vss
     out = by_mode(time, gain_lin, gain_gain) * rfa_amp * np.cos(w_if + 1.0)
     out += spur * by_mode(time, gain_lin, gain_gain) * rfa_amp * np.cos(3 * w_if)
     columns = {
         "time": time, "v(port)": port, "v(xboard.xrf.emf)": emf, "v(rfa)": rfa,
-        "v(xdut.rfb)": rfb, "v(outp)": 0.6 + out / 2, "v(outn)": 0.6 - out / 2,
+        "v(xdut.rfb)": rfb, "v(vss_die)": die_vss, "v(outp)": 0.6 + offset + out / 2, "v(outn)": 0.6 - out / 2,
         "v(vdd)": np.full_like(time, 1.2), "i(vdd)": np.full_like(time, -current),
     }
     return write_wrdata(path, columns)
@@ -99,6 +102,21 @@ def test_balun_phase_reads_180_off_with_source_b_in_phase(tmp_path):
     swapped = run(synthetic(tmp_path / "b.txt", swap_rfb=True))
     assert good["balun_phase_err_deg"] == pytest.approx(0.0, abs=0.1)
     assert swapped["balun_phase_err_deg"] == pytest.approx(180.0, abs=0.1)
+
+
+def test_output_offset_in_both_signs(tmp_path):
+    up = run(synthetic(tmp_path / "a.txt", offset=0.004))
+    down = run(synthetic(tmp_path / "b.txt", offset=-0.002))
+    assert up["if_offset_lin_mv"] == pytest.approx(4.0, abs=0.05)
+    assert up["if_offset_gain_mv"] == pytest.approx(4.0, abs=0.05)
+    assert down["if_offset_lin_mv"] == pytest.approx(-2.0, abs=0.05)
+
+
+def test_source_nodes_read_against_die_vss(tmp_path):
+    still = run(synthetic(tmp_path / "a.txt"))
+    moving = run(synthetic(tmp_path / "b.txt", bounce=0.003))
+    for name in ["cg_lin_db", "balun_amp_err_db", "balun_phase_err_deg"]:
+        assert moving[name] == pytest.approx(still[name], abs=0.02)
 
 
 def test_balun_error_of_swapped_nodes():
