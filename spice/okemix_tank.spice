@@ -1,14 +1,17 @@
 * okemix_tank
 .subckt okemix_tank ifp ifn mode vdd vss
 * TANK CAPACITORS
-* Sized with the quad drains, buffer gate and wiring on the node, so the tank alone
-* resonates near 378 MHz and the loaded node at 374 MHz.
-XCp ifp vss sky130_fd_pr__cap_mim_m3_1 w=50.8 l=50.8
-XCn ifn vss sky130_fd_pr__cap_mim_m3_1 w=50.8 l=50.8
+* Sized with the IF pad, its ESD and bond wire, the quad drains, buffer gate and
+* wiring on the node. The tank alone resonates near 381 MHz at tt, a little high,
+* so the gain mode at cap high (ss_cold, about 362 MHz) keeps its step.
+XCp ifp vss sky130_fd_pr__cap_mim_m3_1 w=46.5 l=46.5
+XCn ifn vss sky130_fd_pr__cap_mim_m3_1 w=46.5 l=46.5
 
 * LINEAR PAIR
-XRlp ifp xlp vss sky130_fd_pr__res_high_po w=5.73 l=1.2 $ 141 ohm, for 125 ohm a side with the coil and quad across it
-XRln ifn xln vss sky130_fd_pr__res_high_po w=5.73 l=1.2 $ 141 ohm
+* Below the 125 ohm of the plan, to buy the gain step 1 dB of margin from the
+* linear gain's margin. The tank alone reads at least 100 ohm a side at ff_hot.
+XRlp ifp xlp vss sky130_fd_pr__res_high_po w=5.73 l=0.9 $ 124 ohm, for about 110 ohm a side in circuit
+XRln ifn xln vss sky130_fd_pr__res_high_po w=5.73 l=0.9 $ 124 ohm
 XMl xlp mode xln vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 $ 18 ohm on at tt, 38 ohm at ss_cold
 
 * GAIN PAIR
