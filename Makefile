@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv gmid test signoff check mixer clean
+.PHONY: all venv gmid gds images devices test signoff check mixer crossings clean
 
 all: gmid
 
@@ -17,18 +17,49 @@ gmid: build/gmid/nfet_01v8_tt.csv
 build/gmid/nfet_01v8_tt.csv: okemix/gmid.py okemix/kit.py .venv/installed
 	$(PYTHON) -m okemix.gmid --out build/gmid
 
+# DRAWN CELLS
+DRAWN := okemix_tcap okemix_bias okemix_quad okemix_tank
+
+gds: venv
+	$(PYTHON) layout/okemix_layout.py $(DRAWN)
+
+# Each device function of the layout script alone, outside CI
+devices: venv
+	$(PYTHON) layout/devices/device_cells.py
+	signoff run layout/devices/devices.toml --only drc,lvs
+
+# The PNG files in doc/img are committed; this remakes them from the GDS.
+images: gds
+	$${PYTHON_EXE:-python3} layout/render.py $(DRAWN)
+
 test: venv
 	$(PYTHON) -m pytest -q tests
 
 mixer: gmid
 	signoff sim signoff/okemix.toml conv --corner tt
 
-signoff: gmid
+signoff: gmid gds
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 check: test signoff
+
+# Each block's shortest bench and the whole mixer at the crossings of the
+# ranges, outside CI. doc/crossings.md records the figures.
+CROSSINGS := ff_hot_lowv ss_lowrc_cold ss_lowrc_hot ff_highrc_cold ff_highrc_hot ff_highrc_hot_lowv ss_hot
+CROSSING_BENCHES := balun_ac tank_ac buf_ac quad_tail conv
+
+crossings: gmid
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    echo "signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0"; \
+	    signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 \
+	        > build/crossings/$$corner.$$bench.log 2>&1 || echo "missed or failed: $$corner $$bench"; \
+	    cp build/signoff/crossings.sim.$$bench/spec/values.csv build/crossings/$$corner.$$bench.csv; \
+	done; done
+	$(PYTHON) -m okemix.crossings build/crossings > build/crossings/table.md
+	@echo "wrote build/crossings/table.md"
 
 clean:
 	rm -rf build
