@@ -801,15 +801,15 @@ CELLS = {
 }
 
 
-def main(names):
+def main(names, cells=CELLS):
     out = Path(__file__).resolve().parent.parent / "build" / "gds"
     out.mkdir(parents=True, exist_ok=True)
-    for name in names or CELLS:
-        if name not in CELLS:
+    for name in names or cells:
+        if name not in cells:
             raise SystemExit(f"error: no cell {name}")
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         cell = library.new_cell(name)
-        CELLS[name](cell)
+        cells[name](cell)
         library.write_gds(out / f"{name}.gds")
         print(out / f"{name}.gds")
 

@@ -1,10 +1,8 @@
 import sys
 from pathlib import Path
 
-import gdstk
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from okemix_layout import TAP, box, label, mim, mos, res_high_po, strap, tap, via_stack  # noqa: E402
+from okemix_layout import TAP, box, label, main, mim, mos, res_high_po, strap, tap, via_stack  # noqa: E402
 
 
 def check_mos(kind, w, l, nf):
@@ -86,16 +84,5 @@ DEVICE_CHECKS = {
 
 
 
-def main(names):
-    out = Path(__file__).resolve().parents[2] / "build" / "gds"
-    out.mkdir(parents=True, exist_ok=True)
-    for name in names or DEVICE_CHECKS:
-        library = gdstk.Library(unit=1e-6, precision=1e-9)
-        cell = library.new_cell(name)
-        DEVICE_CHECKS[name](cell)
-        library.write_gds(out / f"{name}.gds")
-        print(out / f"{name}.gds")
-
-
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    main(sys.argv[1:], DEVICE_CHECKS)
