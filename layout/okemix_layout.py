@@ -630,7 +630,7 @@ def okemix_quad(cell):
 
 
 # OKEMIX TANK
-TANK_CAP = 46.5                 # MIM side, w = l = 46.5
+TANK_CAP = 45.5                 # MIM side, w = l = 45.5
 TANK_CAP_INNER = -19.5          # left MIM's capm edge nearest the axis
 TANK_CAP_Y = 1.5                # MIM capm bottom
 TANK_RING = 1.0                 # ptap strip width

@@ -4,8 +4,8 @@
 * Sized with the IF pad, its ESD and bond wire, the quad drains, buffer gate and
 * wiring on the node. The tank alone resonates near 381 MHz at tt, a little high,
 * so the gain mode at cap high (ss_cold, about 362 MHz) keeps its step.
-XCp ifp vss sky130_fd_pr__cap_mim_m3_1 w=46.5 l=46.5
-XCn ifn vss sky130_fd_pr__cap_mim_m3_1 w=46.5 l=46.5
+XCp ifp vss sky130_fd_pr__cap_mim_m3_1 w=45.5 l=45.5
+XCn ifn vss sky130_fd_pr__cap_mim_m3_1 w=45.5 l=45.5
 
 * LINEAR PAIR
 * Below the 125 ohm of the plan, to buy the gain step 1 dB of margin from the
