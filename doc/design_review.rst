@@ -4,9 +4,10 @@ Design review of the plan
 The plan was reviewed before design work by working concrete cases through it at
 the worst corner with real loads. Each finding below is kept with the fix taken
 and the test or run that covers it. Figures in a failing case are hand
-calculations of the review unless a run is named. Figures from our runs are from
-the schematic and name the run. A finding whose test belongs to a later part
-says so.
+calculations of the review unless a run is named. Figures from our runs name the
+run and say whether the drawn cells were extracted. R12 to R15 come from a review
+of the first cut, whose failing cases were simulated on the schematic. A finding
+whose test belongs to a later part says so.
 
 .. list-table::
    :header-rows: 1
@@ -109,3 +110,67 @@ says so.
        to CT is estimated at 50 pH and 0.1 ohm and must be drawn short and wide.
      - balun_ac at every corner (own rows tnet_amp, tnet_phase and tnet_s11),
        which holds the T-network with its wire estimate. conv at every corner.
+   * - R12
+     - Every bench tied die VSS to board ground. With 0.5 nH from die VSS to
+       board ground, S11 read -6.0 dB at tt and 2.6 GHz, and the pad and
+       source-node voltages taken against board ground gave several dB and
+       tens of degrees of false balun error.
+     - blocks s11 on silicon
+     - The board model carries the pad plan of the README: the RF wire between
+       two ground wires at 100 um pitch, a supply group of two VSS and two VDD
+       wires, and the IF, output and LO pads with their wires and ESD, every
+       wire 1 nH with the mutuals of its neighbours. Die VDD and die VSS are
+       nets of their own, and conv takes RFA and RFB against die VSS. The pad
+       of about 5 + j10 ohm was too low for a match that holds over the loop,
+       so four MIM units (CA) at RFA raise it to about 20 ohm, and the match
+       is a high-pass L (1.7 pF at the pad, 2.2 nH at the port). No decoupling was added: die VDD carries
+       2.5 mV at 2fLO against die VSS, and 10 pF across the die supply moved
+       cg_lin by 0.02 dB and S11 by 0.5 dB in conv at tt (schematic), while a
+       MIM of that size would resonate with the 0.6 nH supply loop near the LO.
+     - Own rows s11_loop and cg_lin_loop on conv, at every corner and across the
+       band, with the RF wire 0.2 nH above and below its estimate. On the
+       extracted cells S11 reads at worst -16.2, -11.5 and -11.6 dB and the
+       linear gain at least 5.68, 7.23 and 3.75 dB at tt, ss_cold and ff_hot
+       (`make check` of this revision).
+   * - R13
+     - CT is about 7 ohm at 2.6 GHz and Magic extracts no inductance. 100 pH
+       between the coil junction and CT gave 22.5 degrees at ss_cold, and
+       50 pH in series with CB or a coil coupling of -0.05 gave 12.2 degrees.
+     - blocks balun_phase on silicon
+     - CT is drawn as two halves of five units that meet only at a star on the
+       cell edge, where the coil junction lands, on one met3 plane that is also
+       the local VSS of CB, CA and the tails. The straps are estimated by the
+       bar formula of doc/layout.md: 8.5 pH to CT (held at 50 pH) and 12 pH to
+       CB (held at 20 pH). CT went from eleven units to ten, which centres the
+       network for 17 to about 65 pH. 100 pH still fails on the extracted tcap
+       (20.7 degrees at ss_cold), and no LT, CT and CB from 0.65 to 0.95 nH held
+       both 50 and 100 pH in a sweep, so the star must stay as drawn.
+     - Own rows on balun_ac at every corner: CT strap at 17 and 67 pH (twice the
+       estimate, and the held value plus twice the estimate), CB strap at
+       40 pH, coil coupling of -0.05 and +0.05. On the extracted tcap the worst
+       of these reads 1.63 dB and 13.7 degrees (ff_hot, 17 pH) in `make check`
+       of this revision.
+   * - R14
+     - The gain step read 4.58 dB at ss_cold with no IF pads in the board, and
+       the pads take more.
+     - costs gain_step margin
+     - The IF pads (0.3 pF with ESD) and wires (1 nH) are in the board. The
+       tank capacitors went to 45.5 um and the linear resistors to 124 ohm,
+       paid from the linear gain's margin. The loaded gain-mode Q with the quad
+       at rest reads 3.07 at ss_cold (tank_loaded_ac, extracted), over the aim of 3,
+       and stays in signoff/pending as an attempt.
+     - Own row gain_step_margin (at least 5 dB) on conv at every corner and
+       across the band, extracted: at least 5.64 dB (ff_hot) in `make check` of
+       this revision. The crossings are in doc/crossings.md.
+   * - R15
+     - quad_tail read the tail sinks' vdsat by device name, which extraction
+       renumbers.
+     - blocks the headroom rows after drawing
+     - quad_tail holds a second okemix_bias, fed like the first, whose tail
+       drains are swept in the same run. The knee is where a sink falls 8%
+       below its saturation line (fitted from 0.4 to 0.6 V), 9 to 19 mV above
+       the model's vdsat at the three corners. buf_ac still reads the
+       follower's gm and gds by name, because the buffer stays schematic.
+     - quad_tail on the extracted bias cell at every corner (own rows
+       tail_headroom_a and tail_headroom_b): at least 65 mV at ss_cold in
+       `make check` of this revision.

@@ -5,23 +5,23 @@ OKEMIX is a low-voltage downconversion mixer, a hard IP macro for a SKY130 recei
 There is no transconductance pair. The RF pad is the source node of one half of an NMOS switching quad, and a passive L-C-L T-network drives the source node of the other half in antiphase. The stack from VDD to ground is one switch and one current sink, with an inductive IF load that drops no DC voltage, and this is what lets the mixer run from 1.08 V.
 
 ```
-          board            |                           die
-                           |
- 50 ohm --[ L match ]------+-- RFA ---------+------------- SA    quad    IFP --+-- buffer -- OUTP --> 1k || 2p
- RF port  Csh 2.9p at port |                |                   (4 nfet)       |   (2 SF)
-          Cser 9p at pad   |           LT 0.65n (Q 10)    LOP -||- gates      tank with
-                           |                |             LON -||- R to VDD   MODE switches
-                           |               RFM --- CT 8.9p to VSS              |
-                           |                |                           IFN ---+-- buffer -- OUTN --> 1k || 2p
-                           |           LT 0.65n (Q 10)
-                           |                |
-                           |               RFB --+-------- SB
-                           |                     CB 6.5p to VSS
-                           |
- IF coils 33n (Q 20), IFP and IFN to VDD     IB --> bias mirror --> tail sinks at SA and SB, buffer sinks
+          board              |                           die
+                             |
+ 50 ohm --[ high-pass L ]--- bond -- RFA ----+--------------- SA    quad    IFP --+-- buffer -- OUTP --> 1k || 2p
+ RF port  Lsh 2.2n at port   |          |    |                     (4 nfet)       |   (2 SF)
+          Cser 1.7p at pad   |   CA 3.2p to VSS   LT 0.65n (Q 10)  LOP -||- gates  tank with
+                             |               |                     LON -||- R to VDD  MODE switches
+                             |              RFM --- CT 8.1p to VSS, two halves     |
+                             |               |                               IFN --+-- buffer -- OUTN --> 1k || 2p
+                             |          LT 0.65n (Q 10)
+                             |               |
+                             |              RFB --+------------- SB
+                             |                    CB 6.5p to VSS
+                             |
+ IF coils 33n (Q 20) from VDD, behind the IF pads    IB --> bias mirror --> tail sinks at SA and SB, buffer sinks
 ```
 
-The two balun coils are spirals on the die beside the core, modelled lumped at Q 10, and RFM and RFB are internal nets. CT is only about 7 ohm at 2.6 GHz, so the short wire from the coil junction to CT is part of the design (50 pH and 0.1 ohm estimated). The RF bond wire (1 nH) and pad (100 fF) are estimates in the board model, and the match holds -8 dB only within about 0.1 nH of that bond wire. The supply and ground bond wires are not modelled yet.
+The two balun coils are spirals on the die beside the core, modelled lumped at Q 10, and RFM and RFB are internal nets. CT is only about 7 ohm at 2.6 GHz, so the strap from the coil junction to CT is part of the design. It is drawn as a star into two halves of CT, estimated at 8.5 pH from its geometry and held at 50 pH in the netlist (doc/layout.md). CA at the pad raises the pad to about 20 ohm, so the fixed match holds over the bond-wire uncertainty.
 
 ## Pins
 
@@ -35,63 +35,100 @@ The two balun coils are spirals on the die beside the core, modelled lumped at Q
 | IFP, IFN | inout | VDD | tank nodes, to the off-chip IF coils |
 | OUTP, OUTN | output | VDD less one VGS | buffered IF, DC-coupled into the next stage |
 
+## Pad plan and package
+
+The board model (bench/board.spice) holds the package as estimates. Every bond wire is 1 nH and 0.1 ohm (about 1 mm), and neighbours at 100 um pitch couple through M = 0.2 nH/mm x l x (ln(2l/d) - 1 + d/l), which gives k = 0.42 at 100 um, 0.30 at 200 um and 0.24 at 300 um. Die VDD and die VSS are nets of their own, joined to the board only through their wires, and every bench takes the pad and source-node voltages against die VSS.
+
+| Pad group | Order at 100 um pitch | Wires | What the model holds |
+|:--|:--|--:|:--|
+| RF | VSS, RFA, VSS | 3 | RFA with its two ground neighbours, so the input loop is about 0.8 nH by hand |
+| Supply | VSS, VDD, VDD, VSS | 4 | with the mutuals inside the group |
+| LO | LOP, LON | 2 | 100 fF of pad and 200 fF of ESD a pad, behind the 50 ohm source |
+| IF | IFP, IFN | 2 | pad and ESD as above, in series with the off-chip coils |
+| Output | OUTP, OUTN | 2 | pad and ESD as above, to the next stage on the board |
+| Bias and mode | IB, MODE | 2 | DC only, not modelled |
+
+RFA has its 100 fF pad and no ESD in the model. The own rows s11_loop and cg_lin_loop hold S11 and the linear gain with the RF wire 0.2 nH above and below its estimate. No on-die decoupling was added, because no figure needs it (design review R12).
+
 ## Results
 
-Every figure below is from the schematic transistors with estimated wire loads. None is from the model or an extracted layout yet. They come from `signoff run signoff/okemix.toml` on this revision (verdict SIGNOFF OPEN, with only the model row open). The worst value over 2.5, 2.6 and 2.69 GHz is given where a row covers the band.
+The figures come from two runs of this revision. Extraction is `make check` (`signoff run signoff/okemix.toml`, verdict SIGNOFF OPEN with only model_agree and tank_gain_q_loaded open), with okemix_tcap, okemix_bias, okemix_quad and okemix_tank extracted by Magic (capacitance only) and the buffer from its schematic. Schematic is `signoff sim signoff/okemix.toml BENCH --corner CORNER --schematic` for each bench. The worst value over 2.5, 2.6 and 2.69 GHz is given where a row covers the band. No figure comes from the model yet.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|:--|:--|--:|--:|--:|
-| Linear-mode conversion gain (dB) | at least 0 | 6.63 | 8.00 | 4.66 |
-| Gain step, gain mode over linear (dB) | at least 4 | 5.09 | 4.58 | 4.84 |
-| Input 1 dB compression, linear mode (dBm) | at least -15 | -2.61 | -3.03 | -2.24 |
-| Balun amplitude error (dB) | at most 2 | 0.94 | 0.94 | 0.87 |
-| Balun phase error (deg) | at most 15 | 5.6 | 10.2 | 10.5 |
-| Input S11, both modes (dB) | at most -8 | -16.0 | -13.4 | -13.7 |
-| LO leakage at the RF port, worst of 16 samples (dBm) | at most -45 | -49.8 | | |
-| Linear-mode supply power (mW) | at most 12 | 8.85 | | |
-| IF tone over the largest other output line (dB) | at least 10 | 20.9 | 23.4 | 18.4 |
-| Model gain against transistors (dB) | at most 1 | not built | | |
-| IIP3 from the model (dBm, stretch) | at least -3 | not built | | |
-| SSB noise figure estimate (dB, stretch) | at most 18 | not built | | |
+| Row | Limit | tt schematic | tt extraction | ss_cold schematic | ss_cold extraction | ff_hot schematic | ff_hot extraction |
+|:--|:--|--:|--:|--:|--:|--:|--:|
+| IF tone over the largest other output line (dB) | at least 10 | 18.3 | 20.0 | 22.3 | 23.3 | 14.7 | 16.8 |
+| Linear-mode conversion gain (dB) | at least 0 | 5.72 | 5.68 | 7.35 | 7.23 | 3.78 | 3.76 |
+| Gain step, gain mode over linear (dB) | at least 4 | 5.83 | 5.93 | 5.96 | 5.65 | 5.41 | 5.64 |
+| Input 1 dB compression, linear mode (dBm) | at least -15 | -2.58 | -2.61 | -3.09 | -3.02 | -2.11 | -2.21 |
+| Balun amplitude error (dB) | at most 2 | 1.21 | 1.30 | 1.27 | 1.30 | 1.05 | 1.26 |
+| Balun phase error (deg) | at most 15 | 7.8 | 5.8 | 4.7 | 8.4 | 11.9 | 9.9 |
+| Input S11, both modes (dB) | at most -8 | -17.4 | -21.1 | -20.1 | -14.2 | -12.4 | -15.2 |
+| LO leakage at the RF port, worst of 16 samples (dBm) | at most -45 | -52.1 | -48.8 |  |  |  |  |
+| Linear-mode supply power (mW) | at most 12 | 9.28 | 9.29 | | | | |
+| Model gain against transistors (dB) | at most 1 | not built | | | | | |
+| IIP3 from the model (dBm, stretch) | at least -3 | not built | | | | | |
+| SSB noise figure estimate (dB, stretch) | at most 18 | not built | | | | | |
 
-The same run holds the blocks to the project's own rows on their block benches. The T-network alone reads at worst 0.98 dB, 11.8 degrees and -13.4 dB of S11 over the band and a node conductance of 0.85 to 1.15 of typical. The lowest instantaneous pair current at -15 dBm is 0.54 mA at ss_cold, the follower gain is -2.31 dB at ss_cold, and the tank alone steps 5.55 dB at ss_cold.
+LO leakage is the worst of 16 fixed-seed mismatch samples at tt, and supply power is at tt alone, as the specification asks. Over the same 16 samples on the extracted cells, the IF tone stays at least 17.6 dB over every other output line, the gain step at least 5.83 dB, and the IF output offset lies between -2.53 and +1.70 mV.
+
+The run also holds the project's own rows, all met at every corner on the extracted cells: the T-network alone within 1.63 dB and 13.7 degrees with twice the strap estimates and coil coupling of plus and minus 0.05, S11 within -11.5 dB with the input loop 0.2 nH off, a gain step of at least 5.64 dB (1 dB over the specification's, and 5.10 dB at the thinnest crossing), a tail headroom of at least 65 mV over the 8% knee, and the buffer at -2.29 dB or better. The loaded gain-mode Q is 3.07 at ss_cold against an aim of 3 and stays in signoff/pending.
+
+## Drawn cells
+
+| Cell | Area (um2) | Configuration | Row on its own bench |
+|:--|--:|:--|:--|
+| okemix_tcap | 12805 | signoff/okemix_tcap.toml | T-network phase error, balun_ac |
+| okemix_bias | 2684 | signoff/okemix_bias.toml | tail current at 0.3 V, bias_dc |
+| okemix_quad | 3468 | signoff/okemix_quad.toml | source node at 2.2 mA a pair, quad_dc |
+| okemix_tank | 6613 | signoff/okemix_tank.toml | impedance step, tank_ac |
+
+Each configuration is of kind analog, with the three corners of the specification, and its run must end SIGNOFF PASS: zero DRC errors in Magic and the KLayout deck, an LVS match, and the row met on the extracted cell. signoff/okemix_quad.toml also holds the planted layout fault quad_drains_crossed, which its LVS catches.
+
+The areas are the `area_um2` figures of each cell's DRC and LVS run. The four cells take 25568 um2 before the space between them and the balun spirals. doc/layout.md gives the floorplan, the matching and the strap estimates, and doc/img holds a picture of each cell.
 
 ## Sign-off
 
-The sign-off command `signoff` is a tool this project needs. It is installed on the machine and is not part of the repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. The list holds the rows not met yet and the parts not built yet (the model and its rows, the layouts, two planted faults and the datasheet).
+The sign-off command `signoff` is a tool this project needs. It is installed on the machine and is not part of the repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. The list holds the rows not met yet and the parts not built yet (the model and its rows, the model fault and the datasheet).
 
 ## Set-up
 
-On a fresh machine with the sky130A kit under PDK_ROOT, ngspice and signoff on PATH:
+On a fresh machine with the sky130A kit under PDK_ROOT, ngspice, Magic, netgen, KLayout and signoff on PATH:
 
 ```
-make mixer    # runs the whole mixer at tt and prints its figures
-make check    # runs every test: pytest, then signoff run on each configuration in signoff/
+make mixer      # runs the whole mixer at tt and prints its figures
+make check      # runs every test: pytest, then signoff run on each configuration in signoff/
+make crossings  # each block's shortest bench and the whole mixer at the crossings, outside CI
+make devices    # each device function of the layout script alone, outside CI
+make images     # renders doc/img from the GDS, with the klayout module of $PYTHON_EXE
 ```
 
-Both commands make the Python virtual environment (.venv, from requirements.txt) and the gm/ID tables (build/gmid) first. `.ci/run` starts from a clean tree and calls `make check`.
+Every command makes the Python virtual environment (.venv, from requirements.txt) first, and `make check` also makes the gm/ID tables (build/gmid) and the GDS of the drawn cells (build/gds, `make gds`). `.ci/run` starts from a clean tree and calls `make check`.
 
 ## Benches
 
-| Bench | What it runs | Prints | CPU time at ss_cold |
+| Bench | What it runs | Prints | CPU time at ss_cold, extracted |
 |:--|:--|:--|--:|
-| conv | whole mixer, -30 dBm, linear then gain mode, 190 ns, post script okemix/conv.py | cg_lin_db, cg_gain_db, cg_step_db, s11_db, if_dominance_db, balun errors, p_lin_mw | 19.5 s for three RF frequencies |
-| p1db | command bench okemix/p1db.py, one 94 ns transient a level, linear mode | p1db_dbm | 24.2 s (12 levels) |
-| leak | LO only, RF source at rest, 74 ns, post script okemix/leak.py | lo_leak_dbm (fLO bin), lo2_leak_dbm (2fLO, information) | 54.2 s for 16 mismatch samples |
-| quad_tail | whole mixer at -15 dBm with ammeters at the quad source pins | pair_min_ma, tail currents, sink headroom | 3.4 s |
-| tank_ac | okemix_tank with its IF coils, AC in each mode | per-side impedance, resonance, Q, step | 2.0 s |
-| buf_ac | okemix_buf alone into 1 kohm and 2 pF | buf_gain_db, buf_gm_ms, buf_gm_gds | 1.6 s |
-| balun_ac | T-network with the board match and the source-node loads, AC | tnet_amp_err_db, tnet_phase_err_deg, tnet_s11_db | 2.0 s |
+| conv | whole mixer, -30 dBm, linear then gain mode, 190 ns, post script okemix/conv.py | cg_lin_db, cg_gain_db, cg_step_db, s11_db, if_dominance_db, balun errors, p_lin_mw, if_offset_lin_mv | 634 s for 9 runs (3 frequencies, 3 loop settings) |
+| p1db | command bench okemix/p1db.py, one 94 ns transient a level, linear mode | p1db_dbm | 296 s |
+| leak | LO only, RF source at rest, 74 ns, post script okemix/leak.py | lo_leak_dbm (fLO bin), lo2_leak_dbm (2fLO, information) | 427 s for 16 mismatch samples |
+| quad_tail | whole mixer at -15 dBm with ammeters at the quad source pins, and a second bias cell swept for the sink knee | pair_min_ma, tail currents, sink headroom over the knee | 91 s |
+| tank_ac | okemix_tank with its IF pads and coils, AC in each mode | per-side impedance, resonance, Q, step | 3.6 s |
+| tank_loaded_ac | whole mixer with the LO at rest, AC into the IF nodes in each mode | loaded impedance, gain-mode Q | 8.1 s |
+| buf_ac | okemix_buf alone into the output pads and 1 kohm and 2 pF | buf_gain_db, buf_gm_ms, buf_gm_gds | 3.8 s |
+| balun_ac | T-network with the board, its package and the source-node loads, AC | tnet_amp_err_db, tnet_phase_err_deg, tnet_s11_db | 4.6 s for 6 cases |
+| bias_dc | okemix_bias alone, tail drains at 0.3 V (signoff/okemix_bias.toml) | tail_a_ma, tail_b_ma, tail_mismatch_pct | 3.4 s |
+| quad_dc | okemix_quad alone, 2.2 mA a pair, gates at VDD (signoff/okemix_quad.toml) | sa_v, sb_v, quad_split_pct | 2.6 s |
 
-CPU times are user plus system time of `signoff sim signoff/okemix.toml BENCH --corner ss_cold`, schematic, one ngspice thread a run. The whole of CI (`.ci/run` on a clean clone with an empty HOME, pytest and `signoff run`) took 55 s of wall time on 8 cores.
+CPU times are user plus system time of `signoff sim signoff/okemix.toml BENCH --corner ss_cold --samples 0` with the four cells extracted (measured one commit before this one, with 46.5 um tank capacitors), one ngspice thread a run (leak with its 16 samples). The extracted cells hold every finger as a device, so a conv transient takes about ten times its schematic time. CI_TIME_PLACEHOLDER
 
 ## Layout of the repository
 
 | Path | Contents |
 |:--|:--|
-| spice/ | one hand-written subcircuit a cell (okemix_tcap, okemix_bias, okemix_quad, okemix_tank, okemix_buf) and the top level okemix.spice with the T-network and wire estimates |
-| bench/ | ngspice decks, and board.spice with the board parts and test sources |
-| okemix/ | gm/ID tables (gmid.py) and the measurement code of the benches |
+| spice/ | one hand-written subcircuit a cell (okemix_tcap, okemix_bias, okemix_quad, okemix_tank, okemix_buf) and the top level okemix.spice with the T-network, its held straps and the wire estimates between cells |
+| layout/ | okemix_layout.py, the gdstk script that draws the four core cells, render.py for the pictures, and devices/ with the test cell of each device function |
+| bench/ | ngspice decks, board.spice with the board, package and test sources, and crossings.toml for `make crossings` |
+| okemix/ | gm/ID tables (gmid.py), the measurement code of the benches and the crossings table |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases, and planted faults in tests/faults |
-| signoff/ | the locked limits, the configuration with benches and own rows, and the pending list |
-| doc/ | design review table and block notes, with the design failures met and their fixes |
+| signoff/ | the locked limits, the mixer's configuration with benches and own rows, one configuration a drawn cell, the crossing that CI holds, and the pending list |
+| doc/ | design review table, block notes, layout note, crossings, and the design failures met with their fixes |

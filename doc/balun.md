@@ -42,6 +42,23 @@ The match depends on the bond wire. In the numpy model of the network (a hand ru
 
 Vrf now carries `ac 1` for the AC bench. The transient is unchanged by it.
 
+## Returns, CA and the drawn tcap
+
+Once die VSS sat on its bond wires, the input loop became the RF wire less its mutual with the two ground wires beside it, about 0.8 nH by hand, and the low-pass match above lost -8 dB within 0.2 nH of it. The pad of about 5 + j10 ohm was too low a resistance for any match to hold over the loop. Four MIM units (CA, 3.2 pF) now sit from RFA to VSS in okemix_tcap. They resonate most of the pad's inductive susceptance, so the pad reads about 20 ohm, and the match is a high-pass L: Cser at the pad (also the DC block) and Lsh at the port. The ideal T gives V(RFB) = -V(RFA) whatever loads node A, so CA costs the balun little.
+
+| Part | Value | Made of |
+|:--|:--|:--|
+| CA | 3.25 pF at nominal cap | 4 units of cap_mim_m3_1, 20 x 20 um |
+| CT | 8.12 pF at nominal cap, two halves of 5 units | 10 units of cap_mim_m3_1, 20 x 20 um |
+| CB | 6.50 pF at nominal cap | 8 units of cap_mim_m3_1, 20 x 20 um |
+| Cser | 1.7 pF, Q 50 | board, at the pad |
+| Lsh | 2.2 nH, Q 50 | board, at the port |
+| Junction to CT | 50 pH held (8.5 pH estimated from the drawn star) | okemix_tnet |
+| RFB to CB | 20 pH held (12 pH estimated) | okemix_tnet |
+| Coil coupling | 0 held, rows at -0.05 and +0.05 | okemix_tnet |
+
+We chose CA, Cser and Lsh from AC sweeps of the network with the board (build/explore, hand runs, not landed) over the three corners, the node conductance at 0.85 to 1.15 of typical and the loop estimate plus and minus 0.2 nH, then retuned Cser from 1.5 to 1.7 pF with conv on the extracted cells, where the worst S11 over the band edges and the loop read -11.4 dB at ss_cold, -11.6 dB at ff_hot and -16.3 dB at tt (signoff sim runs of conv, extracted, at 2.5 and 2.69 GHz). CT went from eleven units to ten for the star, because ten units hold the balun with more inductance to CT and Magic's extraction adds about 4.8% to every unit (doc/layout.md).
+
 ## Results
 
 These runs were made on the block's first cut before the balun, quad and tank work was joined, with the other blocks as they stood then. The joined mixer's figures are in the README. Every figure below is from the schematic (no layout exists yet).

@@ -14,3 +14,16 @@ Short notes on what failed on the way to the first cut, with the cause and the f
 
 - **Ragged wrdata rows gave a numpy error message.** A row with an extra column failed inside numpy with an unclear message. read_wrdata now checks every row against the header before it converts anything.
 - **Tone amplitude reads 0.2% low at 2.6 GHz.** The window is resampled linearly from the 10 ps transient grid, which loses about 0.2% at 2.6 GHz (0.02 dB on the conversion gain). We left it, because it is far below every margin, and the test states the tolerance.
+
+## Returns, pads and layout
+
+These came up while the returns, the pad plan and the drawn cells went in. Figures are from `signoff sim` runs of the revision named in each note, schematic unless the note says extracted.
+
+- **S11 of -5.1 dB with the input loop 0.2 nH short.** With die VSS on its bond wires, the input loop is the RF wire less its mutual with the two ground wires beside it, about 0.8 nH, not the 1 nH that the low-pass match was tuned to. The pad read about 5 + j10 ohm, so a change of 0.2 nH (3.3 ohm) was most of its resistance, and an AC sweep of the T-network with the board read -5.7 to -14.4 dB at tt over the loop estimate plus and minus 0.2 nH. Four MIM units (CA) at RFA now resonate most of the pad's inductive susceptance, so the pad reads about 20 ohm, and a high-pass L match (1.5 pF at the pad, 2.2 nH at the port) holds -10.3 dB at worst over plus and minus 0.2 nH in conv (ss_cold, 2.69 GHz).
+- **Gain step of 3.92 dB at ss_cold.** The IF pads, their ESD and bond wires (0.3 pF and 1 nH a side) detuned the tank by about 4% and cost 0.66 dB of step at cap high. The tank capacitors went from 50.8 to 48 um, which puts the tank alone at 381 MHz at tt, and the linear resistors from l 1.2 to 0.9 (124 ohm). The step read 5.58 dB at ss_cold after that.
+- **Tank 3.5% low after extraction.** Magic adds about 4.8% to every MIM (met4 over met3 counted as wiring) and the off switch couples its two terminals by 75 fF. The drawn tank at 48 um read a 5.92 dB step at ss_cold, against 6.71 dB on the schematic. The capacitors went to 46.5 um, and the extracted tank read 6.54 dB at ss_cold.
+- **Gain step of 4.94 dB at a crossing.** With the 46.5 um tank, `make crossings` on the extracted cells read 4.94 dB at ff, 1.32 V, 0 C with high passives (2.5 GHz), under the 5 dB of the step margin row, while the specification's 4 dB held. Cap high puts the gain mode low in frequency, and the fast quad loads it more. The tank capacitors are now 45.5 um, which raises the tank by about 2% and gives 5.10 dB there, 5.65 dB at ss_cold and 5.64 dB at ff_hot (signoff sim of conv, extracted). signoff/okemix_crossings.toml keeps that crossing as a row.
+- **Balun phase of 20.7 degrees with 100 pH to CT on the extracted tcap.** The extra 4.8% of CT moves the network, and 100 pH between the coil junction and CT reads 20.7 degrees at ss_cold. No LT, CT and CB in a sweep from 0.65 to 0.95 nH holds both 50 and 100 pH within 15 degrees over the cap corners, because the MIM spread alone takes most of the phase budget. The star was drawn short instead (8.5 pH by estimate), and the network holds 17 to about 65 pH.
+- **Buffer at -2.52 dB and 13.0 mS at ss, 1.08 V and 70 C.** The crossing run found the follower under its rows when slow transistors are hot. The sinks went from 22 to 26 reference fingers, which gives -2.48 dB and 13.8 mS there and raises the linear-mode power at tt from 8.85 to 9.28 mW. signoff/okemix_crossings.toml keeps that crossing as a row.
+- **A knee that read 0.33 V.** The first knee for the tail headroom was the drain voltage at which the sink current fell 5% below its value at 0.6 V. Channel-length modulation alone takes that much at L 0.5, so the knee sat far above the model's vdsat. The knee is now taken against a saturation line fitted from 0.4 to 0.6 V, 8% below it, which sits 9 to 19 mV above the model's vdsat at the three corners.
+- **Quad source node row at 0.2 V.** The row on the drawn quad was first written at 0.2 V, a round number, and the extracted quad read 0.1994 V at ss_cold (0.2007 V on the schematic), because eight separate 7 um fingers are slightly weaker in the model than one device of nf 8. The row now holds the tail knee (0.142 V at ss_cold) plus the 50 mV of the tail headroom rows, 0.192 V.

@@ -20,9 +20,9 @@ bench/quad_tail.spice assembles the mixer from the leaf cells in the same way as
 | pair_min_ma | The smaller of the two |
 | tail_a_ma, tail_b_ma | Mean tail current |
 | source_a_v, source_b_v | Mean tail drain voltage (0.2 ohm from the source node) |
-| sink_headroom_a_v, sink_headroom_b_v | Lowest VDS minus the model's VDSAT of each tail sink |
+| sink_headroom_a_v, sink_headroom_b_v | Lowest drain voltage of each tail sink against die VSS, less the knee of the replica sink |
 
-Own rows on this bench hold pair_min_ma at 0.2 mA or more (about a tenth of the tail) and each sink headroom at 50 mV or more, at every corner.
+The knee comes from a second okemix_bias in the same deck, fed like the first, whose tail drains are swept from 0 to 0.8 V. It is the drain voltage at which a sink falls 8% below its saturation line (fitted from 0.4 to 0.6 V), which sits 9 to 19 mV above the model's vdsat at the three corners, and it needs no device names, so the bench runs on the extracted bias cell. Own rows on this bench hold pair_min_ma at 0.2 mA or more (about a tenth of the tail) and each sink headroom at 50 mV or more, at every corner.
 
 ## Results
 

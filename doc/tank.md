@@ -83,3 +83,19 @@ There is no row on tank_gain_q, because the bench holds the tank without the qua
 
 - The crossings (slow and cold, fast and hot at low supply) were not run.
 - The tank and buffer are not drawn, and nothing here is extracted.
+
+## Pads, extraction and the loaded Q
+
+The IF pads (0.3 pF with ESD) and their 1 nH wires are now in okemix_board_ifcoils, so tank_ac sees them too. They detuned the tank by about 4%, and the tank then moved twice: to 48 um capacitors and 124 ohm linear resistors on the schematic, and to 46.5 um and then 45.5 um capacitors once the drawn tank was extracted and run at the crossings (doc/failures.md). The linear pair is now below the plan's 125 ohm a side, which buys the gain step its 1 dB of margin from the linear gain.
+
+bench/tank_loaded_ac.spice reads the IF node in the whole mixer, with the LO and RF at rest, so the quad sits at its DC operating point. The figures below are from the tank_loaded_ac runs of `make check` on this revision, with the four cells extracted and 45.5 um tank capacitors.
+
+| Figure | tt | ss_cold | ff_hot |
+|:--|--:|--:|--:|
+| loaded_lin_side_ohm | 103.5 | 125.0 | 86.4 |
+| loaded_gain_side_ohm | 198.5 | 234.5 | 160.6 |
+| loaded_gain_f0_hz | 378.5 MHz | 361.1 MHz | 396.9 MHz |
+| loaded_gain_q | 2.46 | 3.07 | 1.97 |
+| loaded_step_db | 5.66 | 5.46 | 5.39 |
+
+- **Loaded gain-mode Q, attempt 1.** The aim of at most 3 is missed at ss_cold (3.07, and 3.11 with 46.5 um capacitors), where the resistors are high. The gain-mode resistance could come down to meet it, but that costs the gain step, which the aim exists to protect, and the step holds at least 5 dB at every corner on the extracted cells. The row tank_gain_q_loaded stays in signoff/pending with this figure.

@@ -1,0 +1,70 @@
+# Layout of the core
+
+The four drawn cells come from one gdstk script, layout/okemix_layout.py, which holds a few device functions and one placement function a cell. `make gds` writes build/gds/CELL.gds, and every configuration that simulates a drawn cell runs Magic's extraction of that GDS (capacitance only). The output buffer and the top level are not drawn. The balun coils are not drawn either, because the kit has no inductor device, and they stay lumped in okemix_tnet.
+
+## Floorplan
+
+The core is placed along the RF signal flow. The two balun spirals sit beside the core, with their junction (RFM) landing on the star at the top edge of okemix_tcap. okemix_bias sits against the bottom edge of okemix_tcap, so that the MIM bottom plates, the tail sources and the NB capacitor share one local VSS plane on met3. okemix_quad follows the bias cell, with its source straps facing the tail drains, and okemix_tank follows the quad, with the IF pair on its axis.
+
+| Cell | Size (um) | Area (um2) | Contents |
+|:--|:--|--:|:--|
+| okemix_tcap | 130.0 x 98.5 | 12805 | CA, CT and CB as 22 MIM units of 20 um, local VSS plane, CT star |
+| okemix_bias | 103.6 x 25.9 | 2684 | reference, two tails of 46 fingers, NB filter |
+| okemix_quad | 44.6 x 77.8 | 3468 | four switches in one common-centroid row, LO coupling and gate bias |
+| okemix_tank | 133.3 x 49.6 | 6613 | tank capacitors, both resistor pairs, mode switches, MODE inverter |
+
+The areas are the `area_um2` figures of each cell's signoff run on this revision. The four cells add up to 25568 um2 (0.026 mm2) before the space between them.
+
+## What is matched, and how
+
+- **okemix_tcap.** All units are equal 20 um squares on a 21.5 um pitch, in a block of six columns and four rows. The two CT halves (five units each) are mirror images about the vertical axis and meet only at the star, so each half has its own short feed from the coil junction. CB (eight units) and CA (four units) fill the two lower rows. One met3 plane forms every bottom plate and is tied to the substrate by a ptap strip along the bottom edge.
+- **okemix_bias.** The row holds five diffusions: an end dummy, one half of each tail, the reference between two shorted dummies, the mirror image of the first half, and an end dummy. Within each half the tail fingers run A, then drain pairs B B, A A and so on, which gives 23 fingers of each tail a half with both centroids on the reference. The tail drains leave on met3 bars along opposite long edges (TA at the top, TB at the bottom), each 75.6 x 4.85 um.
+- **okemix_quad.** The 32 fingers (7/0.15 um) form one row in the order 1432 1432 2341 2341 2341 2341 1432 1432, where M1 and M4 share the IFP drains and M2 and M3 the IFN drains. Every switch has its centroid at the row centre, half its fingers with the source on the left, and the row read from the right is the row read from the left with M1 and M2, and M3 and M4, exchanged. The script checks these rules when it draws the row. Pair A holds both end fingers. The dummies are poly on field beside the diffusion, tied to VSS, because a dummy finger on the diffusion would need all its terminals on one net to drop out of LVS. The LO coupling capacitors and the gate resistors are mirror images about the row, and each gate bar is fed at the row centre.
+- **okemix_tank.** The IFN half is the IFP half mirrored about the vertical axis. The two mode switches sit on the axis (the virtual ground), the linear switch below the gain switch, and each leaves its two terminals on straps of equal length to its own side. The MODE inverter sits on the axis at the top, away from the IF nets. A met3 plate under the switches joins the two capacitor bottom plates.
+
+Every port is labelled on metal in the top cell, and each cell has exactly one VSS.
+
+## Strap inductance
+
+Magic extracts no inductance, so every strap that carries RF current into a low impedance is estimated from its drawn geometry and held in okemix_tnet. We use the partial self-inductance of a straight rectangular bar,
+
+L = 0.2 l [ln(2l / (w + t)) + 0.5 + 0.2235 (w + t) / l] nH,
+
+with the length l, width w and thickness t in mm.
+
+| Strap | Drawn | Estimate | Held in okemix_tnet | Rows on balun_ac |
+|:--|:--|--:|--:|:--|
+| Coil junction to the CT star | lead of at most 10 x 10 um on met4 | 2.7 pH | | |
+| Star to each CT half | met4 plate, 41 um long and 41 um wide | 11.5 pH each, 5.7 pH in parallel | | |
+| Junction to CT, in all | | 8.5 pH | 50 pH (Lw_ct) | 17 pH (twice the estimate) and 67 pH (held value plus twice the estimate) |
+| RFB to the CB group | met4 plate, 42 um long and 41 um wide | 11.9 pH | 20 pH (Lw_cb) | 40 pH |
+| Quad source straps (SA, SB) | met2 and met3, 17 x 1.465 um | 10 pH | not held | |
+| Tank IF straps | met4, 6.2 x 19.1 um | 0.9 pH | not held | |
+
+The quad source straps sit in series with the pair's source, about 47 ohm at 2.6 GHz, where 10 pH is 0.16 ohm. The tank straps carry only the IF. Neither is held in the netlist for that reason.
+
+The CT path is the one that matters, because CT is about 7 ohm at 2.6 GHz. With the drawn tcap extracted, balun_ac holds the phase error within 15 degrees from 17 pH to about 65 pH at every corner. 100 pH, twice the held value, reads 20.7 degrees at ss_cold (signoff run of this revision, extracted tcap, before the rows were set at 17 and 67 pH). The coils must therefore land on the star directly, and the lead between them must stay within the 10 um that the estimate assumes.
+
+## Extraction
+
+Magic counts the met4 over met3 overlap of every MIM as wiring capacitance, although capm lies between the plates, so each MIM extracts about 4.8% high (392 fF on CT, 313 fF on CB, 156 fF on CA and about 190 fF on each 45.5 um tank capacitor). We designed to the extracted figures, since they are what sign-off simulates. The tank capacitors went from 48 to 45.5 um for that reason and for the gain step at one crossing (doc/failures.md), and CT is ten units rather than eleven.
+
+| Net | Extracted wiring (fF) |
+|:--|--:|
+| RFM (tcap) | 392 |
+| RFB (tcap) | 313 |
+| RFA (tcap) | 156 |
+| TA, TB (bias) | 127, 119 |
+| GP, GN (quad) | 110 each, 79 of it in parallel with the coupling MIM |
+| SA, SB (quad) | 35, 34 |
+| IFP, IFN (tank) | 193 each |
+
+The figures are from `signoff extract` of each cell on this revision. The wire estimates between cells in spice/okemix.spice and okemix_tnet stay, because no drawn cell holds those wires.
+
+## Device checks
+
+Each device function was checked alone before any cell was placed: `make devices` draws one test cell a device (layout/devices/device_cells.py) and runs `signoff run layout/devices/devices.toml --only drc,lvs`. All 14 test cells pass DRC (Magic and the KLayout deck) and LVS on this revision. The resistors extract at the drawn length, and the MIM at its drawn size plus the wiring capacitance above.
+
+## Images
+
+doc/img/layout_CELL.png is rendered from the GDS by layout/render.py (`make images`, with the klayout module of $PYTHON_EXE). The images are committed and the GDS is not.
