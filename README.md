@@ -119,7 +119,7 @@ Every command makes the Python virtual environment (.venv, from requirements.txt
 | bias_dc | okemix_bias alone, tail drains at 0.3 V (signoff/okemix_bias.toml) | tail_a_ma, tail_b_ma, tail_mismatch_pct | 3.4 s |
 | quad_dc | okemix_quad alone, 2.2 mA a pair, gates at VDD (signoff/okemix_quad.toml) | sa_v, sb_v, quad_split_pct | 2.6 s |
 
-CPU times are user plus system time of `signoff sim signoff/okemix.toml BENCH --corner ss_cold --samples 0` with the four cells extracted (measured one commit before this one, with 46.5 um tank capacitors), one ngspice thread a run (leak with its 16 samples). The extracted cells hold every finger as a device, so a conv transient takes about ten times its schematic time. CI_TIME_PLACEHOLDER
+CPU times are user plus system time of `signoff sim signoff/okemix.toml BENCH --corner ss_cold --samples 0` with the four cells extracted (measured one commit before this one, with 46.5 um tank capacitors), one ngspice thread a run (leak with its 16 samples). The extracted cells hold every finger as a device, so a conv transient takes about ten times its schematic time. The whole of CI (`.ci/run` on a clean clone of commit d7bd910 with an empty HOME, pytest and `signoff run` on the six configurations) took 13 min 27 s of wall time on 8 cores. That clone had no shared/ beside it, so signoff's lock check was not applicable there.
 
 ## Layout of the repository
 
