@@ -88,7 +88,7 @@ set drain_b_min = "$&drain_b_min_v"
 * KNEE
 * The saturation line is fitted from 0.4 to 0.6 V, so channel-length modulation
 * is not counted as loss. The knee is where the sink falls 8% below that line,
-* which sits 3 to 14 mV above the model's vdsat at the three corners.
+* which sits 9 to 19 mV above the model's vdsat at the three corners.
 dc vknee 0 0.8 2m
 let drain = v(knee)
 let sink_a = i(vknee_a)

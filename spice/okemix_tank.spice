@@ -2,8 +2,9 @@
 .subckt okemix_tank ifp ifn mode vdd vss
 * TANK CAPACITORS
 * Sized with the IF pad, its ESD and bond wire, the quad drains, buffer gate and
-* wiring on the node. The tank alone resonates near 381 MHz at tt, a little high,
-* so the gain mode at cap high (ss_cold, about 362 MHz) keeps its step.
+* wiring on the node, and for Magic's extraction, which adds about 4% to each
+* MIM. The drawn tank alone resonates near 386 MHz at tt, a little high, so the
+* gain mode at cap high (368 MHz at ss_cold) keeps its step.
 XCp ifp vss sky130_fd_pr__cap_mim_m3_1 w=45.5 l=45.5
 XCn ifn vss sky130_fd_pr__cap_mim_m3_1 w=45.5 l=45.5
 

@@ -9,9 +9,10 @@ XCA3 rfa vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCA4 rfa vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * CT, two halves of 5 units of 20 um, 8.1 pF at nominal cap
-* One unit under the least-error value, because it then holds the balun from
-* 50 to 100 pH of strap between the coil junction and CT. Each half is fed from
-* the star at the coil junction.
+* One unit under the schematic's least-error value, because the extraction adds
+* about 4.8% to every unit and the strap to CT adds more. The extracted network
+* holds 15 degrees from 17 to about 65 pH of strap. Each half is fed from the
+* star at the coil junction.
 XCT1 rfm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCT2 rfm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCT3 rfm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20

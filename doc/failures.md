@@ -27,3 +27,4 @@ These came up while the returns, the pad plan and the drawn cells went in. Figur
 - **Buffer at -2.52 dB and 13.0 mS at ss, 1.08 V and 70 C.** The crossing run found the follower under its rows when slow transistors are hot. The sinks went from 22 to 26 reference fingers, which gives -2.48 dB and 13.8 mS there and raises the linear-mode power at tt from 8.85 to 9.28 mW. signoff/okemix_crossings.toml keeps that crossing as a row.
 - **A knee that read 0.33 V.** The first knee for the tail headroom was the drain voltage at which the sink current fell 5% below its value at 0.6 V. Channel-length modulation alone takes that much at L 0.5, so the knee sat far above the model's vdsat. The knee is now taken against a saturation line fitted from 0.4 to 0.6 V, 8% below it, which sits 9 to 19 mV above the model's vdsat at the three corners.
 - **Quad source node row at 0.2 V.** The row on the drawn quad was first written at 0.2 V, a round number, and the extracted quad read 0.1994 V at ss_cold (0.2007 V on the schematic), because eight separate 7 um fingers are slightly weaker in the model than one device of nf 8. The row now holds the tail knee (0.142 V at ss_cold) plus the 50 mV of the tail headroom rows, 0.192 V.
+- **lo_same_phase no longer caught once the quad was drawn.** The planted fault patched only spice/okemix_quad.spice, and with the layout key set every bench simulates the extracted quad, so function_tt read the same with and without it. The patch now makes the same slip in the layout script too (a met4 bar joins both coupling capacitors to LOP, and LON lands on a pad of its own), with `build = "make gds"`, and function_tt reads -11 dB under it.

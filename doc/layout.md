@@ -43,7 +43,7 @@ with the length l, width w and thickness t in mm.
 
 The quad source straps sit in series with the pair's source, about 47 ohm at 2.6 GHz, where 10 pH is 0.16 ohm. The tank straps carry only the IF. Neither is held in the netlist for that reason.
 
-The CT path is the one that matters, because CT is about 7 ohm at 2.6 GHz. With the drawn tcap extracted, balun_ac holds the phase error within 15 degrees from 17 pH to about 65 pH at every corner. 100 pH, twice the held value, reads 20.7 degrees at ss_cold (signoff run of this revision, extracted tcap, before the rows were set at 17 and 67 pH). The coils must therefore land on the star directly, and the lead between them must stay within the 10 um that the estimate assumes.
+The CT path is the one that matters, because CT is about 7 ohm at 2.6 GHz. With the drawn tcap extracted, balun_ac holds the phase error within 15 degrees from 17 pH to about 65 pH at every corner. 100 pH, twice the held value, read 20.7 degrees at ss_cold in a `signoff run signoff/okemix.toml` with the drawn tcap extracted (commit 2a4088e's cells, before the rows were set at 17 and 67 pH). The coils must therefore land on the star directly, and the lead between them must stay within the 10 um that the estimate assumes.
 
 ## Extraction
 
