@@ -1,6 +1,7 @@
 """Model set-up for our own hand runs of ngspice on sky130A."""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -70,3 +71,54 @@ def run_ngspice(deck_text, workdir, name="run"):
     if proc.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed in {workdir / name}.sp: " + "; ".join(bad[:3]))
     return log
+
+
+def environment(name):
+    """A variable that signoff sets for a command bench."""
+    value = os.environ.get(name)
+    if not value:
+        raise RuntimeError(f"{name} is not set")
+    return value
+
+
+def netlist_top(root, netlist):
+    """spice/okemix.spice with its leaf includes replaced by signoff's cells."""
+    text = (Path(root) / "spice" / "okemix.spice").read_text()
+    leaf = re.compile(r"^\.include\s+okemix_\w+\.spice\s*$", re.IGNORECASE | re.MULTILINE)
+    if not leaf.search(text):
+        raise RuntimeError("spice/okemix.spice includes no leaf cell")
+    text = leaf.sub("", text)
+    return f".include {netlist}\n" + text
+
+
+def signoff_deck(root, workdir, deck_name, header, netlist, params=None):
+    """A bench deck rewritten onto signoff's cells, models and corner.
+
+    The deck's own .param lines for frf and for every name in params are
+    dropped, and the header and params come last, so they stand over the
+    deck's defaults.
+    """
+    root, workdir = Path(root), Path(workdir)
+    params = params or {}
+    lines = (root / "bench" / deck_name).read_text().splitlines()
+    title, body = lines[0], lines[1:]
+    top = workdir / "okemix_top.spice"
+    top.write_text(netlist_top(root, netlist))
+    overridden = {"frf", *params}
+    out = []
+    for line in body:
+        param = re.match(r"^\.param\s+(\w+)\s*=", line)
+        if re.match(r"^\.include\s+spice/okemix\.spice", line):
+            out.append(f".include {top}")
+        elif re.match(r"^\.include\s+bench/board\.spice", line):
+            out.append(f".include {root / 'bench' / 'board.spice'}")
+        elif re.match(r"^\.end\s*$", line):
+            continue
+        elif param and param.group(1) in overridden:
+            continue
+        else:
+            out.append(line)
+    out.append(f".include {header}")
+    out += [f".param {name} = {value}" for name, value in params.items()]
+    out.append(".end")
+    return title + "\n" + "\n".join(out) + "\n"

@@ -1,12 +1,10 @@
 """Linear-mode input 1 dB compression point, one short transient a level."""
 
 import argparse
-import os
-import re
 import sys
 from pathlib import Path
 
-from okemix.kit import run_ngspice
+from okemix.kit import environment, run_ngspice, signoff_deck
 from okemix.spectrum import MeasureError, db, read_wrdata, tone
 
 FIF = 374e6
@@ -77,51 +75,12 @@ def level_gain(data, frf):
     return db(out / emf)
 
 
-def netlist_top(root, netlist):
-    """spice/okemix.spice with its leaf includes replaced by signoff's cells."""
-    text = (root / "spice" / "okemix.spice").read_text()
-    leaf = re.compile(r"^\.include\s+okemix_\w+\.spice\s*$", re.IGNORECASE | re.MULTILINE)
-    if not leaf.search(text):
-        raise MeasureError("spice/okemix.spice includes no leaf cell")
-    text = leaf.sub("", text)
-    return f".include {netlist}\n" + text
-
-
-def level_deck(root, workdir, header, netlist, level):
-    deck = (root / "bench" / "p1db.spice").read_text()
-    lines = deck.splitlines()
-    title, body = lines[0], lines[1:]
-    top = workdir / "okemix_top.spice"
-    top.write_text(netlist_top(root, netlist))
-    out = []
-    for line in body:
-        if re.match(r"^\.include\s+spice/okemix\.spice", line):
-            out.append(f".include {top}")
-        elif re.match(r"^\.include\s+bench/board\.spice", line):
-            out.append(f".include {root / 'bench' / 'board.spice'}")
-        elif re.match(r"^\.end\s*$", line):
-            continue
-        elif re.match(r"^\.param\s+(prf|frf)\b", line):
-            continue
-        else:
-            out.append(line)
-    # models, vdd and frf of the run come last, so they stand over the deck's defaults
-    out += [f".include {header}", f".param prf = {level:.4f}", ".end"]
-    return title + "\n" + "\n".join(out) + "\n"
-
-
 def run_level(root, workdir, header, netlist, level, frf):
     folder = workdir / f"level_{level:+08.3f}"
     folder.mkdir(parents=True, exist_ok=True)
-    run_ngspice(level_deck(root, folder, header, netlist, level), folder, "p1db")
+    deck = signoff_deck(root, folder, "p1db.spice", header, netlist, {"prf": f"{level:.4f}"})
+    run_ngspice(deck, folder, "p1db")
     return level_gain(read_wrdata(folder / "p1db.txt", COLUMNS), frf)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
 
 
 def main(argv=None):
