@@ -16,6 +16,8 @@ Xdut vdd_die vss_die ib mode lop lon rfa ifp ifn outp_die outn_die okemix
 * Windows of 20 IF cycles (53.5 ns): linear 40 to 93.5 ns, gain 135 to 188.5 ns.
 .tran 10p 190n 0 10p
 .save v(port) v(xboard.xrf.emf) v(rfa) v(xdut.rfb) v(vss_die) v(outp) v(outn) v(vdd) i(vdd)
+* RF bond wire current for the pad impedance, named as ngspice flattens it
+.save i(l.xboard.xrf.lrf)
 .options reltol=1e-4
 
 .control
@@ -23,6 +25,6 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata conv.txt v(port) v(xboard.xrf.emf) v(rfa) v(xdut.rfb) v(vss_die) v(outp) v(outn) v(vdd) i(vdd)
+wrdata conv.txt v(port) v(xboard.xrf.emf) v(rfa) v(xdut.rfb) v(vss_die) v(outp) v(outn) v(vdd) i(vdd) i(l.xboard.xrf.lrf)
 .endc
 .end

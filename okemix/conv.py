@@ -1,4 +1,4 @@
-"""Figures of the conv bench: conversion gain, S11, balun error and power in each mode."""
+"""Figures of the conv bench: conversion gain, S11, balun error, supply and RF pad in each mode."""
 
 import sys
 
@@ -12,7 +12,7 @@ FIF = 374e6
 WINDOW = 20 / FIF
 WINDOWS = {"lin": 40e-9, "gain": 135e-9}  # window starts, as timed in bench/conv.spice
 COLUMNS = ["time", "v(port)", "v(xboard.xrf.emf)", "v(rfa)", "v(xdut.rfb)", "v(vss_die)",
-           "v(outp)", "v(outn)", "v(vdd)", "i(vdd)"]
+           "v(outp)", "v(outn)", "v(vdd)", "i(vdd)", "i(l.xboard.xrf.lrf)"]
 SOURCE_OHM = 50.0
 
 
@@ -48,12 +48,15 @@ def mode_figures(data, frf, start):
     v_if = tone(t, out, FIF, start, stop)
     v_port = tone(t, data["v(port)"], frf, start, stop)
     v_emf = tone(t, data["v(xboard.xrf.emf)"], frf, start, stop)
-    if abs(v_rfa) == 0 or abs(v_emf - v_port) == 0:
+    i_wire = tone(t, data["i(l.xboard.xrf.lrf)"], frf, start, stop)
+    if abs(v_rfa) == 0 or abs(v_emf - v_port) == 0 or abs(i_wire) == 0:
         raise MeasureError("no RF signal at the pad")
     z_in = SOURCE_OHM * v_port / (v_emf - v_port)
+    z_pad = v_rfa / i_wire
     amp, phase = balun_error(v_rfa, v_rfb)
     inside = (t >= start) & (t <= stop)
     power = -np.mean(data["v(vdd)"][inside] * data["i(vdd)"][inside])
+    current = -np.mean(data["i(vdd)"][inside])
     offset = np.mean(out[inside])
     return {
         "cg_db": db(v_if / v_rfa),
@@ -62,6 +65,8 @@ def mode_figures(data, frf, start):
         "balun_amp": amp,
         "balun_phase": phase,
         "p_mw": power * 1e3,
+        "i_ma": current * 1e3,
+        "z_pad": z_pad,
         "offset_mv": offset * 1e3,
     }
 
@@ -89,6 +94,12 @@ def figures(data, frf):
         "if_offset_lin_mv": lin["offset_mv"],
         "if_offset_gain_mv": gain["offset_mv"],
         "p_gain_mw": gain["p_mw"],
+        "i_lin_ma": lin["i_ma"],
+        "i_gain_ma": gain["i_ma"],
+        "z_pad_lin_re_ohm": lin["z_pad"].real,
+        "z_pad_lin_im_ohm": lin["z_pad"].imag,
+        "z_pad_gain_re_ohm": gain["z_pad"].real,
+        "z_pad_gain_im_ohm": gain["z_pad"].imag,
     }
 
 

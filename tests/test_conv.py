@@ -17,7 +17,8 @@ def by_mode(time, linear, gain):
 
 def synthetic(path, gain_lin=2.0, gain_gain=4.0, z_lin=100.0, z_gain=200.0,
               amp_lin_db=0.0, amp_gain_db=0.0, phase_lin=0.0, phase_gain=0.0,
-              spur=0.1, swap_rfb=False, current=5e-3, bounce=0.0, offset=0.0):
+              spur=0.1, swap_rfb=False, current=5e-3, bounce=0.0, offset=0.0,
+              pad_lin=complex(20.0, -15.0), pad_gain=complex(22.0, -12.0), current_step=0.0):
     """A conv run with known figures in each mode."""
     time = np.arange(0, STOP, STEP)
     w_rf = 2 * np.pi * FRF * time
@@ -32,6 +33,8 @@ def synthetic(path, gain_lin=2.0, gain_gain=4.0, z_lin=100.0, z_gain=200.0,
     rfb = 0.4 - rfa_amp * ratio * np.cos(w_rf + 0.3 + phase)
     if swap_rfb:
         rfb = rfa.copy()
+    pad = np.where(time < TMODE, pad_lin, pad_gain)
+    wire = rfa_amp / np.abs(pad) * np.cos(w_rf + 0.3 - np.angle(pad))
     die_vss = bounce * np.cos(w_rf - 1.1)
     rfa += die_vss
     rfb += die_vss
@@ -40,7 +43,8 @@ def synthetic(path, gain_lin=2.0, gain_gain=4.0, z_lin=100.0, z_gain=200.0,
     columns = {
         "time": time, "v(port)": port, "v(xboard.xrf.emf)": emf, "v(rfa)": rfa,
         "v(xdut.rfb)": rfb, "v(vss_die)": die_vss, "v(outp)": 0.6 + offset + out / 2, "v(outn)": 0.6 - out / 2,
-        "v(vdd)": np.full_like(time, 1.2), "i(vdd)": np.full_like(time, -current),
+        "v(vdd)": np.full_like(time, 1.2), "i(vdd)": -by_mode(time, current, current + current_step),
+        "i(l.xboard.xrf.lrf)": wire,
     }
     return write_wrdata(path, columns)
 
@@ -56,6 +60,22 @@ def test_conversion_gain_step_and_power(tmp_path):
     assert values["cg_step_db"] == pytest.approx(6.021, abs=0.02)
     assert values["if_dominance_db"] == pytest.approx(20.0, abs=0.1)
     assert values["p_lin_mw"] == pytest.approx(6.0, rel=1e-6)
+
+
+def test_supply_current_in_each_mode(tmp_path):
+    values = run(synthetic(tmp_path / "conv.txt", current=6.5e-3, current_step=1.2e-3))
+    assert values["i_lin_ma"] == pytest.approx(6.5, rel=1e-6)
+    assert values["i_gain_ma"] == pytest.approx(7.7, rel=1e-6)
+    assert values["p_gain_mw"] == pytest.approx(1.2 * 7.7, rel=1e-6)
+
+
+def test_pad_impedance_in_each_mode(tmp_path):
+    values = run(synthetic(tmp_path / "conv.txt", pad_lin=complex(20.0, -15.0),
+                           pad_gain=complex(25.0, 8.0), bounce=0.003))
+    assert values["z_pad_lin_re_ohm"] == pytest.approx(20.0, abs=0.05)
+    assert values["z_pad_lin_im_ohm"] == pytest.approx(-15.0, abs=0.05)
+    assert values["z_pad_gain_re_ohm"] == pytest.approx(25.0, abs=0.05)
+    assert values["z_pad_gain_im_ohm"] == pytest.approx(8.0, abs=0.05)
 
 
 def test_gain_catches_factor_of_two(tmp_path):
