@@ -66,8 +66,12 @@ whose test belongs to a later part says so.
        curve reads 2 to 3 dB above the transistors.
      - blocks model_agree
      - Conversion transconductance from the time-varying transconductance over an
-       LO cycle, with the tail held.
-     - Belongs to the model, not built yet (listed in signoff/pending).
+       LO cycle, with the tail held (okemix/model.py, doc/model.md).
+     - tests/test_model.py: an ideal square-law pair (overdrive 0.14 V, 0.4 V peak
+       LO) gives 0.68 of (4/pi) G, its steering curve 0.97. The model bench at tt
+       reads eta 0.684 and 0.19 dB over the transistors, 0.38 dB at ss_cold
+       (`signoff sim signoff/okemix.toml model`, extracted cells). Row
+       model_agree at every corner.
    * - R7
      - Signed balun errors fail max-only rows that they meet, and a large negative
        error would pass.
@@ -96,8 +100,14 @@ whose test belongs to a later part says so.
      - A DC sweep of input current against source voltage gives the model an
        unbounded IIP3, because the sink holds the average pair current.
      - stretch iip3 and the datasheet wrong
-     - The model's input stage keeps the tail constraint.
-     - Belongs to the model, not built yet (listed in signoff/pending).
+     - The model's input stage keeps the tail constraint: each pair's source node
+       shifts until its mean current over the LO and RF cycles equals the LO-only
+       one (okemix/model.py, doc/model.md).
+     - tests/test_model.py: a tail-held square-law pair follows its closed form
+       and the IM3 of a known cubic. The model's P1dB is within 0.1 dB of the
+       p1db bench at tt (0.7 dB at the other corners), and its IM3 at -20 dBm a
+       tone is -54.6 dBc against -54.2 dBc from `make two-tone` (doc/two_tone.md),
+       extracted cells.
    * - R11
      - With the balun coils on the board, package inductance sits in series with
        CT, which is only about 7 ohm at 2.6 GHz. With 0.3 nH between the coil

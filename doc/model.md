@@ -1,0 +1,65 @@
+# Model
+
+okemix/model.py is a chain of equations whose parameters come from short block runs at the corner under test. The model bench in signoff/okemix.toml runs those blocks through signoff's header and netlist, so the four drawn cells are the extracted ones and the buffer is its schematic. It then runs the whole mixer (bench/conv.spice) in the same bench and prints the model's linear-mode gain against the transistors' as cg_err_db.
+
+## Blocks
+
+| Deck | What it runs | What the model takes from it |
+|:--|:--|:--|
+| bench/model_lo.spice | whole mixer, LO only, 84 ns, with three replica quads on buffered copies of the quad's node voltages and a 20 uA IF current into the IF nodes from 30 ns | gate and source waveforms over one LO cycle, the IF node impedance and the load voltage a unit of IF current with the quad switching, and each pair's RF input admittance while it switches |
+| bench/model_switch.spice | okemix_quad with all four switches at one bias, DC sweep of gate and source voltage, then .noise of the drain current along the gate swing, and of a tail sink | DC curves of one switch, channel noise, tail noise |
+| bench/model_ac.spice | board, package, T-network and bias cell, with each pair as its switching admittance, AC at the RF and the image, with a 1 mS probe at RFA and then at RFB | pad transfer, balun ratio and the 2 by 2 impedance of the two source nodes |
+| bench/model_if.spice | whole mixer at rest, AC and .noise at the IF | IF node impedance at rest and the noise of every element on the IF side |
+
+## Equations
+
+Each pair's source transconductance over one LO cycle is g1(t) - g2(t), read from the switch's DC curves at the gate and source voltages of the LO run, where the sink holds the pair's current. Its fundamental c gives the IF current of the two pairs for a volt of RF at RFA:
+
+    (i_p - i_n) = -(c_A* - beta c_B*) / 2,    beta = V(RFB) / V(RFA)
+
+The large-signal steering curve is not used, because it reads about 3 dB high (design review R6). The linear-mode gain is the IF current times the load voltage a unit of IF current, taken with the quad switching.
+
+For compression and IM3 each pair keeps its LO-averaged current at its tail. For an RF amplitude a at its source node, the model averages the switch currents over the LO and RF cycles and shifts the source node until the pair's mean current equals the LO-only one (design review R10). The same sums give the pair's IF current and its RF input admittance at that amplitude. The drop in input admittance is put back at RFA and RFB through the impedance of the source nodes, and the pad voltages are iterated to a fixed point. The two-tone response follows from the single-tone one, because the source node follows the 20 MHz envelope: the output is F(2A cos psi), whose cos(3 psi) part is the IM3.
+
+The noise is an estimate from .noise, referred to the input as an SSB noise figure. The source's noise in the signal band sets the reference. Its noise in the image band, the IF-side noise at rest scaled to the IF impedance with the quad switching, and the switch and tail noise are added. At each LO phase the switch noise splits between the two switches and the node admittance of the source network, and the tail noise reaches the output as the pair's imbalance, all averaged over the cycle and taken white over the bands the LO folds in. ngspice has no periodic noise analysis, so the figure is an estimate and the datasheet says so.
+
+## Results
+
+From `signoff sim signoff/okemix.toml model --corner tt` and `--corner ss_cold,ff_hot` on the working tree before the model was committed (four cells extracted, buffer schematic). The whole-mixer gain is conv's cg_lin_db at 2.6 GHz.
+
+| Figure | tt | ss_cold | ff_hot |
+|:--|--:|--:|--:|
+| Model linear-mode gain (dB) | 5.89 | 7.74 | 3.58 |
+| Transistors (dB) | 5.69 | 7.36 | 3.77 |
+| Gain error, model_agree at most 1 (dB) | 0.19 | 0.38 | 0.19 |
+| eta | 0.684 | 0.680 | 0.685 |
+| Conversion transconductance, equations (mS) | 24.9 | 25.9 | 22.6 |
+| The same from the replica quads (mS) | 24.8 | 25.3 | 23.4 |
+| IF node a side with the quad switching (ohm) | 109 | 131 | 91 |
+| Pair input conductance, switching replica (mS) | 21.1 | 20.8 | 20.9 |
+| The LO-cycle mean of g1 + g2 from the DC curves (mS) | 21.7 | 22.1 | 20.2 |
+| IIP3 at -20 dBm a tone (dBm) | 7.32 | 7.76 | 7.06 |
+| SSB noise figure estimate (dB) | 18.3 | 17.9 | 19.5 |
+
+The stretch IIP3 of at least -3 dBm is met at every corner. The stretch noise figure of at most 18 dB is missed at tt and ff_hot, where the switches give 58% and 48% of the output noise and the IF side 40% and 50%. It stays in signoff/pending. No change to the circuit was tried for it.
+
+### P1dB against the p1db bench
+
+The bench figures are those of the last full run before the model (README, extraction).
+
+| Corner | Model (dBm) | p1db bench (dBm) | Model less bench (dB) |
+|:--|--:|--:|--:|
+| tt | -2.70 | -2.61 | -0.09 |
+| ss_cold | -2.32 | -3.02 | +0.70 |
+| ff_hot | -2.86 | -2.21 | -0.65 |
+
+### IM3 against the two-tone transient
+
+`make two-tone` at tt, each tone at -20 dBm, 20 MHz apart (doc/two_tone.md). The transient gives -54.21 dBc and +7.11 dBm on the extracted cells. The model gives -54.63 dBc and +7.32 dBm.
+
+## Attempts on the way
+
+1. The first cut took the IF node from an AC run of the mixer at rest, corrected by the LO-cycle mean of the switches' drain conductance (1.27 mS a side against 1.51 mS at rest at tt), and the input network from the mixer at rest, corrected by the mean source conductance. It read 7.18 dB at tt against 5.69 dB, 1.49 dB high, so model_agree failed. Two transistor runs found the wrong term. With the IF nodes held at DC, the quad's IF current was 23.0 mS a volt of RFA, against 23.2 mS from the equations. With them free, the IF node read 107 ohm a side, against 126 ohm in the model. The switching quad loads the IF node about twice as much as its mean drain conductance says. We now inject a small IF current in the LO run and read the node and the load directly, which gave 5.95 dB.
+2. That version put P1dB at -6.35 dBm and IIP3 at +2.7 dBm, against -2.61 and +7.11 dBm. A replica pair with an ideal tail and a driven source compressed 0.81 dB at 0.1 V and 1.46 dB at 0.134 V, close to the equations' 0.86 and 1.6 dB, so the pair was right and the input network was wrong. The mixer at rest with its pair conductance corrected gave 0.304 at RFA a volt of EMF, the transistors 0.287, and the T-network with each pair as its switching admittance 0.287. The model now uses that network, with each pair's admittance from a replica quad in the LO run, which gave -2.70 dBm and +7.32 dBm.
+
+The quasi-static mean of g1 + g2 agrees with the replica's input conductance within 0.6 mS at tt. The quad at rest does not stand in for it, because a run of the mixer at rest with that conductance added does not give the switching pad voltage. We did not trace why.
