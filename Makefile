@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv gmid gds images devices test signoff check mixer crossings clean
+.PHONY: all venv gmid gds images devices test signoff check mixer crossings two-tone clean
 
 all: gmid
 
@@ -60,6 +60,11 @@ crossings: gmid
 	done; done
 	$(PYTHON) -m okemix.crossings build/crossings > build/crossings/table.md
 	@echo "wrote build/crossings/table.md"
+
+# Two-tone intermodulation of the whole mixer at tt, outside CI. doc/two_tone.md
+# records the figures.
+two-tone: gmid gds
+	signoff sim bench/two_tone.toml two_tone model --corner tt
 
 clean:
 	rm -rf build
