@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv gmid gds images devices test signoff check mixer crossings two-tone clean
+.PHONY: all venv gmid gds images devices test signoff check mixer crossings two-tone datasheet clean
 
 all: gmid
 
@@ -65,6 +65,10 @@ crossings: gmid
 # records the figures.
 two-tone: gmid gds
 	signoff sim bench/two_tone.toml two_tone model --corner tt
+
+# Datasheet from a full `signoff run signoff/okemix.toml`, outside CI
+datasheet: venv
+	$(PYTHON) -m okemix.datasheet --run build/signoff/okemix
 
 clean:
 	rm -rf build

@@ -1,0 +1,584 @@
+"""Datasheet of OKEMIX, written from one full run of signoff/okemix.toml."""
+
+import argparse
+import csv
+import hashlib
+import io
+import json
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
+from matplotlib.figure import Figure
+
+RUN = Path("build/signoff/okemix")
+LIMITS = Path("signoff/okemix.limits.toml")
+GDS = Path("build/gds")
+OUT = Path("doc/datasheet.md")
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+BAND = (2.5e9, 2.6e9, 2.69e9)
+CENTRE = 2.6e9
+LEAK_SAMPLES = 16
+DRAWN = ("okemix_tcap", "okemix_bias", "okemix_quad", "okemix_tank")
+LO_SIDE_DBM = -10.0
+CURVES_HEADER = ["pin_dbm", "cg_db", "fund_dbm", "im3_dbm"]
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+FIGURE_NAME = re.compile(r"\s*([A-Za-z_]\w*)\s*=")
+FIGURE_LINE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
+EXTRACTED_CELL = re.compile(r"\* (\w+), extracted by Magic")
+IMAGES = {"band": "datasheet_gain_band.png", "model": "datasheet_model_tt.png"}
+
+
+class DatasheetError(RuntimeError):
+    """A file, figure or corner is missing or garbled; nothing may be written."""
+
+
+# READING THE RUN
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{where}: garbled value {text!r}, not a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def read_text(path):
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    try:
+        return path.read_text()
+    except UnicodeDecodeError:
+        raise DatasheetError(f"{path}: not a text file") from None
+
+
+def read_figures(path):
+    """The name = value lines of a post.log or command.log, which may hold other lines too."""
+    figures = {}
+    for count, line in enumerate(read_text(path).splitlines(), 1):
+        if not FIGURE_NAME.match(line):
+            continue
+        match = FIGURE_LINE.fullmatch(line.strip())
+        if not match:
+            raise DatasheetError(f"{path}:{count}: garbled line {line.strip()!r}")
+        name, text = match.groups()
+        if name in figures:
+            raise DatasheetError(f"{path}:{count}: {name} is printed twice")
+        figures[name] = number(text, f"{path}:{count}")
+    return figures
+
+
+def read_values(path):
+    """values.csv as a list of (row, folder, netlist), each line checked."""
+    with io.StringIO(read_text(path)) as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise DatasheetError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
+    if len(lines) < 2:
+        raise DatasheetError(f"{path}: no rows")
+    values = []
+    for count, line in enumerate(lines[1:], 2):
+        if len(line) != len(VALUES_HEADER) or not all(line[:3]) or not line[4]:
+            raise DatasheetError(f"{path}:{count}: garbled line {','.join(line)!r}")
+        number(line[2], f"{path}:{count}")
+        values.append((line[0], line[1].replace("=", "_").replace(" ", "_"), line[4]))
+    return values
+
+
+def read_curves(path):
+    with io.StringIO(read_text(path)) as stream:
+        lines = [line for line in csv.reader(stream) if line]
+    if not lines or [name.strip() for name in lines[0]] != CURVES_HEADER:
+        raise DatasheetError(f"{path}: the header is not {','.join(CURVES_HEADER)}")
+    rows = []
+    for count, line in enumerate(lines[1:], 2):
+        if len(line) != len(CURVES_HEADER):
+            raise DatasheetError(f"{path}:{count}: garbled line {','.join(line)!r}")
+        rows.append([number(text, f"{path}:{count}") for text in line])
+    if len(rows) < 3:
+        raise DatasheetError(f"{path}: fewer than 3 levels")
+    levels = [row[0] for row in rows]
+    if any(b <= a for a, b in zip(levels, levels[1:])):
+        raise DatasheetError(f"{path}: pin_dbm is not increasing")
+    return {name: [row[column] for row in rows] for column, name in enumerate(CURVES_HEADER)}
+
+
+def folder_name(corner, frf):
+    return f"{corner}_frf_{frf!r}"
+
+
+class Run:
+    """One run folder, read on demand, with every miss raised as DatasheetError."""
+
+    def __init__(self, folder, limits):
+        self.folder = Path(folder)
+        if not self.folder.is_dir():
+            raise DatasheetError(f"{self.folder}: no such run folder")
+        self.values = read_values(self.folder / "spec" / "values.csv")
+        self.report = self.read_report()
+        self.rows = {}
+        for row in limits.get("spec", []):
+            bench = str(row.get("figure", "")).split(".")[0]
+            self.rows.setdefault(bench, set()).add(row.get("name"))
+        self.logs = {}
+
+    def read_report(self):
+        path = self.folder / "report.json"
+        try:
+            report = json.loads(read_text(path))
+        except json.JSONDecodeError as err:
+            raise DatasheetError(f"{path}: garbled report ({err})") from None
+        for key, kind in (("verdict", str), ("inputs", dict), ("checks", dict)):
+            if not isinstance(report.get(key) if isinstance(report, dict) else None, kind):
+                raise DatasheetError(f"{path}: no {key} in the report")
+        return report
+
+    def bench_folder(self, bench, name):
+        path = self.folder / "spec" / bench / name
+        if not path.is_dir():
+            raise DatasheetError(f"{path}: no such folder (bench {bench} did not run at {name})")
+        return path
+
+    def figure(self, bench, name, figure):
+        path = self.bench_folder(bench, name)
+        log = path / ("post.log" if (path / "post.log").exists() else "command.log")
+        if log not in self.logs:
+            self.logs[log] = read_figures(log)
+        if figure not in self.logs[log]:
+            raise DatasheetError(f"{log}: no figure {figure}")
+        return self.logs[log][figure]
+
+    def source(self, bench, name):
+        """extraction or schematic, from the netlist column and the cells the run simulated.
+
+        The column reads schematic as soon as one cell of the bench has no layout, which the
+        buffer never has, so for that word the run's cells.spice tells whether the drawn
+        cells were extracted.
+        """
+        rows = self.rows.get(bench, set())
+        words = {netlist for row, folder, netlist in self.values if folder == name and row in rows}
+        if not words:
+            raise DatasheetError(f"values.csv: no row was evaluated at {bench} {name}")
+        if len(words) > 1:
+            raise DatasheetError(f"values.csv: rows at {bench} {name} disagree on the netlist "
+                                 f"({', '.join(sorted(words))})")
+        word = words.pop()
+        if word in ("configured", "layout"):
+            return "extraction"
+        if word != "schematic":
+            raise DatasheetError(f"values.csv: unknown netlist {word!r} at {bench} {name}")
+        cells = read_text(self.bench_folder(bench, name) / "cells.spice")
+        return "extraction" if EXTRACTED_CELL.search(cells) else "schematic"
+
+
+# FIGURES
+
+@dataclass
+class Line:
+    label: str
+    unit: str
+    row: str | None
+    bench: str
+    figure: str
+    digits: int
+    band: object = None  # worst over the band: min or max, else band centre alone
+    corners: tuple = CORNERS
+    model: bool = False
+
+
+LINES = [
+    Line("Linear-mode conversion gain", "dB", "cg_lin", "conv", "cg_lin_db", 2, min),
+    Line("Gain-mode conversion gain", "dB", None, "conv", "cg_gain_db", 2, min),
+    Line("Gain step, gain mode over linear mode", "dB", "gain_step", "conv", "cg_step_db", 2, min),
+    Line("Input 1 dB compression, linear mode, p1db bench", "dBm", "p1db_lin", "p1db", "p1db_dbm", 2),
+    Line("Input 1 dB compression, linear mode, model", "dBm", None, "model", "p1db_model_dbm", 2, model=True),
+    Line("IIP3, linear mode, 20 MHz spacing, model", "dBm", "iip3_lin", "model", "iip3_dbm", 2, model=True),
+    Line("SSB noise figure, estimate from .noise through the model", "dB", "nf_ssb", "model", "nf_ssb_db", 2,
+         model=True),
+    Line("Balun amplitude error", "dB", "balun_amp", "conv", "balun_amp_err_db", 2, max),
+    Line("Balun phase error", "deg", "balun_phase", "conv", "balun_phase_err_deg", 1, max),
+    Line("Input S11, linear mode", "dB", "s11", "conv", "s11_lin_db", 1, max),
+    Line("Input S11, gain mode", "dB", "s11", "conv", "s11_gain_db", 1, max),
+    Line(f"LO leakage at the RF port, worst of {LEAK_SAMPLES} samples", "dBm", "lo_leak", "leak", "lo_leak_dbm", 1,
+         corners=("tt",)),
+    Line("Supply power, linear mode", "mW", "power_lin", "conv", "p_lin_mw", 2),
+    Line("Supply power, gain mode", "mW", None, "conv", "p_gain_mw", 2),
+    Line("Supply current, linear mode", "mA", None, "conv", "i_lin_ma", 2),
+    Line("Supply current, gain mode", "mA", None, "conv", "i_gain_ma", 2),
+    Line("RF pad impedance, linear mode", "ohm", None, "conv", "z_pad_lin", 1),
+    Line("RF pad impedance, gain mode", "ohm", None, "conv", "z_pad_gain", 1),
+    Line("Model linear-mode gain against the transistors", "dB", "model_agree", "model", "cg_err_db", 2, model=True),
+]
+
+
+def limit_text(limits, name):
+    if name is None:
+        return "none"
+    rows = [row for row in limits.get("spec", []) if row.get("name") == name]
+    if len(rows) != 1:
+        raise DatasheetError(f"limits: no single row {name}")
+    row = rows[0]
+    if "min" in row and "max" in row:
+        text = f"{row['min']:g} to {row['max']:g}"
+    elif "min" in row:
+        text = f"at least {row['min']:g}"
+    elif "max" in row:
+        text = f"at most {row['max']:g}"
+    else:
+        raise DatasheetError(f"limits: row {name} has no min or max")
+    if row.get("corners"):
+        text += f" ({', '.join(row['corners'])})"
+    return text + " (stretch)" * bool(row.get("stretch"))
+
+
+def read_limits(path):
+    try:
+        return tomllib.loads(read_text(path))
+    except tomllib.TOMLDecodeError as err:
+        raise DatasheetError(f"{path}: {err}") from None
+
+
+def line_folders(line, corner):
+    if line.bench == "leak":
+        return [f"{folder_name(corner, CENTRE)}_sample_{sample}" for sample in range(1, LEAK_SAMPLES + 1)]
+    if line.band:
+        return [folder_name(corner, frf) for frf in BAND]
+    return [folder_name(corner, CENTRE)]
+
+
+def line_value(run, line, corner):
+    folders = line_folders(line, corner)
+    if line.figure.startswith("z_pad"):
+        (name,) = folders
+        return complex(run.figure(line.bench, name, line.figure + "_re_ohm"),
+                       run.figure(line.bench, name, line.figure + "_im_ohm"))
+    numbers = [run.figure(line.bench, name, line.figure) for name in folders]
+    if line.bench == "leak":
+        return max(numbers)
+    return line.band(numbers) if line.band else numbers[0]
+
+
+def line_source(run, line, corner):
+    if line.model:
+        return ["model"]
+    return [run.source(line.bench, name) for name in line_folders(line, corner)]
+
+
+def formatted(value, digits):
+    if isinstance(value, complex):
+        sign = "-" if value.imag < 0 else "+"
+        return f"{value.real:.{digits}f} {sign} j{abs(value.imag):.{digits}f}"
+    return f"{value:.{digits}f}"
+
+
+def performance(run, limits):
+    rows = []
+    for line in LINES:
+        cells, sources = [], []
+        for corner in CORNERS:
+            if corner not in line.corners:
+                cells.append("tt only")
+                continue
+            cells.append(formatted(line_value(run, line, corner), line.digits))
+            sources += line_source(run, line, corner)
+        source = " and ".join(dict.fromkeys(sources))
+        rows.append([f"{line.label} ({line.unit})", limit_text(limits, line.row), *cells, source])
+    return rows
+
+
+def model_agreement(run):
+    names = ["cg_model_db", "cg_transistor_db", "cg_err_signed_db"]
+    return {corner: {name: run.figure("model", folder_name(corner, CENTRE), name) for name in names}
+            for corner in CORNERS}
+
+
+def gain_over_band(run):
+    return {corner: {mode: [run.figure("conv", folder_name(corner, frf), f"cg_{mode}_db") for frf in BAND]
+                     for mode in ("lin", "gain")} for corner in CORNERS}
+
+
+# FIGURE OF MERIT
+
+def dbm_to_w(dbm):
+    return 1e-3 * 10 ** (dbm / 10)
+
+
+def figure_of_merit(cg_db, nf_db, iip3_dbm, pdc_w, plo_dbm):
+    """10 log10(CG IIP3 / (NF PDC PLO)) in 1/W, CG and NF as power ratios."""
+    if pdc_w <= 0:
+        raise DatasheetError("supply power is not positive")
+    cg, nf = 10 ** (cg_db / 10), 10 ** (nf_db / 10)
+    return 10 * math.log10(cg * dbm_to_w(iip3_dbm) / (nf * pdc_w * dbm_to_w(plo_dbm)))
+
+
+# "A 0.8 V T Network-Based 2.6 GHz Downconverter RFIC", section 4 and Tab. 1
+PAPER = {"cg_db": 5.0, "nf_db": 16.16, "iip3_dbm": 1.0, "pdc_w": 5.87e-3, "plo_dbm": -13.0}
+
+
+def okemix_merit(run):
+    tt = folder_name("tt", CENTRE)
+    return {
+        "cg_db": run.figure("conv", tt, "cg_lin_db"),
+        "nf_db": run.figure("model", tt, "nf_ssb_db"),
+        "iip3_dbm": run.figure("model", tt, "iip3_dbm"),
+        "pdc_w": run.figure("conv", tt, "p_lin_mw") * 1e-3,
+        "plo_dbm": LO_SIDE_DBM + 10 * math.log10(2),
+    }
+
+
+# AREA
+
+def cell_areas(gds, report):
+    inputs = report["inputs"]
+    areas = {}
+    for cell in DRAWN:
+        path = Path(gds) / f"{cell}.gds"
+        if not path.is_file():
+            raise DatasheetError(f"{path}: no such file")
+        data = path.read_bytes()
+        key = f"build/gds/{cell}.gds"
+        if key not in inputs:
+            raise DatasheetError(f"report.json: the run lists no input {key}")
+        if hashlib.sha256(data).hexdigest() != inputs[key]:
+            raise DatasheetError(f"{path}: not the GDS that the run used (remade since?)")
+        try:
+            tops = gdstk.read_gds(str(path)).top_level()
+        except Exception as err:
+            raise DatasheetError(f"{path}: unreadable GDS ({err})") from None
+        if len(tops) != 1 or tops[0].name != cell:
+            raise DatasheetError(f"{path}: the top cell is not {cell} alone")
+        box = tops[0].bounding_box()
+        if box is None:
+            raise DatasheetError(f"{path}: {cell} is empty")
+        (x0, y0), (x1, y1) = box
+        areas[cell] = (x1 - x0, y1 - y0)
+    return areas
+
+
+# PLOTS
+
+def png(figure):
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=100, metadata={"Software": None})
+    return buffer.getvalue()
+
+
+def plot_band(gains):
+    figure = Figure(figsize=(6.4, 3.2), layout="constrained")
+    axes = figure.subplots()
+    ghz = [frf / 1e9 for frf in BAND]
+    for corner, colour in zip(CORNERS, ("tab:blue", "tab:red", "tab:green")):
+        axes.plot(ghz, gains[corner]["gain"], "o-", color=colour, label=f"{corner}, gain mode")
+        axes.plot(ghz, gains[corner]["lin"], "s--", color=colour, label=f"{corner}, linear mode")
+    axes.set_xlabel("RF frequency (GHz)")
+    axes.set_ylabel("Conversion gain (dB)")
+    axes.set_xticks(ghz)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.02, 0.5))
+    return png(figure)
+
+
+def plot_model(curves, p1db_bench):
+    figure = Figure(figsize=(7.0, 3.0), layout="constrained")
+    gain, tones = figure.subplots(1, 2)
+    gain.plot(curves["pin_dbm"], curves["cg_db"], color="tab:blue")
+    gain.set_ylabel("Conversion gain (dB)")
+    gain.set_xlabel("Available input power (dBm)")
+    tones.set_xlabel("Available input power per tone (dBm)")
+    tones.plot(curves["pin_dbm"], curves["fund_dbm"], color="tab:blue", label="fundamental")
+    tones.plot(curves["pin_dbm"], curves["im3_dbm"], color="tab:red", label="IM3")
+    tones.set_ylabel("Output power per tone (dBm)")
+    for axes in (gain, tones):
+        axes.axvline(p1db_bench, color="grey", linestyle=":", label=f"P1dB, p1db bench ({p1db_bench:.1f} dBm)")
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=7)
+    return png(figure)
+
+
+# DOCUMENT
+
+def table(header, rows, align):
+    lines = ["| " + " | ".join(header) + " |", "|" + "|".join(align) + "|"]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+PINS = [
+    ["VDD, VSS", "supply", "1.08 to 1.32 V", "one supply, one ground"],
+    ["IB", "input", "about 0.6 V", "50 uA bias current, sunk by the mirror"],
+    ["MODE", "input", "CMOS", "low selects the linear mode, high the gain mode"],
+    ["LOP, LON", "input", "AC", "differential LO, coupled on chip"],
+    ["RFA", "inout", "VDD less one VGS", "RF pad and quad source node A, needs a series capacitor on the board"],
+    ["IFP, IFN", "inout", "VDD", "tank nodes, to the off-chip IF coils"],
+    ["OUTP, OUTN", "output", "VDD less one VGS", "buffered IF, DC-coupled into the next stage"],
+]
+
+CONDITIONS = [
+    ["Supply", "1.08 to 1.32 V"],
+    ["Temperature", "0 to 70 C"],
+    ["RF input", "2.5 to 2.69 GHz, single-ended, 50 ohm through the board match"],
+    ["IF output", "374 MHz, differential"],
+    ["LO", "2.126 to 2.316 GHz, -10 dBm available per side through 50 ohm"],
+    ["Bias current", "50 uA into IB"],
+    ["Load", "1 kohm in parallel with 2 pF on each side"],
+]
+
+PROCESS = {"tt": "typical", "ss": "slow", "ff": "fast"}
+
+
+def corner_text(limits):
+    """One sentence on the corners, from the specification's own corner table."""
+    given = {corner.get("name"): corner for corner in limits.get("corner", [])}
+    words = []
+    for name in CORNERS:
+        corner = given.get(name)
+        if corner is None or not {"process", "vdd", "temp"} <= corner.keys():
+            raise DatasheetError(f"limits: no corner {name} with process, vdd and temp")
+        process = PROCESS.get(corner["process"], corner["process"])
+        text = f"{name} is {process} at {corner['vdd']:g} V and {corner['temp']:g} C"
+        if "res" in corner:
+            text += f" with {corner['res']} resistors and {corner.get('cap', 'typical')} capacitors"
+        words.append(text)
+    return ", ".join(words[:-1]) + ", and " + words[-1] + "."
+
+NOT_COVERED = [
+    "There is no top-level layout. The four core cells are drawn one by one, and the space between them "
+    "is not placed.",
+    "The output buffer is not drawn and is simulated from its schematic in every run.",
+    "The two balun coils stay lumped at Q 10 and are not drawn, because the kit has no inductor device. "
+    "The IF coils are off-chip at Q 20.",
+    "Magic extracts capacitance only. The straps that carry RF current into a low impedance are estimated from "
+    "their drawn geometry and held in the netlist (50 pH to CT, 20 pH to CB).",
+    "The package (1 nH and 0.1 ohm a bond wire, their mutuals and the pads) is an estimate. "
+    "RFA has no ESD in the model, and IB and MODE are DC only.",
+    "ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is "
+    "an estimate from .noise through the model.",
+    "IIP3 comes from the model. A two-tone transient on the transistors at tt (make two-tone, doc/two_tone.md) runs outside CI.",
+    f"LO leakage is simulated at tt alone, over {LEAK_SAMPLES} fixed-seed mismatch samples.",
+    "No on-die decoupling is included.",
+]
+
+
+def document(run, limits, areas, gains, agreement, paper_fom, merit, okemix_fom):
+    name = run.folder.as_posix()
+    report = run.report
+    open_items = [f"{check}:{item['name']}" for check, body in report["checks"].items()
+                  for item in body.get("items", []) if item.get("status") == "fail"]
+    status = f"The run ended SIGNOFF {report['verdict']}"
+    status += f", with these items open: {', '.join(open_items)}." if open_items else "."
+    total = sum(width * height for width, height in areas.values())
+    parts = [
+        "# OKEMIX datasheet",
+        f"This file is generated by okemix/datasheet.py from the sign-off run in {name} "
+        f"(`signoff run signoff/okemix.toml`, signoff {report.get('version', 'unknown')}) and must not be edited "
+        "by hand. `make datasheet` writes it again after a full run. "
+        f"{status} Every simulated figure below is from that run.",
+        "OKEMIX is a downconversion mixer for a SKY130 receiver, a hard IP macro that converts 2.5 to 2.69 GHz at a "
+        "single-ended RF pad to a differential IF at 374 MHz from a 1.08 to 1.32 V supply. "
+        "A passive L-C-L T-network drives the sources of an NMOS switching quad in antiphase, with no "
+        "transconductance pair, and a static MODE pin selects a linear mode or a gain mode.",
+        "## Pins",
+        table(["Pin", "Direction", "Level", "Description"], PINS, [":--"] * 4),
+        "## Operating conditions",
+        table(["Condition", "Range"], CONDITIONS, [":--", ":--"]),
+        "## Performance",
+        f"{corner_text(limits)} Rows that cover the band give the worst of 2.5, 2.6 and 2.69 GHz at each corner "
+        "(the least for gains, the greatest for errors and S11). The other rows are at 2.6 GHz. "
+        "The RF input is at -30 dBm in the conversion runs.",
+        table(["Figure", "Limit", *CORNERS, "Source"], performance(run, limits),
+              [":--", ":--", "--:", "--:", "--:", ":--"]),
+        "The source is extraction where the run simulated okemix_tcap, okemix_bias, okemix_quad and okemix_tank "
+        "as Magic extracts them (capacitance only), with the buffer from its schematic, and schematic where it "
+        "simulated every cell from its schematic. Model figures come from the behavioural model at the same corner. "
+        "Conversion gain is the differential IF amplitude at the load over the RF pad amplitude. "
+        "The RF pad impedance is the die pad voltage against die VSS over the current in the RF bond wire, "
+        "with the pad capacitance included. Supply power and current are means over 20 IF cycles from VDD, "
+        "with the 50 uA bias current included.",
+        table(["Model against transistors at 2.6 GHz (dB)", *CORNERS],
+              [[label, *(f"{agreement[corner][key]:.2f}" for corner in CORNERS)] for label, key in (
+                  ("Linear-mode gain, model", "cg_model_db"),
+                  ("Linear-mode gain, transistors", "cg_transistor_db"),
+                  ("Model less transistors", "cg_err_signed_db"))],
+              [":--", "--:", "--:", "--:"]),
+        f"![Conversion gain over the band](img/{IMAGES['band']})",
+        f"Conversion gain over the band in both modes at the three corners (conv bench, {name}).",
+        f"![Model gain and two-tone products at tt](img/{IMAGES['model']})",
+        "Single-tone conversion gain of the model, and the output power of one fundamental and one IM3 product "
+        f"for two tones at each level, at tt (model bench, {name}). The dotted line is the P1dB of the p1db bench "
+        "at tt.",
+        "## Figure of merit",
+        "We use the figure of merit of eq. (5) in section 4 and Tab. 1 of \"A 0.8 V T Network-Based 2.6 GHz "
+        "Downconverter RFIC\" (Radioengineering), FOM = 10 log10(CG IIP3 / (NF PDC PLO)) in 1/W, with CG and NF "
+        "as power ratios and IIP3, PDC and PLO in watts. For OKEMIX we take the linear-mode conversion gain of the "
+        "conv bench, the IIP3 and the noise figure estimate of the model, the linear-mode supply power, and the "
+        "LO power of both sides together (two times -10 dBm, so -7 dBm), all at tt and 2.6 GHz.",
+        table(["", "CG (dB)", "NF (dB)", "IIP3 (dBm)", "PDC (mW)", "PLO (dBm)", "FOM (1/W)"], [
+            ["Paper, from its published figures", *(f"{PAPER[key]:g}" for key in ("cg_db", "nf_db", "iip3_dbm")),
+             f"{PAPER['pdc_w'] * 1e3:g}", f"{PAPER['plo_dbm']:g}", f"{paper_fom:.2f}"],
+            ["OKEMIX, tt", f"{merit['cg_db']:.2f}", f"{merit['nf_db']:.2f}", f"{merit['iip3_dbm']:.2f}",
+             f"{merit['pdc_w'] * 1e3:.2f}", f"{merit['plo_dbm']:.1f}", f"{okemix_fom:.2f}"],
+        ], [":--", "--:", "--:", "--:", "--:", "--:", "--:"]),
+        "Note that the two conversion gains are not over the same reference. The paper measured a power gain "
+        "between 50 ohm RF and IF ports, with the IF taken through a balun, while OKEMIX's figure is a voltage "
+        "ratio from the RF pad to the differential IF at a 1 kohm and 2 pF load, entered as if it were a power "
+        "ratio. The noise figure of OKEMIX is an estimate, so the two FOM values compare only roughly.",
+        "## Area",
+        "Each drawn cell is measured as the bounding box of the top cell of its GDS in build/gds, "
+        "the same files that the run extracted.",
+        table(["Cell", "Size (um)", "Area (um2)"],
+              [[cell, f"{width:.1f} x {height:.1f}", f"{width * height:.0f}"]
+               for cell, (width, height) in areas.items()]
+              + [["Sum of the four cells", "", f"{total:.0f}"]], [":--", "--:", "--:"]),
+        "The output buffer, the balun coils and the top-level wiring are not drawn, so the area of the macro is "
+        "not given.",
+        "## Not covered",
+        "\n".join(f"- {item}" for item in NOT_COVERED),
+    ]
+    return "\n\n".join(parts) + "\n"
+
+
+def build(run_folder, limits_path, gds, out):
+    """Everything the datasheet needs, read and checked before a file is written."""
+    limits = read_limits(limits_path)
+    run = Run(run_folder, limits)
+    areas = cell_areas(gds, run.report)
+    gains = gain_over_band(run)
+    agreement = model_agreement(run)
+    curves = read_curves(run.bench_folder("model", folder_name("tt", CENTRE)) / "model_curves.csv")
+    p1db_bench = run.figure("p1db", folder_name("tt", CENTRE), "p1db_dbm")
+    merit = okemix_merit(run)
+    text = document(run, limits, areas, gains, agreement, figure_of_merit(**PAPER), merit,
+                    figure_of_merit(**merit))
+    images = {out.parent / "img" / IMAGES["band"]: plot_band(gains),
+              out.parent / "img" / IMAGES["model"]: plot_model(curves, p1db_bench)}
+    return {out: text.encode(), **images}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", type=Path, default=RUN, help=f"run folder (default {RUN})")
+    parser.add_argument("--limits", type=Path, default=LIMITS)
+    parser.add_argument("--gds", type=Path, default=GDS)
+    parser.add_argument("--out", type=Path, default=OUT, help="the datasheet; plots go to img/ beside it")
+    args = parser.parse_args(argv)
+    try:
+        files = build(args.run, args.limits, args.gds, args.out)
+    except DatasheetError as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+    for path, data in files.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_bytes(data)
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

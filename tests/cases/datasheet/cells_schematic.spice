@@ -1,0 +1,7 @@
+* The cells of bench conv
+* okemix_tcap
+.subckt okemix_tcap rfa rfm rfb vss
+.ends
+* okemix_buf
+.subckt okemix_buf ifp ifn outp outn nb vdd vss
+.ends
