@@ -52,7 +52,7 @@ RFA has its 100 fF pad and no ESD in the model. The own rows s11_loop and cg_lin
 
 ## Results
 
-The figures come from two runs of this revision. Extraction is `make check` (`signoff run signoff/okemix.toml`, verdict SIGNOFF OPEN with only model_agree and tank_gain_q_loaded open), with okemix_tcap, okemix_bias, okemix_quad and okemix_tank extracted by Magic (capacitance only) and the buffer from its schematic. Schematic is `signoff sim signoff/okemix.toml BENCH --corner CORNER --schematic` for each bench. The worst value over 2.5, 2.6 and 2.69 GHz is given where a row covers the band. No figure comes from the model yet.
+The figures come from two kinds of run. Extraction is the `make check` run of commit d9e854a (`signoff run signoff/okemix.toml`, verdict SIGNOFF OPEN with only tank_gain_q_loaded open), with okemix_tcap, okemix_bias, okemix_quad and okemix_tank extracted by Magic (capacitance only) and the buffer from its schematic. Schematic is `signoff sim signoff/okemix.toml BENCH --corner CORNER --schematic` for each bench, run on 76bce2a for the circuit's rows (no circuit has changed since) and on d9e854a for the model's. The worst value over 2.5, 2.6 and 2.69 GHz is given where a row covers the band. doc/datasheet.md gives every figure of the extracted run, and doc/model.md the model.
 
 | Row | Limit | tt schematic | tt extraction | ss_cold schematic | ss_cold extraction | ff_hot schematic | ff_hot extraction |
 |:--|:--|--:|--:|--:|--:|--:|--:|
@@ -65,9 +65,10 @@ The figures come from two runs of this revision. Extraction is `make check` (`si
 | Input S11, both modes (dB) | at most -8 | -17.4 | -21.1 | -20.1 | -14.2 | -12.4 | -15.2 |
 | LO leakage at the RF port, worst of 16 samples (dBm) | at most -45 | -52.1 | -48.8 |  |  |  |  |
 | Linear-mode supply power (mW) | at most 12 | 9.28 | 9.29 | | | | |
-| Model gain against transistors (dB) | at most 1 | not built | | | | | |
-| IIP3 from the model (dBm, stretch) | at least -3 | not built | | | | | |
-| SSB noise figure estimate (dB, stretch) | at most 18 | not built | | | | | |
+| Model gain against transistors (dB) | at most 1 | 0.18 | 0.19 | 0.37 | 0.38 | 0.20 | 0.19 |
+| Input 1 dB compression from the model (dBm) | none | -2.70 | -2.70 | -2.41 | -2.31 | -2.78 | -2.86 |
+| IIP3 from the model (dBm, stretch) | at least -3 | 7.32 | 7.32 | 7.69 | 7.76 | 7.12 | 7.06 |
+| SSB noise figure estimate (dB, stretch) | at most 18 | 18.3 | 18.3 | 17.7 | 17.9 | 19.6 | 19.5 |
 
 LO leakage is the worst of 16 fixed-seed mismatch samples at tt, and supply power is at tt alone, as the specification asks. Over the same 16 samples on the extracted cells, the IF tone stays at least 17.6 dB over every other output line, the gain step at least 5.83 dB, and the IF output offset lies between -2.53 and +1.70 mV.
 
@@ -88,7 +89,9 @@ The areas are the `area_um2` figures of each cell's DRC and LVS run. The four ce
 
 ## Sign-off
 
-The sign-off command `signoff` is a tool this project needs. It is installed on the machine and is not part of the repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. The list holds the rows not met yet and the parts not built yet (the model and its rows, the model fault and the datasheet).
+The sign-off command `signoff` is a tool this project needs. It is installed on the machine and is not part of the repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. The list holds the rows not met yet, the stretch noise figure that the model misses, and the parts not built yet.
+
+OKEMIX has no logic. MODE is a static pin that drives the tank switches through an inverter drawn as transistors, so there is no RTL, and signoff reports logic as not applicable.
 
 ## Set-up
 
@@ -99,6 +102,8 @@ make mixer      # runs the whole mixer at tt and prints its figures
 make check      # runs every test: pytest, then signoff run on each configuration in signoff/
 make crossings  # each block's shortest bench and the whole mixer at the crossings, outside CI
 make devices    # each device function of the layout script alone, outside CI
+make two-tone   # two-tone transient at tt beside the model's IM3, outside CI
+make datasheet  # doc/datasheet.md and its plots from the last full signoff run
 make images     # renders doc/img from the GDS, with the klayout module of $PYTHON_EXE
 ```
 
@@ -110,6 +115,7 @@ Every command makes the Python virtual environment (.venv, from requirements.txt
 |:--|:--|:--|--:|
 | conv | whole mixer, -30 dBm, linear then gain mode, 190 ns, post script okemix/conv.py | cg_lin_db, cg_gain_db, cg_step_db, s11_db, if_dominance_db, balun errors, p_lin_mw, if_offset_lin_mv | 634 s for 9 runs (3 frequencies, 3 loop settings) |
 | p1db | command bench okemix/p1db.py, one 94 ns transient a level, linear mode | p1db_dbm | 296 s |
+| model | command bench okemix/model.py: block runs (LO run with replica quads, switch curves and noise, input network, IF node and noise), then conv | cg_model_db, cg_transistor_db, cg_err_db, iip3_dbm, p1db_model_dbm, nf_ssb_db and the model's own parts | 105 s |
 | leak | LO only, RF source at rest, 74 ns, post script okemix/leak.py | lo_leak_dbm (fLO bin), lo2_leak_dbm (2fLO, information) | 427 s for 16 mismatch samples |
 | quad_tail | whole mixer at -15 dBm with ammeters at the quad source pins, and a second bias cell swept for the sink knee | pair_min_ma, tail currents, sink headroom over the knee | 91 s |
 | tank_ac | okemix_tank with its IF pads and coils, AC in each mode | per-side impedance, resonance, Q, step | 3.6 s |
@@ -119,7 +125,7 @@ Every command makes the Python virtual environment (.venv, from requirements.txt
 | bias_dc | okemix_bias alone, tail drains at 0.3 V (signoff/okemix_bias.toml) | tail_a_ma, tail_b_ma, tail_mismatch_pct | 3.4 s |
 | quad_dc | okemix_quad alone, 2.2 mA a pair, gates at VDD (signoff/okemix_quad.toml) | sa_v, sb_v, quad_split_pct | 2.6 s |
 
-CPU times are user plus system time of `signoff sim signoff/okemix.toml BENCH --corner ss_cold --samples 0` with the four cells extracted (measured one commit before this one, with 46.5 um tank capacitors), one ngspice thread a run (leak with its 16 samples). The extracted cells hold every finger as a device, so a conv transient takes about ten times its schematic time. The whole of CI (`.ci/run` on a clean clone of commit d7bd910 with an empty HOME, pytest and `signoff run` on the six configurations) took 13 min 27 s of wall time on 8 cores. That clone had no shared/ beside it, so signoff's lock check was not applicable there.
+CPU times are user plus system time of `signoff sim signoff/okemix.toml BENCH --corner ss_cold --samples 0` with the four cells extracted, one ngspice thread a run (leak with its 16 samples). They were measured before the tank capacitors went from 46.5 to 45.5 um, except the model's, which was measured on the model's commit (40c8ca5). The extracted cells hold every finger as a device, so a conv transient takes about ten times its schematic time. The whole of CI (`.ci/run` on a clean clone of commit d7bd910 with an empty HOME, pytest and `signoff run` on the six configurations) took 13 min 27 s of wall time on 8 cores. That clone had no shared/ beside it, so signoff's lock check was not applicable there.
 
 ## Layout of the repository
 
@@ -128,7 +134,7 @@ CPU times are user plus system time of `signoff sim signoff/okemix.toml BENCH --
 | spice/ | one hand-written subcircuit a cell (okemix_tcap, okemix_bias, okemix_quad, okemix_tank, okemix_buf) and the top level okemix.spice with the T-network, its held straps and the wire estimates between cells |
 | layout/ | okemix_layout.py, the gdstk script that draws the four core cells, render.py for the pictures, and devices/ with the test cell of each device function |
 | bench/ | ngspice decks, board.spice with the board, package and test sources, and crossings.toml for `make crossings` |
-| okemix/ | gm/ID tables (gmid.py), the measurement code of the benches and the crossings table |
+| okemix/ | gm/ID tables (gmid.py), the measurement code of the benches, the model (model.py), the datasheet generator (datasheet.py) and the crossings table |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases, and planted faults in tests/faults |
 | signoff/ | the locked limits, the mixer's configuration with benches and own rows, one configuration a drawn cell, the crossing that CI holds, and the pending list |
 | doc/ | design review table, block notes, layout note, crossings, and the design failures met with their fixes |

@@ -28,3 +28,10 @@ These came up while the returns, the pad plan and the drawn cells went in. Figur
 - **A knee that read 0.33 V.** The first knee for the tail headroom was the drain voltage at which the sink current fell 5% below its value at 0.6 V. Channel-length modulation alone takes that much at L 0.5, so the knee sat far above the model's vdsat. The knee is now taken against a saturation line fitted from 0.4 to 0.6 V, 8% below it, which sits 9 to 19 mV above the model's vdsat at the three corners.
 - **Quad source node row at 0.2 V.** The row on the drawn quad was first written at 0.2 V, a round number, and the extracted quad read 0.1994 V at ss_cold (0.2007 V on the schematic), because eight separate 7 um fingers are slightly weaker in the model than one device of nf 8. The row now holds the tail knee (0.142 V at ss_cold) plus the 50 mV of the tail headroom rows, 0.192 V.
 - **lo_same_phase no longer caught once the quad was drawn.** The planted fault patched only spice/okemix_quad.spice, and with the layout key set every bench simulates the extracted quad, so function_tt read the same with and without it. The patch now makes the same slip in the layout script too (a met4 bar joins both coupling capacitors to LOP, and LON lands on a pad of its own), with `build = "make gds"`, and function_tt reads -11 dB under it.
+
+## Model
+
+These came up while the model went in, on the extracted cells at tt. doc/model.md gives the runs and each attempt.
+
+- **Model gain 1.49 dB over the transistors.** The first model took the IF node from an AC run of the mixer at rest, corrected by the LO-cycle mean of the switches' drain conductance, and read 126 ohm a side. A conv run with the IF nodes free read 107 ohm, and with them held at DC the quad's IF current agreed with the equations within 0.1 dB, so the IF node was the wrong term. The switching quad loads the IF node about twice as much as its mean drain conductance. The LO run now injects 20 uA at the IF and reads the node and the load directly, and the model reads 0.19 dB over the transistors.
+- **P1dB 3.7 dB low and IIP3 4.4 dB low in the model.** The input network came from the mixer at rest with the pair conductance corrected to its LO-cycle mean, which put 0.304 V at RFA a volt of EMF against 0.287 V in the transistors. With the pads iterated against the pairs' falling admittance, that network ran away above 0 dBm. A replica pair with an ideal tail compressed as the equations say, so the pair was right. The model now loads the T-network with each pair's admittance from replica quads in the LO run, and reads -2.70 dBm and +7.32 dBm against -2.61 and +7.11 dBm.

@@ -25,7 +25,7 @@ The noise is an estimate from .noise, referred to the input as an SSB noise figu
 
 ## Results
 
-From `signoff sim signoff/okemix.toml model --corner tt` and `--corner ss_cold,ff_hot` on the working tree before the model was committed (four cells extracted, buffer schematic). The whole-mixer gain is conv's cg_lin_db at 2.6 GHz.
+From the model bench in the `make check` run of commit d9e854a (four cells extracted, buffer schematic), whose figures are the same as those of the `signoff sim` runs made while the model was built. The whole-mixer gain is conv's cg_lin_db at 2.6 GHz.
 
 | Figure | tt | ss_cold | ff_hot |
 |:--|--:|--:|--:|
@@ -45,7 +45,7 @@ The stretch IIP3 of at least -3 dBm is met at every corner. The stretch noise fi
 
 ### P1dB against the p1db bench
 
-The bench figures are those of the last full run before the model (README, extraction).
+Both from the same run.
 
 | Corner | Model (dBm) | p1db bench (dBm) | Model less bench (dB) |
 |:--|--:|--:|--:|
