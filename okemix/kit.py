@@ -81,6 +81,18 @@ def environment(name):
     return value
 
 
+def command_environment():
+    """Run folder, header, netlist and RF frequency that signoff gives a command bench."""
+    workdir = Path(environment("SIGNOFF_DIR"))
+    header = Path(environment("SIGNOFF_HEADER"))
+    netlist = Path(environment("SIGNOFF_NETLIST"))
+    frf = float(environment("SIGNOFF_FRF"))
+    for path in (header, netlist):
+        if not path.is_file():
+            raise RuntimeError(f"{path}: no such file")
+    return workdir, header, netlist, frf
+
+
 def netlist_top(root, netlist):
     """spice/okemix.spice with its leaf includes replaced by signoff's cells."""
     text = (Path(root) / "spice" / "okemix.spice").read_text()

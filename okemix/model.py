@@ -12,7 +12,7 @@ from scipy.optimize import brentq
 
 from okemix.conv import figures as conv_figures
 from okemix.conv import COLUMNS as CONV_COLUMNS
-from okemix.kit import environment, run_ngspice, signoff_deck
+from okemix.kit import command_environment, run_ngspice, signoff_deck
 from okemix.spectrum import MeasureError, read_wrdata, tone
 
 FIF = 374e6
@@ -572,13 +572,7 @@ def main(argv=None):
     parser.parse_args(argv)
     root = Path.cwd()
     try:
-        workdir = Path(environment("SIGNOFF_DIR"))
-        header = Path(environment("SIGNOFF_HEADER"))
-        netlist = Path(environment("SIGNOFF_NETLIST"))
-        frf = float(environment("SIGNOFF_FRF"))
-        for path in (header, netlist):
-            if not path.is_file():
-                raise ModelError(f"{path}: no such file")
+        workdir, header, netlist, frf = command_environment()
         runs = Runs(root, workdir, header, netlist)
         figures, curves = model(runs, frf)
         figures["cg_transistor_db"] = transistor_gain(runs, frf)

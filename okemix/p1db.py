@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from okemix.kit import environment, run_ngspice, signoff_deck
+from okemix.kit import command_environment, run_ngspice, signoff_deck
 from okemix.spectrum import MeasureError, db, read_wrdata, tone
 
 FIF = 374e6
@@ -88,13 +88,7 @@ def main(argv=None):
     parser.parse_args(argv)
     root = Path.cwd()
     try:
-        workdir = Path(environment("SIGNOFF_DIR"))
-        header = Path(environment("SIGNOFF_HEADER"))
-        netlist = Path(environment("SIGNOFF_NETLIST"))
-        frf = float(environment("SIGNOFF_FRF"))
-        for path in (header, netlist):
-            if not path.is_file():
-                raise MeasureError(f"{path}: no such file")
+        workdir, header, netlist, frf = command_environment()
         p1db, trace = search(lambda level: run_level(root, workdir, header, netlist, level, frf))
     except (MeasureError, RuntimeError, ValueError) as err:
         print(f"error: {err}", file=sys.stderr)
