@@ -27,6 +27,7 @@ LEAK_SAMPLES = 16
 DRAWN = ("okemix_tcap", "okemix_bias", "okemix_quad", "okemix_tank")
 LO_SIDE_DBM = -10.0
 CURVES_HEADER = ["pin_dbm", "cg_db", "fund_dbm", "im3_dbm"]
+GAIN_HEADER = ["pin_dbm", "cg_db"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 FIGURE_NAME = re.compile(r"\s*([A-Za-z_]\w*)\s*=")
 FIGURE_LINE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
@@ -92,14 +93,14 @@ def read_values(path):
     return values
 
 
-def read_curves(path):
+def read_curves(path, header=CURVES_HEADER):
     with io.StringIO(read_text(path)) as stream:
         lines = [line for line in csv.reader(stream) if line]
-    if not lines or [name.strip() for name in lines[0]] != CURVES_HEADER:
-        raise DatasheetError(f"{path}: the header is not {','.join(CURVES_HEADER)}")
+    if not lines or [name.strip() for name in lines[0]] != header:
+        raise DatasheetError(f"{path}: the header is not {','.join(header)}")
     rows = []
     for count, line in enumerate(lines[1:], 2):
-        if len(line) != len(CURVES_HEADER):
+        if len(line) != len(header):
             raise DatasheetError(f"{path}:{count}: garbled line {','.join(line)!r}")
         rows.append([number(text, f"{path}:{count}") for text in line])
     if len(rows) < 3:
@@ -107,7 +108,7 @@ def read_curves(path):
     levels = [row[0] for row in rows]
     if any(b <= a for a, b in zip(levels, levels[1:])):
         raise DatasheetError(f"{path}: pin_dbm is not increasing")
-    return {name: [row[column] for row in rows] for column, name in enumerate(CURVES_HEADER)}
+    return {name: [row[column] for row in rows] for column, name in enumerate(header)}
 
 
 def folder_name(corner, frf):
@@ -385,11 +386,11 @@ def plot_band(gains):
     return png(figure)
 
 
-def plot_model(curves, p1db_bench):
+def plot_model(curves, single, p1db_bench):
     figure = Figure(figsize=(7.0, 3.0), layout="constrained")
     gain, tones = figure.subplots(1, 2)
-    gain.plot(curves["pin_dbm"], curves["cg_db"], color="tab:blue")
-    gain.set_ylabel("Conversion gain (dB)")
+    gain.plot(single["pin_dbm"], single["cg_db"], color="tab:blue")
+    gain.set_ylabel("IF at the load over source EMF (dB)")
     gain.set_xlabel("Available input power (dBm)")
     tones.set_xlabel("Available input power per tone (dBm)")
     tones.plot(curves["pin_dbm"], curves["fund_dbm"], color="tab:blue", label="fundamental")
@@ -510,9 +511,9 @@ def document(run, limits, areas, gains, agreement, paper_fom, merit, okemix_fom)
         f"![Conversion gain over the band](img/{IMAGES['band']})",
         f"Conversion gain over the band in both modes at the three corners (conv bench, {name}).",
         f"![Model gain and two-tone products at tt](img/{IMAGES['model']})",
-        "Single-tone conversion gain of the model, and the output power of one fundamental and one IM3 product "
-        f"for two tones at each level, at tt (model bench, {name}). The dotted line is the P1dB of the p1db bench "
-        "at tt.",
+        "The model's single-tone gain, taken from the source EMF to the IF at the load as the p1db bench takes "
+        "it, and the output power of one fundamental and one IM3 product for two tones at each level, at tt "
+        f"(model bench, {name}). The dotted line is the P1dB of the p1db bench at tt.",
         "## Figure of merit",
         "We use the figure of merit of eq. (5) in section 4 and Tab. 1 of \"A 0.8 V T Network-Based 2.6 GHz "
         "Downconverter RFIC\" (Radioengineering), FOM = 10 log10(CG IIP3 / (NF PDC PLO)) in 1/W, with CG and NF "
@@ -551,13 +552,15 @@ def build(run_folder, limits_path, gds, out):
     areas = cell_areas(gds, run.report)
     gains = gain_over_band(run)
     agreement = model_agreement(run)
-    curves = read_curves(run.bench_folder("model", folder_name("tt", CENTRE)) / "model_curves.csv")
+    model_folder = run.bench_folder("model", folder_name("tt", CENTRE))
+    curves = read_curves(model_folder / "model_curves.csv")
+    single = read_curves(model_folder / "model_gain.csv", GAIN_HEADER)
     p1db_bench = run.figure("p1db", folder_name("tt", CENTRE), "p1db_dbm")
     merit = okemix_merit(run)
     text = document(run, limits, areas, gains, agreement, figure_of_merit(**PAPER), merit,
                     figure_of_merit(**merit))
     images = {out.parent / "img" / IMAGES["band"]: plot_band(gains),
-              out.parent / "img" / IMAGES["model"]: plot_model(curves, p1db_bench)}
+              out.parent / "img" / IMAGES["model"]: plot_model(curves, single, p1db_bench)}
     return {out: text.encode(), **images}
 
 

@@ -496,7 +496,8 @@ def model(runs, frf):
                  - pair_b[0] * np.exp(1j * np.angle(voltages[1])))
         return transfer * abs(total)
 
-    # levels up to 3 dB of compression, or as far as the DC curves reach past 1 dB
+    # levels to 6 dB past the 1 dB point, for two tones there, or as far as the
+    # DC curves reach once the gain is 1 dB down
     levels, gains = [], []
     for level in np.arange(REFERENCE_DBM, 10.01, 0.5):
         emf = emf_amplitude(level)
@@ -508,7 +509,8 @@ def model(runs, frf):
             raise
         levels.append(level)
         gains.append(level_gain)
-        if gains[0] - gains[-1] > 3:
+        compressed = [low for low, value in zip(levels, gains) if gains[0] - value > 1]
+        if compressed and level >= compressed[0] + 6:
             break
     levels, gains = np.array(levels), np.array(gains)
     figures["p1db_model_dbm"] = compression_dbm(levels, gains, gains[0])
@@ -558,7 +560,7 @@ def model(runs, frf):
     figures["noise_if_share"] = if_noise / total
     figures["noise_switch_share"] = switch_out / total
     figures["noise_image_share"] = image_noise / total
-    return figures, curves
+    return figures, list(zip(levels, gains)), curves
 
 
 def transistor_gain(runs, frf):
@@ -574,7 +576,7 @@ def main(argv=None):
     try:
         workdir, header, netlist, frf = command_environment()
         runs = Runs(root, workdir, header, netlist)
-        figures, curves = model(runs, frf)
+        figures, gain_curve, curves = model(runs, frf)
         figures["cg_transistor_db"] = transistor_gain(runs, frf)
     except (MeasureError, RuntimeError, ValueError) as err:
         print(f"error: {err}", file=sys.stderr)
@@ -582,10 +584,12 @@ def main(argv=None):
     error = figures["cg_model_db"] - figures["cg_transistor_db"]
     figures["cg_err_db"] = abs(error)
     figures["cg_err_signed_db"] = error
-    with open(workdir / "model_curves.csv", "w") as out:
-        out.write("pin_dbm,cg_db,fund_dbm,im3_dbm\n")
-        for row in curves:
-            out.write(",".join(f"{value:.4f}" for value in row) + "\n")
+    for name, header, rows in (("model_gain.csv", "pin_dbm,cg_db", gain_curve),
+                               ("model_curves.csv", "pin_dbm,cg_db,fund_dbm,im3_dbm", curves)):
+        with open(workdir / name, "w") as out:
+            out.write(header + "\n")
+            for row in rows:
+                out.write(",".join(f"{value:.4f}" for value in row) + "\n")
     for name in ("cg_model_db", "cg_transistor_db", "cg_err_db", "cg_err_signed_db", "iip3_dbm",
                  "p1db_model_dbm", "nf_ssb_db"):
         print(f"{name} = {figures.pop(name):.4f}")

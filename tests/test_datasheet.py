@@ -32,6 +32,7 @@ def small_run(root, cases):
         place(given / "cells_extracted.spice", spec / "p1db" / centre / "cells.spice")
         place(given / "model_command.log", spec / "model" / centre / "command.log")
         place(given / "model_curves.csv", spec / "model" / centre / "model_curves.csv")
+        place(given / "model_gain.csv", spec / "model" / centre / "model_gain.csv")
     for sample in range(1, 17):
         folder = spec / "leak" / f"tt_frf_2600000000.0_sample_{sample}"
         place(given / "leak_post.log", folder / "post.log")
@@ -97,6 +98,7 @@ def test_schematic_cells_mark_the_figure_schematic(tree, cases):
     "spec/p1db/ff_hot_frf_2600000000.0",
     "spec/model/ss_cold_frf_2600000000.0",
     "spec/model/tt_frf_2600000000.0/model_curves.csv",
+    "spec/model/tt_frf_2600000000.0/model_gain.csv",
     "spec/leak/tt_frf_2600000000.0_sample_16",
     "spec/conv/tt_frf_2600000000.0/cells.spice",
     "gds/okemix_quad.gds",
