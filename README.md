@@ -52,7 +52,7 @@ RFA has its 100 fF pad and no ESD in the model. The own rows s11_loop and cg_lin
 
 ## Results
 
-The figures come from two kinds of run. Extraction is the `make check` run of commit d9e854a (`signoff run signoff/okemix.toml`, verdict SIGNOFF OPEN with only tank_gain_q_loaded open), with okemix_tcap, okemix_bias, okemix_quad and okemix_tank extracted by Magic (capacitance only) and the buffer from its schematic. Schematic is `signoff sim signoff/okemix.toml BENCH --corner CORNER --schematic` for each bench, run on 76bce2a for the circuit's rows (no circuit has changed since) and on d9e854a for the model's. The worst value over 2.5, 2.6 and 2.69 GHz is given where a row covers the band. doc/datasheet.md gives every figure of the extracted run, and doc/model.md the model.
+The figures come from two kinds of run. Extraction is the `.ci/run` of commit b161a38 on a clean clone (`signoff run signoff/okemix.toml` inside `make check`, verdict SIGNOFF OPEN with only tank_gain_q_loaded open), with okemix_tcap, okemix_bias, okemix_quad and okemix_tank extracted by Magic (capacitance only) and the buffer from its schematic. Schematic is `signoff sim signoff/okemix.toml BENCH --corner CORNER --schematic` for each bench, run on 76bce2a for the circuit's rows (no circuit has changed since) and on b161a38 for the model's. The worst value over 2.5, 2.6 and 2.69 GHz is given where a row covers the band. doc/datasheet.md is generated from that extracted run, and doc/model.md describes the model.
 
 | Row | Limit | tt schematic | tt extraction | ss_cold schematic | ss_cold extraction | ff_hot schematic | ff_hot extraction |
 |:--|:--|--:|--:|--:|--:|--:|--:|
@@ -125,7 +125,7 @@ Every command makes the Python virtual environment (.venv, from requirements.txt
 | bias_dc | okemix_bias alone, tail drains at 0.3 V (signoff/okemix_bias.toml) | tail_a_ma, tail_b_ma, tail_mismatch_pct | 3.4 s |
 | quad_dc | okemix_quad alone, 2.2 mA a pair, gates at VDD (signoff/okemix_quad.toml) | sa_v, sb_v, quad_split_pct | 2.6 s |
 
-CPU times are user plus system time of `signoff sim signoff/okemix.toml BENCH --corner ss_cold --samples 0` with the four cells extracted, one ngspice thread a run (leak with its 16 samples). They were measured before the tank capacitors went from 46.5 to 45.5 um, except the model's, which was measured on the model's commit (40c8ca5). The extracted cells hold every finger as a device, so a conv transient takes about ten times its schematic time. The whole of CI (`.ci/run` on a clean clone of commit d7bd910 with an empty HOME, pytest and `signoff run` on the six configurations) took 13 min 27 s of wall time on 8 cores. That clone had no shared/ beside it, so signoff's lock check was not applicable there.
+CPU times are user plus system time of `signoff sim signoff/okemix.toml BENCH --corner ss_cold --samples 0` with the four cells extracted, one ngspice thread a run (leak with its 16 samples). They were measured before the tank capacitors went from 46.5 to 45.5 um, except the model's, which was measured on the model's commit (40c8ca5). The extracted cells hold every finger as a device, so a conv transient takes about ten times its schematic time. The whole of CI (`.ci/run` on a clean clone of commit b161a38 with an empty HOME, pytest and `signoff run` on the six configurations) took 12 min 23 s of wall time and 72 min of CPU on 8 cores. That clone had no shared/ beside it, so signoff's lock check was not applicable there.
 
 ## Layout of the repository
 

@@ -68,7 +68,7 @@ Conversion gain over the band in both modes at the three corners (conv bench, bu
 
 ![Model gain and two-tone products at tt](img/datasheet_model_tt.png)
 
-Single-tone conversion gain of the model, and the output power of one fundamental and one IM3 product for two tones at each level, at tt (model bench, build/signoff/okemix). The dotted line is the P1dB of the p1db bench at tt.
+The model's single-tone gain, taken from the source EMF to the IF at the load as the p1db bench takes it, and the output power of one fundamental and one IM3 product for two tones at each level, at tt (model bench, build/signoff/okemix). The dotted line is the P1dB of the p1db bench at tt.
 
 ## Figure of merit
 

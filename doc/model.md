@@ -25,7 +25,7 @@ The noise is an estimate from .noise, referred to the input as an SSB noise figu
 
 ## Results
 
-From the model bench in the `make check` run of commit d9e854a (four cells extracted, buffer schematic), whose figures are the same as those of the `signoff sim` runs made while the model was built. The whole-mixer gain is conv's cg_lin_db at 2.6 GHz.
+From the model bench in the `.ci/run` of commit b161a38 on a clean clone (four cells extracted, buffer schematic), whose figures are the same as those of the `signoff sim` runs made while the model was built. The whole-mixer gain is conv's cg_lin_db at 2.6 GHz.
 
 | Figure | tt | ss_cold | ff_hot |
 |:--|--:|--:|--:|
