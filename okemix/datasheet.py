@@ -460,8 +460,10 @@ NOT_COVERED = [
     "The package (1 nH and 0.1 ohm a bond wire, their mutuals and the pads) is an estimate. "
     "RFA has no ESD in the model, and IB and MODE are DC only.",
     "ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is "
-    "an estimate from .noise through the model.",
-    "IIP3 comes from the model. A two-tone transient on the transistors at tt (make two-tone, doc/two_tone.md) runs outside CI.",
+    "an estimate from .noise through the model. It leaves out the loss resistances of the balun coils, the "
+    "match and the bond wires at the RF.",
+    "IIP3 comes from the model. A two-tone transient on the transistors at tt (make two-tone, "
+    "doc/two_tone.md) runs outside CI.",
     f"LO leakage is simulated at tt alone, over {LEAK_SAMPLES} fixed-seed mismatch samples.",
     "No on-die decoupling is included.",
 ]

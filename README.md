@@ -133,8 +133,8 @@ CPU times are user plus system time of `signoff sim signoff/okemix.toml BENCH --
 |:--|:--|
 | spice/ | one hand-written subcircuit a cell (okemix_tcap, okemix_bias, okemix_quad, okemix_tank, okemix_buf) and the top level okemix.spice with the T-network, its held straps and the wire estimates between cells |
 | layout/ | okemix_layout.py, the gdstk script that draws the four core cells, render.py for the pictures, and devices/ with the test cell of each device function |
-| bench/ | ngspice decks, board.spice with the board, package and test sources, and crossings.toml for `make crossings` |
+| bench/ | ngspice decks, board.spice with the board, package and test sources, crossings.toml for `make crossings` and two_tone.toml for `make two-tone` |
 | okemix/ | gm/ID tables (gmid.py), the measurement code of the benches, the model (model.py), the datasheet generator (datasheet.py) and the crossings table |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases, and planted faults in tests/faults |
 | signoff/ | the locked limits, the mixer's configuration with benches and own rows, one configuration a drawn cell, the crossing that CI holds, and the pending list |
-| doc/ | design review table, block notes, layout note, crossings, and the design failures met with their fixes |
+| doc/ | the datasheet (generated), design review table, block notes, the model, layout note, crossings, two-tone run, and the design failures met with their fixes |

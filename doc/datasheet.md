@@ -102,7 +102,7 @@ The output buffer, the balun coils and the top-level wiring are not drawn, so th
 - The two balun coils stay lumped at Q 10 and are not drawn, because the kit has no inductor device. The IF coils are off-chip at Q 20.
 - Magic extracts capacitance only. The straps that carry RF current into a low impedance are estimated from their drawn geometry and held in the netlist (50 pH to CT, 20 pH to CB).
 - The package (1 nH and 0.1 ohm a bond wire, their mutuals and the pads) is an estimate. RFA has no ESD in the model, and IB and MODE are DC only.
-- ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate from .noise through the model.
+- ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate from .noise through the model. It leaves out the loss resistances of the balun coils, the match and the bond wires at the RF.
 - IIP3 comes from the model. A two-tone transient on the transistors at tt (make two-tone, doc/two_tone.md) runs outside CI.
 - LO leakage is simulated at tt alone, over 16 fixed-seed mismatch samples.
 - No on-die decoupling is included.

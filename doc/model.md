@@ -21,7 +21,7 @@ The large-signal steering curve is not used, because it reads about 3 dB high (d
 
 For compression and IM3 each pair keeps its LO-averaged current at its tail. For an RF amplitude a at its source node, the model averages the switch currents over the LO and RF cycles and shifts the source node until the pair's mean current equals the LO-only one (design review R10). The same sums give the pair's IF current and its RF input admittance at that amplitude. The drop in input admittance is put back at RFA and RFB through the impedance of the source nodes, and the pad voltages are iterated to a fixed point. The two-tone response follows from the single-tone one, because the source node follows the 20 MHz envelope: the output is F(2A cos psi), whose cos(3 psi) part is the IM3.
 
-The noise is an estimate from .noise, referred to the input as an SSB noise figure. The source's noise in the signal band sets the reference. Its noise in the image band, the IF-side noise at rest scaled to the IF impedance with the quad switching, and the switch and tail noise are added. At each LO phase the switch noise splits between the two switches and the node admittance of the source network, and the tail noise reaches the output as the pair's imbalance, all averaged over the cycle and taken white over the bands the LO folds in. ngspice has no periodic noise analysis, so the figure is an estimate and the datasheet says so.
+The noise is an estimate from .noise, referred to the input as an SSB noise figure. The source's noise in the signal band sets the reference. Its noise in the image band, the IF-side noise at rest scaled to the IF impedance with the quad switching, and the switch and tail noise are added. At each LO phase the switch noise splits between the two switches and the node admittance of the source network, and the tail noise reaches the output as the pair's imbalance, all averaged over the cycle and taken white over the bands the LO folds in. The loss resistances of the balun coils, the match and the bond wires are not counted at the RF, so the estimate leaves out their share. ngspice has no periodic noise analysis, so the figure is an estimate and the datasheet says so.
 
 ## Results
 
