@@ -141,7 +141,7 @@ whose test belongs to a later part says so.
        band, with the RF wire 0.2 nH above and below its estimate. On the
        extracted cells S11 reads at worst -16.2, -11.5 and -11.6 dB and the
        linear gain at least 5.68, 7.23 and 3.75 dB at tt, ss_cold and ff_hot
-       (`make check` of this revision).
+       (`make check` of commit d7bd910).
    * - R13
      - CT is about 7 ohm at 2.6 GHz and Magic extracts no inductance. 100 pH
        between the coil junction and CT gave 22.5 degrees at ss_cold, and
@@ -159,7 +159,7 @@ whose test belongs to a later part says so.
        estimate, and the held value plus twice the estimate), CB strap at
        40 pH, coil coupling of -0.05 and +0.05. On the extracted tcap the worst
        of these reads 1.63 dB and 13.7 degrees (ff_hot, 17 pH) in `make check`
-       of this revision.
+       of commit d7bd910.
    * - R14
      - The gain step read 4.58 dB at ss_cold with no IF pads in the board, and
        the pads take more.
@@ -171,7 +171,7 @@ whose test belongs to a later part says so.
        and stays in signoff/pending as an attempt.
      - Own row gain_step_margin (at least 5 dB) on conv at every corner and
        across the band, extracted: at least 5.64 dB (ff_hot) in `make check` of
-       this revision. The crossings are in doc/crossings.md.
+       commit d7bd910. The crossings are in doc/crossings.md.
    * - R15
      - quad_tail read the tail sinks' vdsat by device name, which extraction
        renumbers.
@@ -183,4 +183,4 @@ whose test belongs to a later part says so.
        follower's gm and gds by name, because the buffer stays schematic.
      - quad_tail on the extracted bias cell at every corner (own rows
        tail_headroom_a and tail_headroom_b): at least 65 mV at ss_cold in
-       `make check` of this revision.
+       `make check` of commit d7bd910.

@@ -86,7 +86,7 @@ The four drawn cells extracted and the buffer from its schematic, Cser at 1.7 pF
 
 ## Run 3: extracted, tank capacitors at 45.5 um
 
-The design as it stands in this revision, `make crossings` with the four drawn cells extracted. Every row is met at every crossing. The thinnest are gain_step_margin at ff_highrc_cold (5.10 dB against 5), buffer_gain at ss_hot and ss_lowrc_hot (-2.48 dB against -2.5) and tail_headroom_a at ss_lowrc_cold (57 mV against 50).
+The design as it stood at commit d7bd910, whose circuit and layout are unchanged since, `make crossings` with the four drawn cells extracted. Every row is met at every crossing. The thinnest are gain_step_margin at ff_highrc_cold (5.10 dB against 5), buffer_gain at ss_hot and ss_lowrc_hot (-2.48 dB against -2.5) and tail_headroom_a at ss_lowrc_cold (57 mV against 50).
 
 | Row | Unit | ff_highrc_cold | ff_highrc_hot | ff_highrc_hot_lowv | ff_hot_lowv | ss_hot | ss_lowrc_cold | ss_lowrc_hot |
 |:--|:--|--:|--:|--:|--:|--:|--:|--:|

@@ -1,6 +1,6 @@
 # Design failures
 
-Short notes on what failed on the way to the first cut, with the cause and the fix. The block notes (balun.md, quad.md, tank.md) hold the failures met inside each block and every attempt at a missed limit. Every figure is from the schematic. Figures of the joined mixer come from the `signoff run signoff/okemix.toml` of this revision, and earlier ones from the block runs that the block notes name.
+Short notes on what failed on the way to the first cut, with the cause and the fix. The block notes (balun.md, quad.md, tank.md) hold the failures met inside each block and every attempt at a missed limit. In the first two sections every figure is from the schematic. Figures of the joined mixer there come from the `signoff run signoff/okemix.toml` of the first cut, and earlier ones from the block runs that the block notes name. The later sections say what they ran.
 
 ## Whole mixer
 

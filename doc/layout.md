@@ -13,7 +13,7 @@ The core is placed along the RF signal flow. The two balun spirals sit beside th
 | okemix_quad | 44.6 x 77.8 | 3468 | four switches in one common-centroid row, LO coupling and gate bias |
 | okemix_tank | 133.3 x 49.6 | 6613 | tank capacitors, both resistor pairs, mode switches, MODE inverter |
 
-The areas are the `area_um2` figures of each cell's signoff run on this revision. The four cells add up to 25568 um2 (0.026 mm2) before the space between them.
+The areas are the `area_um2` figures of each cell's signoff run on commit d7bd910. The layout script is unchanged since, and the clean-clone CI run of b161a38 reads the same areas. The four cells add up to 25568 um2 (0.026 mm2) before the space between them.
 
 ## What is matched, and how
 
@@ -59,11 +59,11 @@ Magic counts the met4 over met3 overlap of every MIM as wiring capacitance, alth
 | SA, SB (quad) | 35, 34 |
 | IFP, IFN (tank) | 193 each |
 
-The figures are from `signoff extract` of each cell on this revision. The wire estimates between cells in spice/okemix.spice and okemix_tnet stay, because no drawn cell holds those wires.
+The figures are from `signoff extract` of each cell on commit d7bd910. The wire estimates between cells in spice/okemix.spice and okemix_tnet stay, because no drawn cell holds those wires.
 
 ## Device checks
 
-Each device function was checked alone before any cell was placed: `make devices` draws one test cell a device (layout/devices/device_cells.py) and runs `signoff run layout/devices/devices.toml --only drc,lvs`. All 14 test cells pass DRC (Magic and the KLayout deck) and LVS on this revision. The resistors extract at the drawn length, and the MIM at its drawn size plus the wiring capacitance above.
+Each device function was checked alone before any cell was placed: `make devices` draws one test cell a device (layout/devices/device_cells.py) and runs `signoff run layout/devices/devices.toml --only drc,lvs`. All 14 test cells pass DRC (Magic and the KLayout deck) and LVS on commit d7bd910. The resistors extract at the drawn length, and the MIM at its drawn size plus the wiring capacitance above.
 
 ## Images
 

@@ -59,6 +59,8 @@ Both from the same run.
 
 ## Attempts on the way
 
+The figures in this section come from hand runs at tt on the extracted cells of the last full run of the drawn core (commit 76bce2a's netlists), made while the model was built and not committed: earlier versions of the model decks, copies of bench/conv.spice with the IF nodes held at DC or saved, copies of bench/model_lo.spice with replica pairs on an ideal tail, and a copy of bench/balun_ac.spice that printed the pad voltage.
+
 1. The first cut took the IF node from an AC run of the mixer at rest, corrected by the LO-cycle mean of the switches' drain conductance (1.27 mS a side against 1.51 mS at rest at tt), and the input network from the mixer at rest, corrected by the mean source conductance. It read 7.18 dB at tt against 5.69 dB, 1.49 dB high, so model_agree failed. Two transistor runs found the wrong term. With the IF nodes held at DC, the quad's IF current was 23.0 mS a volt of RFA, against 23.2 mS from the equations. With them free, the IF node read 107 ohm a side, against 126 ohm in the model. The switching quad loads the IF node about twice as much as its mean drain conductance says. We now inject a small IF current in the LO run and read the node and the load directly, which gave 5.95 dB.
 2. That version put P1dB at -6.35 dBm and IIP3 at +2.7 dBm, against -2.61 and +7.11 dBm. A replica pair with an ideal tail and a driven source compressed 0.81 dB at 0.1 V and 1.46 dB at 0.134 V, close to the equations' 0.86 and 1.6 dB, so the pair was right and the input network was wrong. The mixer at rest with its pair conductance corrected gave 0.304 at RFA a volt of EMF, the transistors 0.287, and the T-network with each pair as its switching admittance 0.287. The model now uses that network, with each pair's admittance from a replica quad in the LO run, which gave -2.70 dBm and +7.32 dBm.
 

@@ -88,7 +88,7 @@ There is no row on tank_gain_q, because the bench holds the tank without the qua
 
 The IF pads (0.3 pF with ESD) and their 1 nH wires are now in okemix_board_ifcoils, so tank_ac sees them too. They detuned the tank by about 4%, and the tank then moved twice: to 48 um capacitors and 124 ohm linear resistors on the schematic, and to 46.5 um and then 45.5 um capacitors once the drawn tank was extracted and run at the crossings (doc/failures.md). The linear pair is now below the plan's 125 ohm a side, which buys the gain step its 1 dB of margin from the linear gain.
 
-bench/tank_loaded_ac.spice reads the IF node in the whole mixer, with the LO and RF at rest, so the quad sits at its DC operating point. The figures below are from the tank_loaded_ac runs of `make check` on this revision, with the four cells extracted and 45.5 um tank capacitors.
+bench/tank_loaded_ac.spice reads the IF node in the whole mixer, with the LO and RF at rest, so the quad sits at its DC operating point. The figures below are from the tank_loaded_ac runs of `make check` on commit d7bd910, read again unchanged in the clean-clone CI run of b161a38, with the four cells extracted and 45.5 um tank capacitors.
 
 | Figure | tt | ss_cold | ff_hot |
 |:--|--:|--:|--:|

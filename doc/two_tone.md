@@ -40,4 +40,4 @@ The input 1 dB compression point at tt is -2.6 dBm (README), 9.7 dB under this I
 
 ## Failures
 
-No run failed. The post script fails with no figure on a missing, short or garbled wrdata file and on a run with no IF tones over the floor, as tests/test_two_tone.py checks.
+No simulation failed. The first version of the post script took -20 dBm as the tone level whatever the run set, so a run at -26 dBm printed an IIP3 of +14.59 dBm. It now takes the level that signoff sets with `--at ptone` (SIGNOFF_PTONE), and the -26 dBm figures above are from the run made after that fix. The post script fails with no figure on a missing, short or garbled wrdata file and on a run with no IF tones over the floor, as tests/test_two_tone.py checks.
