@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv gmid gds images devices test signoff check mixer crossings two-tone datasheet clean
+.PHONY: all venv gmid gds foundry images devices test signoff check mixer crossings two-tone datasheet clean
 
 all: gmid
 
@@ -23,6 +23,17 @@ DRAWN := okemix_tcap okemix_bias okemix_quad okemix_tank
 gds: venv
 	$(PYTHON) layout/okemix_layout.py $(DRAWN)
 
+# FOUNDRY-TRUE NETLISTS
+# Magic's extraction of each drawn cell less the met4 over met3 term under
+# every MIM, measured on lone units of three sizes. Never committed.
+MIM_UNITS := dev_mim_20 dev_mim_30 dev_mim_50p8
+
+foundry: gds
+	$(PYTHON) layout/devices/device_cells.py $(MIM_UNITS)
+	signoff extract layout/devices/devices.toml $(MIM_UNITS)
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	$(PYTHON) layout/foundry_mim.py --units build/extracted --cells build/extracted --out build/foundry $(DRAWN)
+
 # Each device function of the layout script alone, outside CI
 devices: venv
 	$(PYTHON) layout/devices/device_cells.py
@@ -35,10 +46,10 @@ images: gds
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-mixer: gmid
+mixer: gmid foundry
 	signoff sim signoff/okemix.toml conv --corner tt
 
-signoff: gmid gds
+signoff: gmid foundry
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
@@ -63,7 +74,7 @@ crossings: gmid
 
 # Two-tone intermodulation of the whole mixer at tt, outside CI. doc/two_tone.md
 # records the figures.
-two-tone: gmid gds
+two-tone: gmid foundry
 	signoff sim bench/two_tone.toml two_tone model --corner tt
 
 # Datasheet from a full `signoff run signoff/okemix.toml`, outside CI

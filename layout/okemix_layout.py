@@ -261,8 +261,8 @@ def res_high_po(cell, w, l, x=0.0, y=0.0):
 
 
 # OKEMIX TCAP
-TCAP_UNIT = 20.0
-TCAP_PITCH = 21.5
+TCAP_UNIT = 20.6
+TCAP_PITCH = 22.1
 
 # slot (column, row) of every unit, rows counted from the bottom; the star sits
 # on the top edge between columns 2 and 3
