@@ -19,14 +19,18 @@ OKEMIX T-network balun and input match, AC across the band
 * Quad pair plus tail at each source node, read at tt as the RF current over
 * the RF voltage in a copy of the quad_tail run at -30 dBm (21.1 and 20.9 mS,
 * 0.35 and 0.36 pF at RFA and RFB).
-Rla rfa vss_die {1 / (gnode * gscale)}
+Rla rfa node_dc {1 / (gnode * gscale)}
 Cla rfa vss_die {cnode}
-Rlb rfb vss_die {1 / (gnode * gscale)}
+Rlb rfb node_dc {1 / (gnode * gscale)}
 Clb rfb vss_die {cnode}
+
+* Source-node DC, about VDD less 0.85 V as quad_dc reads it, so the RF pad's
+* ESD diodes sit at their working bias.
+Vnode node_dc vss_die {vdd - 0.85}
 
 * The whole die VSS return stays, so the pad sees the same input loop as in conv.
 Vdd vdd 0 {vdd}
-Xrf port rfa vss_die okemix_board_rf
+Xrf port rfa vdd_die vss_die okemix_board_rf
 Xsupply vdd vdd_die vss_die okemix_board_supply
 Xtnet rfa rfb vss_die okemix_tnet lw_ct={ct_strap} lw_cb={cb_strap} kcoil={coil_k}
 

@@ -23,7 +23,8 @@
 
 * PADS
 * Every signal pad is 100 fF of pad and 200 fF of ESD diodes to die VSS.
-* RFA keeps only its 100 fF pad, because its ESD is not in the pad plan yet.
+* RFA carries the source-node DC and the whole RF swing, so its two ESD
+* diodes are the kit's devices, whose capacitance follows the pad voltage.
 .param cpad = 100f
 .param cesd = 200f
 
@@ -37,7 +38,7 @@
 * RF SOURCE, 50 OHM, MATCH AND THE RF PAD GROUP
 * Pads G1, RFA and G2 sit at 100 um pitch, so the RF wire returns through
 * the two ground wires beside it and the input loop is about 0.8 nH.
-.subckt okemix_board_rf port rfa vss
+.subckt okemix_board_rf port rfa vdd vss
 Vrf emf 0 dc 0 ac 1 sin(0 {sqrt(0.4 * pwr(10, prf / 10))} {frf})
 Rrf emf port 50
 Lsh port lsh {lmatch}                      $ shunt arm
@@ -47,6 +48,8 @@ Rser cser bond {1 / (2 * 3.14159265 * 2.6e9 * cmatch * 50)} $ Q 50 at 2.6 GHz
 Lrf bond rf_r {lbond + dloop}
 Rrf_w rf_r rfa 0.1
 Cpad rfa vss {cpad}
+XDesd_n vss rfa sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=104 $ 2 x 50 um, about 118 fF at 0.35 V
+XDesd_p rfa vdd sky130_fd_pr__diode_pd2nw_05v5 area=140 perim=144 $ 2 x 70 um, about 89 fF at 0.85 V reverse; 207 fF in all at tt
 Lg1 0 g1_r {lbond}
 Rg1_w g1_r vss 0.1
 Lg2 0 g2_r {lbond}
@@ -127,7 +130,7 @@ Cln loadn 0 2p
 * WHOLE BOARD AROUND ONE OKEMIX
 * Die pins on the left of the RF port, board nets on its right.
 .subckt okemix_board vdd vdd_die vss_die rfa lop lon ib mode ifp ifn outp outn port loadp loadn
-Xrf port rfa vss_die okemix_board_rf
+Xrf port rfa vdd_die vss_die okemix_board_rf
 Xsupply vdd vdd_die vss_die okemix_board_supply
 Xlo lop lon vss_die okemix_board_lo
 Xbias vdd ib okemix_board_bias

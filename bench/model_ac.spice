@@ -23,7 +23,7 @@ OKEMIX model, input network and balun with the pairs' switching admittance
 .csparam frf_run = {frf}
 
 Vdd vdd 0 {vdd}
-Xrf port rfa vss_die okemix_board_rf
+Xrf port rfa vdd_die vss_die okemix_board_rf
 Xsupply vdd vdd_die vss_die okemix_board_supply
 Xib vdd ib okemix_board_bias
 Xtnet rfa rfb vss_die okemix_tnet
