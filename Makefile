@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv gmid gds foundry images devices test signoff check mixer crossings two-tone datasheet clean
+.PHONY: all venv gmid gds foundry mim-sweep raw-view images devices test signoff check mixer crossings two-tone datasheet clean
 
 all: gmid
 
@@ -46,13 +46,44 @@ images: gds
 test: venv
 	$(PYTHON) -m pytest -q tests
 
+# Every MIM scaled by plus and minus 2.4% around the drawn values on the
+# foundry-true view, outside CI. A missed row is a figure here, so the table
+# fails only where a run left no value. doc/balun.md records the table.
+MIM_SCALES := 0.976 0.988 1.0 1.012 1.024
+
+mim-sweep: gmid foundry
+	@for scale in $(MIM_SCALES); do \
+	    $(PYTHON) layout/foundry_mim.py --units build/extracted --cells build/extracted \
+	        --out build/mim_sweep/$$scale --mim-scale $$scale $(DRAWN) > /dev/null || exit 1; \
+	    signoff sim signoff/okemix.toml balun_ac tank_ac --corner ss_cold,tt,ff_hot -D foundry=build/mim_sweep/$$scale \
+	        --out build/signoff/mim_sweep_$$scale > build/mim_sweep/$$scale.log 2>&1; \
+	done
+	$(PYTHON) -m okemix.mim_sweep $(addprefix build/signoff/mim_sweep_,$(MIM_SCALES))
+
 mixer: gmid foundry
 	signoff sim signoff/okemix.toml conv --corner tt
+
+# The mixer's configuration takes six cores, and the drawn cells and the
+# crossing share the other two, one after another.
+SIDE_CONFIGS := $(filter-out signoff/okemix.toml,$(CONFIGS))
 
 signoff: gmid foundry
 	@echo "signoff/pending:"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs
+	@signoff run signoff/okemix.toml -j 6 > build/logs/okemix.log 2>&1 & mixer=$$!; \
+	status=0; \
+	for config in $(SIDE_CONFIGS); do echo "signoff run $$config"; signoff run $$config -j 2 || status=1; done; \
+	wait $$mixer || status=1; \
+	echo "signoff run signoff/okemix.toml"; cat build/logs/okemix.log; \
+	exit $$status
+
+# Magic's raw extraction of every drawn cell in the whole mixer, with the MIM
+# term left in, outside CI. The datasheet sets its figures beside the signed-off ones.
+raw-view: gmid foundry
+	@mkdir -p build/logs
+	-signoff run signoff/okemix.toml --only spec -D foundry=build/extracted --out build/signoff/okemix_raw > build/logs/okemix_raw.log 2>&1
+	@tail -1 build/logs/okemix_raw.log
 
 check: test signoff
 

@@ -99,8 +99,12 @@ def term(fit, w, l):
 
 
 # FOUNDRY-TRUE NETLIST
-def correct(lines, fit, path):
-    """Magic's lines less the term on each MIM net pair, and a record per pair."""
+def correct(lines, fit, path, scale=1.0):
+    """Magic's lines less the term on each MIM net pair, and a record per pair.
+
+    A scale other than 1 multiplies every MIM's capacitance (its w and l by the
+    square root), for the centring sweep only.
+    """
     caps = wiring(lines, path)
     overcount = defaultdict(float)
     units = defaultdict(int)
@@ -121,6 +125,10 @@ def correct(lines, fit, path):
                         "term": extra, "left": left})
     out = []
     for line in lines:
+        device = DEVICE.match(line)
+        if device and scale != 1.0:
+            side = scale ** 0.5
+            line = SIZE.sub(lambda size: f"{size.group(1)}={float(size.group(2)) * side:.6g}", line)
         match = WIRING.match(line) if line.startswith("Cw") else None
         pair = frozenset(match.group(2, 3)) if match else None
         if pair in overcount:
@@ -136,6 +144,7 @@ def main(argv=None):
     parser.add_argument("--units", type=Path, required=True)
     parser.add_argument("--cells", type=Path, required=True)
     parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--mim-scale", type=float, default=1.0)
     parser.add_argument("names", nargs="+")
     args = parser.parse_args(argv)
     try:
@@ -145,9 +154,11 @@ def main(argv=None):
                  "|:--|:--|--:|--:|--:|--:|"]
         for name in args.names:
             path = args.cells / f"{name}.spice"
-            lines, records = correct(read_lines(path), fit, path)
+            lines, records = correct(read_lines(path), fit, path, args.mim_scale)
             header = [f"* {name}, foundry-true: written by layout/foundry_mim.py from Magic's",
                       "* extraction, less the met4 over met3 term under each MIM"]
+            if args.mim_scale != 1.0:
+                header.append(f"* every MIM scaled by {args.mim_scale} for the centring sweep")
             (args.out / f"{name}.spice").write_text("\n".join(header + lines) + "\n")
             for record in records:
                 table.append(f"| {name} | {', '.join(record['nets'])} | {record['units']} | "
