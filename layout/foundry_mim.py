@@ -39,6 +39,16 @@ def read_lines(path):
     return lines
 
 
+def value(text, path, line):
+    try:
+        number = float(text)
+    except ValueError:
+        raise NetlistError(f"{path}: garbled number in: {line}") from None
+    if not number >= 0:
+        raise NetlistError(f"{path}: negative or undefined number in: {line}")
+    return number
+
+
 def mims(lines, path):
     """(top net, bottom net, w, l) of each MIM in a Magic netlist."""
     found = []
@@ -49,7 +59,7 @@ def mims(lines, path):
         sizes = dict(SIZE.findall(match.group(4)))
         if set(sizes) != {"w", "l"}:
             raise NetlistError(f"{path}: MIM without w and l: {line}")
-        found.append((match.group(2), match.group(3), float(sizes["w"]), float(sizes["l"])))
+        found.append((match.group(2), match.group(3), value(sizes["w"], path, line), value(sizes["l"], path, line)))
     return found
 
 
@@ -62,7 +72,7 @@ def wiring(lines, path):
         match = WIRING.match(line)
         if not match:
             raise NetlistError(f"{path}: unread wiring line: {line}")
-        caps[frozenset(match.group(2, 3))] = float(match.group(4))
+        caps[frozenset(match.group(2, 3))] = value(match.group(4), path, line)
     return caps
 
 
