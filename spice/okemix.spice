@@ -20,7 +20,7 @@ Kt Lt1 Lt2 {kcoil}
 * STRAPS TO CT AND CB
 * CT is only about 7 ohm at 2.6 GHz. Magic extracts no inductance, so the
 * drawn straps are held here by their estimates (doc/layout.md). The CT star
-* estimates to 8.5 pH and is held at 50 pH. The CB feed estimates to 12 pH and
+* estimates to 8.7 pH and is held at 50 pH. The CB feed estimates to 12.3 pH and
 * is held at 20 pH.
 Lw_ct rfm rfm_w {lw_ct}
 Rw_ct rfm_w rfm_c 0.1

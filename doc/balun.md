@@ -59,6 +59,26 @@ Once die VSS sat on its bond wires, the input loop became the RF wire less its m
 
 We chose CA, Cser and Lsh from AC sweeps of the network with the board (build/explore, hand runs, not landed) over the three corners, the node conductance at 0.85 to 1.15 of typical and the loop estimate plus and minus 0.2 nH, then retuned Cser from 1.5 to 1.7 pF with conv on the extracted cells, where the worst S11 over the band edges and the loop read -11.4 dB at ss_cold, -11.6 dB at ff_hot and -16.3 dB at tt (signoff sim runs of conv, extracted, at 2.5 and 2.69 GHz). CT went from eleven units to ten for the star, because ten units hold the balun with more inductance to CT and Magic's extraction adds about 4.8% to every unit (doc/layout.md).
 
+## Centring on foundry values and the RF pad ESD
+
+Magic counts the met4 over met3 overlap under every MIM as wiring, so the drawn tcap extracted about 4.8% high, and CT (ten units) had been chosen against that count. On the foundry-true view (doc/layout.md, Extraction) the old tcap read 14.08 degrees at ff_hot and 4.94 at ss_cold in balun_ac with the held straps, and 15.53 degrees at ff_hot with 17 pH to CT, so the strap row missed. Silicon has the foundry value, so the network is now centred on that view.
+
+The T-network moves one way with the cap corner and the other way with the strap. More capacitance (ss_cold) and more strap inductance raise the error at ss_cold, and less of both raise it at ff_hot. Centred on the held straps alone, the error at ss_cold and ff_hot meets near 11 degrees, but the 67 pH case then reads 15.3 degrees at ss_cold. We therefore centre on the worst case of balun_ac at each corner (held straps, both CT strap cases, the CB strap and both coil couplings), which are exactly the rows that must hold.
+
+We swept CT, CB and LT on the foundry-true view (`signoff sim` of balun_ac with scaled MIM units in a netlist copy under build/, hand runs at commit d893320). CA does not enter the ratio from A to B. A longer LT with less capacitance (1.2 and 1.4 times) made ff_hot worse, and a shorter one (0.85 times) made ss_cold worse. CB above CT raised the amplitude error to 2.0 dB. The best centre keeps LT at 0.65 nH and scales CT, CB and CA together by 6%, which is every tcap unit at 20.6 um instead of 20 um.
+
+| Part | Value at nominal cap | Made of |
+|:--|:--|:--|
+| CA | 3.44 pF | 4 units of cap_mim_m3_1, 20.6 x 20.6 um |
+| CT | 8.61 pF, two halves of 5 units | 10 units, 20.6 x 20.6 um |
+| CB | 6.89 pF | 8 units, 20.6 x 20.6 um |
+
+The MIM-scale sweep below scales every MIM of the foundry-true netlists by plus and minus 2.4% around the drawn size (`make mim-sweep`, commit 5b7cafb cells with the RF pad ESD). The worst case of balun_ac reads 13.68 degrees at ss_cold and 13.38 degrees at ff_hot at the drawn size, 0.3 degree apart. At +2.4%, which is about where Magic's raw count sits, ss_cold reaches 16.7 degrees. The tank column is the gain-mode resonance of tank_ac.
+
+MIM_SWEEP_TABLE
+
+The RF pad now has the kit's ESD diodes in the board (bench/board.spice): sky130_fd_pr__diode_pw2nd_05v5 of 2 x 50 um from VSS to RFA and sky130_fd_pr__diode_pd2nw_05v5 of 2 x 70 um from RFA to VDD, 207 fF in all at tt with RFA at about 0.35 V. balun_ac holds RFA and RFB at VDD less 0.85 V through the node loads, so the diodes sit at their working bias there too. They leave the ratio from A to B unchanged and moved the worst S11 of balun_ac by about 1 dB. No match change was needed: conv at tt reads S11 of -21.4 dB across the band and -15.4 dB worst with the input loop 0.2 nH off (`signoff sim signoff/okemix.toml conv --corner tt`, commit 5b7cafb).
+
 ## Results
 
 These runs were made on the block's first cut before the balun, quad and tank work was joined, with the other blocks as they stood then. The joined mixer's figures are in the README. Every figure below is from the schematic (no layout exists yet).

@@ -35,31 +35,35 @@ with the length l, width w and thickness t in mm.
 | Strap | Drawn | Estimate | Held in okemix_tnet | Rows on balun_ac |
 |:--|:--|--:|--:|:--|
 | Coil junction to the CT star | lead of at most 10 x 10 um on met4 | 2.7 pH | | |
-| Star to each CT half | met4 plate, 41 um long and 41 um wide | 11.5 pH each, 5.7 pH in parallel | | |
-| Junction to CT, in all | | 8.5 pH | 50 pH (Lw_ct) | 17 pH (twice the estimate) and 67 pH (held value plus twice the estimate) |
-| RFB to the CB group | met4 plate, 42 um long and 41 um wide | 11.9 pH | 20 pH (Lw_cb) | 40 pH |
+| Star to each CT half | met4 plate, 42.7 um long and 42.7 um wide | 12.0 pH each, 6.0 pH in parallel | | |
+| Junction to CT, in all | | 8.7 pH | 50 pH (Lw_ct) | 17.4 pH (twice the estimate) and 67.4 pH (held value plus twice the estimate) |
+| RFB to the CB group | met4 plate, 43.2 um long and 42.2 um wide | 12.3 pH | 20 pH (Lw_cb) | 40 pH |
 | Quad source straps (SA, SB) | met2 and met3, 17 x 1.465 um | 10 pH | not held | |
 | Tank IF straps | met4, 6.2 x 19.1 um | 0.9 pH | not held | |
 
 The quad source straps sit in series with the pair's source, about 47 ohm at 2.6 GHz, where 10 pH is 0.16 ohm. The tank straps carry only the IF. Neither is held in the netlist for that reason.
 
-The CT path is the one that matters, because CT is about 7 ohm at 2.6 GHz. With the drawn tcap extracted, balun_ac holds the phase error within 15 degrees from 17 pH to about 65 pH at every corner. 100 pH, twice the held value, read 20.7 degrees at ss_cold in a `signoff run signoff/okemix.toml` with the drawn tcap extracted (commit 2a4088e's cells, before the rows were set at 17 and 67 pH). The coils must therefore land on the star directly, and the lead between them must stay within the 10 um that the estimate assumes.
+The CT path is the one that matters, because CT is about 7 ohm at 2.6 GHz. The plate sizes above are those of the 20.6 um units. On the foundry-true view balun_ac holds the phase error within 15 degrees at 17.4 and 67.4 pH at every corner (doc/balun.md). 100 pH, twice the held value, read 20.7 degrees at ss_cold in a `signoff run signoff/okemix.toml` with the drawn tcap extracted (commit 2a4088e's cells, before the rows were set at 17 and 67 pH). The coils must therefore land on the star directly, and the lead between them must stay within the 10 um that the estimate assumes.
 
 ## Extraction
 
-Magic counts the met4 over met3 overlap of every MIM as wiring capacitance, although capm lies between the plates, so each MIM extracts about 4.8% high (392 fF on CT, 313 fF on CB, 156 fF on CA and about 190 fF on each 45.5 um tank capacitor). We designed to the extracted figures, since they are what sign-off simulates. The tank capacitors went from 48 to 45.5 um for that reason and for the gain step at one crossing (doc/failures.md), and CT is ten units rather than eleven.
+Every run simulates the drawn cells as Magic extracts them (capacitance only), less one term. Magic counts the met4 over met3 overlap under every MIM as wiring capacitance, although capm lies between the plates and shields met4 from met3, so each MIM extracts about 4.8% above its foundry value. Silicon has the foundry value, so that term is taken out before sign-off and nothing is tuned to Magic's count.
 
-| Net | Extracted wiring (fF) |
-|:--|--:|
-| RFM (tcap) | 392 |
-| RFB (tcap) | 313 |
-| RFA (tcap) | 156 |
-| TA, TB (bias) | 127, 119 |
-| GP, GN (quad) | 110 each, 79 of it in parallel with the coupling MIM |
-| SA, SB (quad) | 35, 34 |
-| IFP, IFN (tank) | 193 each |
+### Measuring the overcount
 
-The figures are from `signoff extract` of each cell on commit d7bd910. The wire estimates between cells in spice/okemix.spice and okemix_tnet stay, because no drawn cell holds those wires.
+The overcount was measured on lone MIM units, the device test cells dev_mim_20, dev_mim_30 and dev_mim_50p8 of layout/devices, each one unit with its met3 landing and nothing else. `signoff extract` of each gives the MIM device at its drawn size (which is its foundry value) and a wiring capacitor between the two plates that has no counterpart in silicon. Two terms, one on the capm area and one on its perimeter, fit the three units exactly.
+
+OVERCOUNT_UNITS
+
+That is 4.4% of a 20.6 um unit's foundry value (0.861 pF) and 4.2% of a 30 um unit's. layout/foundry_mim.py takes that term, for each MIM at its drawn w and l, off the wiring capacitor between the MIM's two nets in Magic's netlist of each drawn cell and writes build/foundry/CELL.spice. Every other line is Magic's. The generator fails on an unread line, a MIM with no wiring capacitor on its nets, or a term above Magic's figure. `make foundry` runs it after `make gds`, every configuration that simulates the mixer reads its output, and its output is never committed.
+
+The table gives each MIM net of each drawn cell, from `make foundry` on commit COMMIT_OVERCOUNT. The wiring left is the straps, bars and the star over the met3 plane, which is real.
+
+OVERCOUNT_TABLE
+
+signoff's `extracted` key would be the natural way in, but it refuses a netlist that holds under half of Magic's wiring, and the tcap, quad and tank do once the MIM term is out (signoff/pending, foundry_netlists). Those three come in through the `netlist` key of kind models and okemix_bias through `extracted`. Each cell's own kind analog configuration keeps Magic's raw extraction for its DRC, LVS and one row, and `make raw-view` runs the whole mixer on Magic's raw view once, outside CI, for the datasheet.
+
+The wire estimates between cells in spice/okemix.spice and okemix_tnet stay, because no drawn cell holds those wires.
 
 ## Device checks
 
