@@ -630,19 +630,20 @@ def okemix_quad(cell):
 
 
 # OKEMIX TANK
-TANK_CAP = 45.5                 # MIM side, w = l = 45.5
-TANK_CAP_INNER = -19.5          # left MIM's capm edge nearest the axis
+TANK_CAP = 47.6                 # MIM side, w = l = 47.6
+TANK_CAP_INNER = -24.0          # left MIM's capm edge nearest the axis
 TANK_CAP_Y = 1.5                # MIM capm bottom
 TANK_RING = 1.0                 # ptap strip width
-TANK_RING_TOP = TANK_CAP_Y + TANK_CAP + 0.8
 TANK_RES_W = 5.73
 TANK_RES_X = TANK_CAP_INNER + 5.08   # body start of both left resistors: heads on IFP side by side
-TANK_L_LIN, TANK_L_GAIN = 0.9, 4.48
+TANK_L_LIN, TANK_L_GAIN = 0.95, 4.45
 
 TANK_Y_L = 12.0                 # XMl diffusion bottom
 TANK_Y_G = TANK_Y_L + 13.4           # XMg diffusion bottom
-TANK_FW = 10.0                  # finger width of both switches
-TANK_Y_INV = 44.0               # tank_inverter pfet diffusion bottom
+TANK_FW = 10.0                  # XMl finger width
+TANK_FW_GAIN = 20.0             # XMg finger width
+TANK_Y_INV = TANK_Y_G + TANK_FW_GAIN + 4.7     # tank_inverter pfet diffusion bottom
+TANK_RING_TOP = TANK_Y_INV + 3.8     # above the MIM top, set by the inverter
 TANK_STRAP = 2.0                # met2 source and drain straps on the switches
 TANK_EXIT = 4.0                 # met2 exit from a tank_switch to its resistor head
 TANK_EXIT_W = 1.2               # vertical part of the exit, beside the fingers
@@ -665,7 +666,7 @@ def tank_switch(cell, w, nf, y, exits):
     bottom, top = sd[0][1], sd[0][3]
     left = strap(cell, sd[0::2], bottom, bottom + TANK_STRAP)
     right = strap(cell, sd[1::2], top - TANK_STRAP, top)
-    centre = snap(y + TANK_FW / 2)
+    centre = snap(y + w / nf / 2)
     # EXITS
     # The even stripes leave along the bottom to the left and the odd ones along
     # the top to the right, each turning to mid-finger height, so both sides of the
@@ -682,6 +683,16 @@ def tank_switch(cell, w, nf, y, exits):
     box(cell, "nwell", x - 0.18, y - 1.5, -x + 0.18, y)
     for sign in (-1, 1):
         via_stack(cell, sign * TANK_VDD_X - 0.5, ntap[1], sign * TANK_VDD_X + 0.5, ntap[3], "met1", "met3")
+
+    # A second tap strip above the gate bar keeps tall fingers within the 15 um
+    # latch-up reach of an n-tap (LU.3).
+    finger = w / nf
+    if finger > TANK_FW:
+        low = snap(y + finger + BAND_GAP + BAND + 0.5)
+        ntap = tank_well_tap(cell, x, -x, low, low + 1.2)
+        box(cell, "nwell", x - 0.18, y + finger, -x + 0.18, low)
+        for sign in (-1, 1):
+            via_stack(cell, sign * TANK_VDD_X - 0.5, ntap[1], sign * TANK_VDD_X + 0.5, ntap[3], "met1", "met3")
     return row
 
 
@@ -748,9 +759,11 @@ def tank_inverter(cell):
 def okemix_tank(top):
     exits = []
     lin = tank_switch(top, 400, 40, TANK_Y_L, exits)
-    gain = tank_switch(top, 200, 20, TANK_Y_G, exits)
+    gain = tank_switch(top, 40 * TANK_FW_GAIN, 40, TANK_Y_G, exits)
     # Bridge the two wells, which are too close to stand apart.
-    box(top, "nwell", -4.63, TANK_Y_L + TANK_FW, 4.63, TANK_Y_G - 2.2)
+    well = lin["fingers"][0][0] - END - 0.18
+    box(top, "nwell", well, TANK_Y_L + TANK_FW, -well, TANK_Y_G - 2.2)
+    box(top, "nwell", -3.78, TANK_Y_INV - 3.0, -0.42, TANK_Y_INV - 1.6)
 
     left = gdstk.Cell("okemix_tank_half")
     strap4 = tank_half(left, exits)
