@@ -2,20 +2,20 @@
 
 ## Tank
 
-Each IF node has a 33 nH board coil (Q 20) to VDD and a 50.8 um square MIM capacitor to VSS. Two res_high_po pairs span IFP to IFN, and each pair is split in the middle by a pfet_01v8 switch at the virtual ground. The switches carry no DC, because both IF nodes sit at VDD. MODE drives the linear switch gate directly, and the inverter in the cell drives the gain switch gate, so a low MODE selects the linear pair and a high MODE the gain pair.
+Each IF node has a 33 nH board coil (Q 20) to VDD and a 47.6 um square MIM capacitor to VSS. Two res_high_po pairs span IFP to IFN, and each pair is split in the middle by a pfet_01v8 switch at the virtual ground. The switches carry no DC, because both IF nodes sit at VDD. MODE drives the linear switch gate directly, and the inverter in the cell drives the gain switch gate, so a low MODE selects the linear pair and a high MODE the gain pair.
 
-The pairs are sized for 125 ohm and 235 ohm per side once the coil loss and the quad's output resistance are in parallel. The quad, buffer and wiring load each node with roughly 0.9 to 1.4 kohm, so the tank with its coils alone reads about 137 and 281 ohm at its peak. The capacitor is sized so that the loaded node, not the tank alone, resonates at 374 MHz at tt.
+The pairs are sized for 125 ohm and 235 ohm per side once the coil loss and the quad's output resistance are in parallel. The quad, buffer and wiring load each node with roughly 0.9 to 1.4 kohm, so the tank with its coils alone reads about 137 and 281 ohm at its peak. The first cut sized the capacitor so that the loaded node resonated at 374 MHz at tt. The drawn tank is now centred on the foundry-true view, which puts the gain mode of the tank alone at 377.6 MHz at tt (near the middle of tank_tuning) and the loaded node at 371 MHz.
 
 | Device | Size | Value at tt | Reason |
 |:--|:--|:--|:--|
-| XCp, XCn | 50.8 x 50.8 um MIM | | resonates 33 nH at 374 MHz with the node loads |
-| XRlp, XRln | w 5.73, l 1.2 | 141 ohm | 125 ohm per side in circuit |
-| XRgp, XRgn | w 5.73, l 4.48 | 327 ohm | 235 ohm per side in circuit |
-| XMl | 400/0.15, nf 40 | 18 ohm on (38 at ss_cold, 12 at ff_hot) | about 6% of the linear pair |
-| XMg | 200/0.15, nf 20 | 35 ohm on (76 at ss_cold, 23 at ff_hot) | about 5% of the gain pair |
+| XCp, XCn | 47.6 x 47.6 um MIM | | tank alone at 377.6 MHz in gain mode, foundry-true view |
+| XRlp, XRln | w 5.73, l 0.95 | about 127 ohm | tank alone at least 100 ohm a side at ff_hot |
+| XRgp, XRgn | w 5.73, l 4.45 | about 325 ohm | loaded gain-mode Q at most 3 at ss_cold |
+| XMl | 400/0.15, nf 40 | 18 ohm on (38 at ss_cold, 12 at ff_hot) | about 7% of the linear pair |
+| XMg | 800/0.15, nf 40, fingers of 20 um | about 9 ohm on (19 at ss_cold, 6 at ff_hot) | about 1.4% of the gain pair |
 | XMip, XMin | 2/0.15, 1/0.15 | | MODE inverter, static |
 
-The on resistances come from a DC hand run of the two switches at VGS of minus VDD and 10 mV across them. The pfet_01v8 has little overdrive at 1.08 V, so its on resistance doubles at ss_cold, and the switches are wide for that reason. The gain switch is half the linear one, so its on resistance is about the same share of each pair. Note that the off switch's junction capacitance is seen through its resistors, which lowers the resonance in the mode that turns it off.
+The on resistances come from a DC hand run of the linear switch and of the first cut's 200 um gain switch at VGS of minus VDD and 10 mV across them. The XMg figures are that run scaled by width and were not run again. The pfet_01v8 has little overdrive at 1.08 V, so its on resistance doubles at ss_cold, and the switches are wide for that reason. The gain switch is twice the linear one, so the gain-mode resistance barely moves with the transistor corner (see attempt 2 below). Note that the off switch's junction capacitance is seen through its resistors, which lowers the resonance in the mode that turns it off. The off gain switch also lowers the linear-mode impedance at 374 MHz, so the linear pair is set on the drawn cell.
 
 ## Buffer
 
@@ -99,3 +99,47 @@ bench/tank_loaded_ac.spice reads the IF node in the whole mixer, with the LO and
 | loaded_step_db | 5.66 | 5.46 | 5.39 |
 
 - **Loaded gain-mode Q, attempt 1.** The aim of at most 3 is missed at ss_cold (3.07, and 3.11 with 46.5 um capacitors), where the resistors are high. The gain-mode resistance could come down to meet it, but that costs the gain step, which the aim exists to protect, and the step holds at least 5 dB at every corner on the extracted cells. The row tank_gain_q_loaded stays in signoff/pending with this figure.
+
+## Centring on the foundry-true view
+
+Magic counts the met4 over met3 overlap under each MIM as wiring, and the 45.5 um capacitors were tuned to that count (design review R16). On the foundry-true netlist of 5b7cafb (`make foundry`, then `signoff sim signoff/okemix.toml tank_ac --corner CORNER -j 2`), the tank alone put the gain mode at 392.8 MHz at tt, 373.7 MHz at ss_cold and 413.3 MHz at ff_hot, which missed tank_tuning.
+
+Larger capacitors alone do not hold the gain step. A trial on 5b7cafb with 48 um capacitors, drawn and extracted but not committed, put the gain mode at 374.9 MHz at tt. The gain mode at cap high is then detuned further below 374 MHz, and `signoff sim signoff/okemix_crossings.toml conv --corner ff_highrc_cold -j 2` read cg_step_db 4.82, 4.88 and 4.93 dB at 2.5, 2.6 and 2.69 GHz against the 5 dB of gain_step_margin_crossing. tank_loaded_ac on the same trial read a loaded Q of 3.14 at ss_cold.
+
+The committed tank (a7d2a5f) holds both. The gain switch went from 200 to 800 um, so that its on resistance, which doubles at ss_cold, is a small part of the gain pair, and the resistors were then set on the drawn cell:
+
+- capacitors 47.6 um, tank alone at 377.6 MHz at tt, 2.6 MHz above the middle of tank_tuning, which the crossing step needs
+- gain resistors l 4.45 um, for the loaded Q at ss_cold
+- linear resistors l 0.95 um, for tank_linear_side at ff_hot
+
+The off gain switch now loads the linear mode through the gain resistors, which lowers the linear-mode impedance at 374 MHz and helps the step, so the linear pair is longer than the 0.9 um it replaced.
+
+The layout changed to fit the switch. The 800 um switch is drawn as 40 fingers of 20 um, the same row length as the linear switch, and the MIM inner edges moved out from 19.5 to 24 um off the axis so that the gain resistors clear it. A second n-tap strip above its gate bar keeps the tall fingers within the 15 um latch-up reach (LU.3), and the inverter and the upper VSS strip moved up above it. The IF paths stay mirror-symmetric about the axis, and the cell grew from 6613 um2 (README) to 8161 um2 (area_um2 of that run). `signoff run signoff/okemix_tank.toml -j 2` on a7d2a5f ends SIGNOFF PASS.
+
+### Results
+
+Foundry-true cells, commit a7d2a5f. Block benches from `signoff sim signoff/okemix.toml tank_ac tank_loaded_ac --corner CORNER -j 2`, conv from `signoff sim signoff/okemix.toml conv --corner CORNER --at frf=2.5e9,2.6e9,2.69e9 --samples 0 -j 2`, with the worst of the three frequencies.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|:--|:--|--:|--:|--:|
+| tank_gain_f0_hz (MHz) | 340 to 410 | 377.6 | 359.2 | 397.6 |
+| tank_step_db | at least 5 | 7.26 | 6.69 | 6.96 |
+| tank_lin_side_ohm | 100 to 170 | 115.7 | 130.6 | 101.6 |
+| loaded_gain_q | at most 3 | 2.44 | 2.97 | 1.96 |
+| loaded_step_db | | 5.79 | 5.46 | 5.50 |
+| loaded_gain_f0_hz (MHz) | | 370.9 | 353.2 | 389.9 |
+| conv cg_lin_db | at least 0 | 5.29 | 6.50 | 3.58 |
+| conv cg_step_db | at least 5 | 6.06 | 5.62 | 5.76 |
+
+The crossings, from `signoff sim signoff/okemix_crossings.toml conv --corner CORNER -j 2` on a7d2a5f, read a worst cg_step_db of 5.27 dB at ff_highrc_cold (2.5 GHz), 5.92 dB at ss_hot and 6.15 dB at ss_lowrc_hot.
+
+The drawn-tank row tank_step_drawn runs on Magic's raw extraction. It reads 7.28, 6.41 and 7.18 dB at tt, ss_cold and ff_hot in `signoff run signoff/okemix_tank.toml -j 2`, against 7.26, 6.69 and 6.96 dB for tank_step on the foundry-true view, so it is met on both.
+
+### Loaded gain-mode Q, attempts 2 and 3
+
+Attempt 2 was tried on the foundry-true netlist of the 48 um trial, edited in place in build/foundry/okemix_tank.spice: MIMs set to 47.6 um and the gain switch fingers widened from 10 to 40 um, with their junction areas left at the 10 um values. The figures come from `signoff sim` of tank_loaded_ac on a scratch configuration that holds the three corners and the crossings. None of these netlists was committed.
+
+- **Attempt 2.** The gain switch went from 200 to 800 um, and the gain resistors from l 4.48 to 4.71 um to hold the gain-pair resistance at tt. Against the same netlist with the 200 um switch, the loaded Q at ss_cold fell from 3.12 to 3.05, and the loaded step at ff_highrc_cold rose from 4.67 to 4.91 dB. The spread of the gain-mode resistance with the transistor corner shrinks, but the aim is still missed.
+- **Attempt 3.** With the 800 um switch drawn, the gain resistors were shortened to l 4.45 um, which trades the step gained in attempt 2 for Q. The drawn switch carries more junction capacitance than the in-place trial, so the linear resistors were set to l 0.95 um on the drawn cell to hold tank_linear_side at ff_hot. On a7d2a5f the loaded Q reads 2.97 at ss_cold, 2.44 at tt and 1.96 at ff_hot, and the row tank_gain_q_loaded is met at every corner with cg_step_db at least 5.62 dB at the three corners and 5.27 dB at the thinnest crossing.
+
+Note that the margin is thin on three rows: loaded Q 2.97 against 3 at ss_cold, tank_lin_side_ohm 101.6 against 100 at ff_hot, and cg_step_db 5.27 against 5 dB at ff_highrc_cold. Shorter gain resistors lower the Q but cost the crossing step, and shorter linear resistors raise the step but cost the ff_hot impedance. signoff/pending still lists tank_gain_q_loaded with the figure of attempt 1 and was not changed on this branch.
