@@ -25,6 +25,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 wrdata conv.txt v(port) v(xboard.xrf.emf) v(rfa) v(xdut.rfb) v(vss_die) v(outp) v(outn) v(vdd) i(vdd) i(l.xboard.xrf.lrf)
 .endc
 .end

@@ -24,6 +24,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 wrdata leak.txt v(port) v(xboard.xrf.emf)
 .endc
 .end

@@ -45,6 +45,7 @@ Rprobe_b rfb vss_die {1 / (probe_b + 1e-15)}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 
 * At the RF and the image frequency, with no probe, then a probe at RFA, then at RFB.
 foreach probe 0 1 2

@@ -19,6 +19,7 @@ Idrv ifn ifp dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 
 * IF NODE
 alter @v.xboard.xrf.vrf[acmag] = 0

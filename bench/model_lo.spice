@@ -58,6 +58,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 wrdata model_lo.txt v(xdut.xquad.gp) v(xdut.xquad.gn) v(rfa) v(xdut.rfb) v(ifp) v(ifn) v(vss_die)
 + v(vdd_die) v(outp) v(outn) i(vrest_p) i(vrest_n) i(vtone_a) i(vtone_a_p) i(vtone_a_n)
 + i(vtone_b) i(vtone_b_p) i(vtone_b_n)

@@ -41,6 +41,7 @@ let gate_high = vdd_run + 0.4
 dc vsource -0.5 1.3 0.025 vgate $&gate_low $&gate_high 0.025
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 wrdata model_switch_dc.txt v(gate) v(src) i(vdp)
 destroy all
 

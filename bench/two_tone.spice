@@ -34,6 +34,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 wrdata two_tone.txt v(outp) v(outn)
 .endc
 .end

@@ -1,3 +1,4 @@
+import datetime
 import math
 import sys
 from pathlib import Path
@@ -823,7 +824,8 @@ def main(names, cells=CELLS):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         cell = library.new_cell(name)
         cells[name](cell)
-        library.write_gds(out / f"{name}.gds")
+        # A fixed stamp keeps the GDS, and so its digest in a run's report, the same on every draw.
+        library.write_gds(out / f"{name}.gds", timestamp=datetime.datetime(1970, 1, 1))
         print(out / f"{name}.gds")
 
 
