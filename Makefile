@@ -110,7 +110,7 @@ two-tone: gmid foundry
 
 # Datasheet from a full `signoff run signoff/okemix.toml`, outside CI
 datasheet: venv
-	$(PYTHON) -m okemix.datasheet --run build/signoff/okemix
+	$(PYTHON) -m okemix.datasheet --run build/signoff/okemix --raw build/signoff/okemix_raw
 
 clean:
 	rm -rf build

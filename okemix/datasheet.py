@@ -16,9 +16,12 @@ import gdstk
 from matplotlib.figure import Figure
 
 RUN = Path("build/signoff/okemix")
+RAW = Path("build/signoff/okemix_raw")
+CONFIG = Path("signoff/okemix.toml")
 LIMITS = Path("signoff/okemix.limits.toml")
 GDS = Path("build/gds")
 OUT = Path("doc/datasheet.md")
+RAW_COMMAND = "signoff run signoff/okemix.toml --only spec -D foundry=build/extracted --out {folder}"
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 BAND = (2.5e9, 2.6e9, 2.69e9)
@@ -26,12 +29,14 @@ CENTRE = 2.6e9
 LEAK_SAMPLES = 16
 DRAWN = ("okemix_tcap", "okemix_bias", "okemix_quad", "okemix_tank")
 LO_SIDE_DBM = -10.0
+SPURIOUS_DBM = -47.0  # receiver spurious emission above 1 GHz, in 1 MHz
 CURVES_HEADER = ["pin_dbm", "cg_db", "fund_dbm", "im3_dbm"]
 GAIN_HEADER = ["pin_dbm", "cg_db"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 FIGURE_NAME = re.compile(r"\s*([A-Za-z_]\w*)\s*=")
 FIGURE_LINE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
-EXTRACTED_CELL = re.compile(r"\* (\w+), extracted by Magic")
+EXTRACTED_CELL = re.compile(r'^(?:\* (\w+), extracted by |\.include ".*/(\w+)\.spice"$)', re.M)
+VIEWS = {"foundry-true": "* {cell}, foundry-true", "Magic raw": "* {cell}, extracted by Magic"}
 IMAGES = {"band": "datasheet_gain_band.png", "model": "datasheet_model_tt.png"}
 
 
@@ -115,19 +120,26 @@ def folder_name(corner, frf):
     return f"{corner}_frf_{frf!r}"
 
 
+def bench_rows(*configurations):
+    """Row names by bench, from the specification and the project's own rows."""
+    rows = {}
+    for configuration in configurations:
+        for row in configuration.get("spec", []):
+            bench = str(row.get("figure", "")).split(".")[0]
+            rows.setdefault(bench, set()).add(row.get("name"))
+    return rows
+
+
 class Run:
     """One run folder, read on demand, with every miss raised as DatasheetError."""
 
-    def __init__(self, folder, limits):
+    def __init__(self, folder, rows):
         self.folder = Path(folder)
         if not self.folder.is_dir():
             raise DatasheetError(f"{self.folder}: no such run folder")
         self.values = read_values(self.folder / "spec" / "values.csv")
         self.report = self.read_report()
-        self.rows = {}
-        for row in limits.get("spec", []):
-            bench = str(row.get("figure", "")).split(".")[0]
-            self.rows.setdefault(bench, set()).add(row.get("name"))
+        self.rows = rows
         self.logs = {}
 
     def read_report(self):
@@ -161,7 +173,7 @@ class Run:
 
         The column reads schematic as soon as one cell of the bench has no layout, which the
         buffer never has, so for that word the run's cells.spice tells whether the drawn
-        cells were extracted.
+        cells came from their layout (included as a netlist, or extracted).
         """
         rows = self.rows.get(bench, set())
         words = {netlist for row, folder, netlist in self.values if folder == name and row in rows}
@@ -176,7 +188,57 @@ class Run:
         if word != "schematic":
             raise DatasheetError(f"values.csv: unknown netlist {word!r} at {bench} {name}")
         cells = read_text(self.bench_folder(bench, name) / "cells.spice")
-        return "extraction" if EXTRACTED_CELL.search(cells) else "schematic"
+        drawn = {"".join(match) for match in EXTRACTED_CELL.findall(cells)} & set(DRAWN)
+        return "extraction" if drawn else "schematic"
+
+
+# VIEW OF THE DRAWN CELLS
+# A netlist that the run read is told apart from a schematic by its first line,
+# and is trusted only while it still matches the digest in report.json.
+
+def drawn_netlists(root, run):
+    """{cell: (key, view, text)} of the extracted netlist that the run simulated for each drawn cell."""
+    found = {}
+    for key, digest in run.report["inputs"].items():
+        cell = Path(key).stem
+        path = Path(root) / key
+        if cell not in DRAWN or not key.endswith(".spice") or path.resolve().is_relative_to(run.folder.resolve()):
+            continue
+        if not path.is_file():
+            raise DatasheetError(f"{path}: no such file, and the run in {run.folder} read it")
+        data = path.read_bytes()
+        first = data.decode(errors="replace").partition("\n")[0]
+        view = next((view for view, head in VIEWS.items() if first.startswith(head.format(cell=cell))), None)
+        if view is None:
+            continue
+        if hashlib.sha256(data).hexdigest() != digest:
+            raise DatasheetError(f"{path}: not the netlist that the run in {run.folder} read (remade since?)")
+        if cell in found:
+            raise DatasheetError(f"{run.folder}/report.json: two netlists of {cell}, {found[cell][0]} and {key}")
+        found[cell] = (key, view, data.decode())
+    return found
+
+
+def check_view(run, netlists, view):
+    for cell in DRAWN:
+        if cell not in netlists:
+            raise DatasheetError(f"{run.folder}/report.json: the run read no extracted netlist of {cell}")
+        key, found, _ = netlists[cell]
+        if found != view:
+            raise DatasheetError(f"{run.folder}: {cell} was simulated from {key}, the {found} view, "
+                                 f"and this run must be on the {view} view")
+
+
+def devices(text):
+    return sorted(line.split(None, 1)[1] for line in text.splitlines() if line.startswith("X"))
+
+
+def same_layout(signed, raw):
+    """Both runs must hold the same drawn devices; the MIM term moves wiring capacitance alone."""
+    for cell in DRAWN:
+        if devices(signed[cell][2]) != devices(raw[cell][2]):
+            raise DatasheetError(f"{raw[cell][0]}: the devices of {cell} differ from those in {signed[cell][0]}, "
+                                 "so the raw run is of another layout")
 
 
 # FIGURES
@@ -190,7 +252,6 @@ class Line:
     figure: str
     digits: int
     band: object = None  # worst over the band: min or max, else band centre alone
-    corners: tuple = CORNERS
     model: bool = False
 
 
@@ -207,8 +268,8 @@ LINES = [
     Line("Balun phase error", "deg", "balun_phase", "conv", "balun_phase_err_deg", 1, max),
     Line("Input S11, linear mode", "dB", "s11", "conv", "s11_lin_db", 1, max),
     Line("Input S11, gain mode", "dB", "s11", "conv", "s11_gain_db", 1, max),
-    Line(f"LO leakage at the RF port, worst of {LEAK_SAMPLES} samples", "dBm", "lo_leak", "leak", "lo_leak_dbm", 1,
-         corners=("tt",)),
+    Line(f"LO leakage at the RF port, worst of {LEAK_SAMPLES} samples", "dBm", "lo_leak", "leak", "lo_leak_dbm", 1),
+    Line(f"2fLO line at the RF port, worst of {LEAK_SAMPLES} samples", "dBm", None, "leak", "lo2_leak_dbm", 1),
     Line("Supply power, linear mode", "mW", "power_lin", "conv", "p_lin_mw", 2),
     Line("Supply power, gain mode", "mW", None, "conv", "p_gain_mw", 2),
     Line("Supply current, linear mode", "mA", None, "conv", "i_lin_ma", 2),
@@ -284,14 +345,44 @@ def performance(run, limits):
     for line in LINES:
         cells, sources = [], []
         for corner in CORNERS:
-            if corner not in line.corners:
-                cells.append("tt only")
-                continue
             cells.append(formatted(line_value(run, line, corner), line.digits))
             sources += line_source(run, line, corner)
-        source = " and ".join(dict.fromkeys(sources))
+        source = " and ".join(dict.fromkeys("foundry-true" if word == "extraction" else word for word in sources))
         rows.append([f"{line.label} ({line.unit})", limit_text(limits, line.row), *cells, source])
     return rows
+
+
+def raw_lines(raw):
+    """Every line that the raw run can be set beside: the model's only where it ran the model bench."""
+    with_model = (raw.folder / "spec" / "model").is_dir()
+    return [line for line in LINES if with_model or not line.model], with_model
+
+
+def raw_comparison(run, raw):
+    lines, with_model = raw_lines(raw)
+    rows = []
+    for line in lines:
+        cells = []
+        for corner in CORNERS:
+            if not line.model and set(line_source(raw, line, corner)) != {"extraction"}:
+                raise DatasheetError(f"{raw.folder}: {line.bench} at {corner} was not simulated on the extracted cells")
+            cells += [formatted(line_value(run, line, corner), line.digits),
+                      formatted(line_value(raw, line, corner), line.digits)]
+        rows.append([f"{line.label} ({line.unit})", *cells])
+    return rows, with_model
+
+
+# LO LINES AT THE ANTENNA
+
+def isolation_needed(line_dbm):
+    return max(0.0, line_dbm - SPURIOUS_DBM)
+
+
+def lo_isolation(run):
+    """Isolation in dB by corner for the 2fLO and fLO lines, from the worst values as printed."""
+    lines = {line.figure: line for line in LINES if line.bench == "leak"}
+    return {figure: {corner: isolation_needed(round(line_value(run, lines[figure], corner), lines[figure].digits))
+                     for corner in CORNERS} for figure in ("lo2_leak_dbm", "lo_leak_dbm")}
 
 
 def model_agreement(run):
@@ -335,20 +426,31 @@ def okemix_merit(run):
 
 
 # AREA
+# A cell with a layout key has its GDS among the run's inputs, by digest. A cell
+# given as a netlist carries no digest of its layout, so its GDS must be no newer
+# than that netlist, which make foundry extracts from the GDS after writing it.
 
-def cell_areas(gds, report):
+def cell_areas(root, report, netlists):
+    """{cell: (width, height, how the GDS is tied to the run)}."""
     inputs = report["inputs"]
     areas = {}
     for cell in DRAWN:
-        path = Path(gds) / f"{cell}.gds"
+        key = (GDS / f"{cell}.gds").as_posix()
+        path = Path(root) / key
         if not path.is_file():
             raise DatasheetError(f"{path}: no such file")
         data = path.read_bytes()
-        key = f"build/gds/{cell}.gds"
-        if key not in inputs:
-            raise DatasheetError(f"report.json: the run lists no input {key}")
-        if hashlib.sha256(data).hexdigest() != inputs[key]:
-            raise DatasheetError(f"{path}: not the GDS that the run used (remade since?)")
+        if key in inputs:
+            if hashlib.sha256(data).hexdigest() != inputs[key]:
+                raise DatasheetError(f"{path}: not the GDS that the run used (remade since?)")
+            tie = "digest"
+        elif cell in netlists:
+            netlist = Path(root) / netlists[cell][0]
+            if path.stat().st_mtime_ns > netlist.stat().st_mtime_ns:
+                raise DatasheetError(f"{path}: newer than {netlist}, which the run read (remade since?)")
+            tie = "netlist"
+        else:
+            raise DatasheetError(f"report.json: the run lists neither {key} nor a netlist of {cell}")
         try:
             tops = gdstk.read_gds(str(path)).top_level()
         except Exception as err:
@@ -359,8 +461,28 @@ def cell_areas(gds, report):
         if box is None:
             raise DatasheetError(f"{path}: {cell} is empty")
         (x0, y0), (x1, y1) = box
-        areas[cell] = (x1 - x0, y1 - y0)
+        areas[cell] = (x1 - x0, y1 - y0, tie)
     return areas
+
+
+def names(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def area_text(areas, netlists):
+    by_digest = [cell for cell, (*_, tie) in areas.items() if tie == "digest"]
+    by_netlist = [cell for cell, (*_, tie) in areas.items() if tie == "netlist"]
+    text = "Each drawn cell is measured as the bounding box of the top cell of its GDS in build/gds."
+    if by_digest:
+        text += (f" The GDS of {names(by_digest)} is among the run's inputs, and its digest matches the one in "
+                 "report.json.")
+    if by_netlist:
+        sources = names(dict.fromkeys(Path(netlists[cell][0]).parent.as_posix() for cell in by_netlist))
+        text += (f" {names(by_netlist)} came into the run as netlists from {sources}. A netlist carries no digest of "
+                 "its layout, so the GDS of each is checked to be no newer than the netlist that the run read, which "
+                 "make foundry extracts from it.")
+    return text
 
 
 # PLOTS
@@ -449,40 +571,77 @@ def corner_text(limits):
         words.append(text)
     return ", ".join(words[:-1]) + ", and " + words[-1] + "."
 
-NOT_COVERED = [
-    "There is no top-level layout. The four core cells are drawn one by one, and the space between them "
-    "is not placed.",
-    "The output buffer is not drawn and is simulated from its schematic in every run.",
-    "The two balun coils stay lumped at Q 10 and are not drawn, because the kit has no inductor device. "
-    "The IF coils are off-chip at Q 20.",
-    "Magic extracts capacitance only. The straps that carry RF current into a low impedance are estimated from "
-    "their drawn geometry and held in the netlist (50 pH to CT, 20 pH to CB).",
-    "The package (1 nH and 0.1 ohm a bond wire, their mutuals and the pads) is an estimate. "
-    "RFA has no ESD in the model, and IB and MODE are DC only.",
-    "ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is "
-    "an estimate from .noise through the model. It leaves out the loss resistances of the balun coils, the "
-    "match and the bond wires at the RF.",
-    "IIP3 comes from the model. A two-tone transient on the transistors at tt (make two-tone, "
-    "doc/two_tone.md) runs outside CI.",
-    f"LO leakage is simulated at tt alone, over {LEAK_SAMPLES} fixed-seed mismatch samples.",
-    "No on-die decoupling is included.",
-]
+
+def not_covered(raw):
+    mim = ("The foundry-true view takes the met4 over met3 term under every MIM out of Magic's extraction. The term is "
+           "measured on lone MIM units of three sizes and fitted by area and perimeter (layout/foundry_mim.py), so it "
+           "is the project's own measurement.")
+    mim += (" Magic's raw view, with the term left in, is given beside the signed-off figures." if raw else
+            " Magic's raw view is not given in this file.")
+    return [
+        "There is no top-level layout. The four core cells are drawn one by one, and the space between them "
+        "is not placed.",
+        "The output buffer is not drawn and is simulated from its schematic in every run.",
+        "The two balun coils stay lumped at Q 10 and are not drawn, because the kit has no inductor device. "
+        "The IF coils are off-chip at Q 20.",
+        "Magic extracts capacitance only. The straps that carry RF current into a low impedance are estimated from "
+        "their drawn geometry and held in the netlist (50 pH to CT, 20 pH to CB).",
+        mim,
+        "The package (1 nH and 0.1 ohm a bond wire, their mutuals and the pads) is an estimate, and IB and MODE "
+        "are DC only.",
+        "ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is "
+        "an estimate from .noise through the model. It leaves out the loss resistances of the balun coils, the "
+        "match and the bond wires at the RF.",
+        "IIP3 comes from the model. A two-tone transient on the transistors at tt (make two-tone, "
+        "doc/two_tone.md) runs outside CI.",
+        "No on-die decoupling is included.",
+    ]
 
 
-def document(run, limits, areas, gains, agreement, paper_fom, merit, okemix_fom):
+def isolation_text(isolation):
+    def each(figure):
+        values = [f"{isolation[figure][corner]:.1f} dB at {corner}" for corner in CORNERS]
+        return ", ".join(values[:-1]) + " and " + values[-1]
+
+    return ("Both LO lines leave the RF port toward the antenna, so the parts of the receiver in front of the mixer "
+            "(its LNA and filters) must isolate them. The limit is the receiver spurious emission of "
+            f"{SPURIOUS_DBM:g} dBm in 1 MHz above 1 GHz (3GPP TS 36.101, E-UTRA user equipment radio transmission "
+            "and reception, section 7.9.1), and each line is a single tone within one such bandwidth. The isolation "
+            f"needed is the worst line of the {LEAK_SAMPLES} samples less {SPURIOUS_DBM:g} dBm, or 0 dB where the "
+            f"line is already below the limit. It is {each('lo2_leak_dbm')} for the 2fLO line, and "
+            f"{each('lo_leak_dbm')} for the fLO line.")
+
+
+def raw_section(raw, rows, with_model):
+    name = raw.folder.as_posix()
+    command = f"`{RAW_COMMAND.format(folder=name)}`" + (", make raw-view" if raw.folder == RAW else "")
+    text = (f"The raw figures come from the run in {name} ({command}), which simulates the same drawn cells as "
+            "Magic extracts them, with the met4 over met3 term under every MIM left in as wiring. Silicon has the "
+            "foundry value, so the foundry-true figures are the ones signed off, and the raw figures show how far "
+            "Magic's view of the same layout lies from them.")
+    if not with_model:
+        text += " The raw run holds no model bench, so the model lines are not given."
+    header = ["Figure"] + [f"{corner} {view}" for corner in CORNERS for view in ("foundry-true", "Magic raw")]
+    return ["## Magic's raw extraction", text, table(header, rows, [":--"] + ["--:"] * 2 * len(CORNERS))]
+
+
+def document(run, limits, sheet):
     name = run.folder.as_posix()
     report = run.report
     open_items = [f"{check}:{item['name']}" for check, body in report["checks"].items()
                   for item in body.get("items", []) if item.get("status") == "fail"]
     status = f"The run ended SIGNOFF {report['verdict']}"
     status += f", with these items open: {', '.join(open_items)}." if open_items else "."
-    total = sum(width * height for width, height in areas.values())
+    areas, agreement, merit = sheet["areas"], sheet["agreement"], sheet["merit"]
+    raw = sheet.get("raw")
+    total = sum(width * height for width, height, _ in areas.values())
     parts = [
         "# OKEMIX datasheet",
         f"This file is generated by okemix/datasheet.py from the sign-off run in {name} "
         f"(`signoff run signoff/okemix.toml`, signoff {report.get('version', 'unknown')}) and must not be edited "
         "by hand. `make datasheet` writes it again after a full run. "
-        f"{status} Every simulated figure below is from that run.",
+        f"{status} Every simulated figure below is from that run"
+        + (", except Magic's raw figures in their own section." if raw else "."),
         "OKEMIX is a downconversion mixer for a SKY130 receiver, a hard IP macro that converts 2.5 to 2.69 GHz at a "
         "single-ended RF pad to a differential IF at 374 MHz from a 1.08 to 1.32 V supply. "
         "A passive L-C-L T-network drives the sources of an NMOS switching quad in antiphase, with no "
@@ -494,16 +653,20 @@ def document(run, limits, areas, gains, agreement, paper_fom, merit, okemix_fom)
         "## Performance",
         f"{corner_text(limits)} Rows that cover the band give the worst of 2.5, 2.6 and 2.69 GHz at each corner "
         "(the least for gains, the greatest for errors and S11). The other rows are at 2.6 GHz. "
-        "The RF input is at -30 dBm in the conversion runs.",
-        table(["Figure", "Limit", *CORNERS, "Source"], performance(run, limits),
+        "The RF input is at -30 dBm in the conversion runs. The two LO lines are taken with the RF source at rest, "
+        f"as the worst of {LEAK_SAMPLES} fixed-seed mismatch samples at each corner.",
+        table(["Figure", "Limit", *CORNERS, "Source"], sheet["performance"],
               [":--", ":--", "--:", "--:", "--:", ":--"]),
-        "The source is extraction where the run simulated okemix_tcap, okemix_bias, okemix_quad and okemix_tank "
-        "as Magic extracts them (capacitance only), with the buffer from its schematic, and schematic where it "
-        "simulated every cell from its schematic. Model figures come from the behavioural model at the same corner. "
+        "The source is foundry-true where the run simulated okemix_tcap, okemix_bias, okemix_quad and okemix_tank "
+        "on the foundry-true view. That view is Magic's extraction (capacitance only) less the met4 over met3 term "
+        "that Magic counts as wiring under every MIM, written by layout/foundry_mim.py. The buffer is simulated "
+        "from its schematic, and the source is schematic where the run simulated every cell from its schematic. "
+        "Model figures come from the behavioural model at the same corner. "
         "Conversion gain is the differential IF amplitude at the load over the RF pad amplitude. "
         "The RF pad impedance is the die pad voltage against die VSS over the current in the RF bond wire, "
-        "with the pad capacitance included. Supply power and current are means over 20 IF cycles from VDD, "
-        "with the 50 uA bias current included.",
+        "with the pad capacitance and the RF pad's ESD diodes included. Supply power and current are means over "
+        "20 IF cycles from VDD, with the 50 uA bias current included.",
+        isolation_text(sheet["isolation"]),
         table(["Model against transistors at 2.6 GHz (dB)", *CORNERS],
               [[label, *(f"{agreement[corner][key]:.2f}" for corner in CORNERS)] for label, key in (
                   ("Linear-mode gain, model", "cg_model_db"),
@@ -516,6 +679,7 @@ def document(run, limits, areas, gains, agreement, paper_fom, merit, okemix_fom)
         "The model's single-tone gain, taken from the source EMF to the IF at the load as the p1db bench takes "
         "it, and the output power of one fundamental and one IM3 product for two tones at each level, at tt "
         f"(model bench, {name}). The dotted line is the P1dB of the p1db bench at tt.",
+        *(raw_section(raw, *sheet["raw_rows"]) if raw else []),
         "## Figure of merit",
         "We use the figure of merit of eq. (5) in section 4 and Tab. 1 of \"A 0.8 V T Network-Based 2.6 GHz "
         "Downconverter RFIC\" (Radioengineering), FOM = 10 log10(CG IIP3 / (NF PDC PLO)) in 1/W, with CG and NF "
@@ -524,43 +688,59 @@ def document(run, limits, areas, gains, agreement, paper_fom, merit, okemix_fom)
         "LO power of both sides together (two times -10 dBm, so -7 dBm), all at tt and 2.6 GHz.",
         table(["", "CG (dB)", "NF (dB)", "IIP3 (dBm)", "PDC (mW)", "PLO (dBm)", "FOM (1/W)"], [
             ["Paper, from its published figures", *(f"{PAPER[key]:g}" for key in ("cg_db", "nf_db", "iip3_dbm")),
-             f"{PAPER['pdc_w'] * 1e3:g}", f"{PAPER['plo_dbm']:g}", f"{paper_fom:.2f}"],
+             f"{PAPER['pdc_w'] * 1e3:g}", f"{PAPER['plo_dbm']:g}", f"{sheet['paper_fom']:.2f}"],
             ["OKEMIX, tt", f"{merit['cg_db']:.2f}", f"{merit['nf_db']:.2f}", f"{merit['iip3_dbm']:.2f}",
-             f"{merit['pdc_w'] * 1e3:.2f}", f"{merit['plo_dbm']:.1f}", f"{okemix_fom:.2f}"],
+             f"{merit['pdc_w'] * 1e3:.2f}", f"{merit['plo_dbm']:.1f}", f"{sheet['okemix_fom']:.2f}"],
         ], [":--", "--:", "--:", "--:", "--:", "--:", "--:"]),
         "Note that the two conversion gains are not over the same reference. The paper measured a power gain "
         "between 50 ohm RF and IF ports, with the IF taken through a balun, while OKEMIX's figure is a voltage "
         "ratio from the RF pad to the differential IF at a 1 kohm and 2 pF load, entered as if it were a power "
         "ratio. The noise figure of OKEMIX is an estimate, so the two FOM values compare only roughly.",
         "## Area",
-        "Each drawn cell is measured as the bounding box of the top cell of its GDS in build/gds, "
-        "the same files that the run extracted.",
+        area_text(areas, sheet["netlists"]),
         table(["Cell", "Size (um)", "Area (um2)"],
               [[cell, f"{width:.1f} x {height:.1f}", f"{width * height:.0f}"]
-               for cell, (width, height) in areas.items()]
+               for cell, (width, height, _) in areas.items()]
               + [["Sum of the four cells", "", f"{total:.0f}"]], [":--", "--:", "--:"]),
         "The output buffer, the balun coils and the top-level wiring are not drawn, so the area of the macro is "
         "not given.",
         "## Not covered",
-        "\n".join(f"- {item}" for item in NOT_COVERED),
+        "\n".join(f"- {item}" for item in not_covered(raw)),
     ]
     return "\n\n".join(parts) + "\n"
 
 
-def build(run_folder, limits_path, gds, out):
+def read_configuration(path):
+    configuration = read_limits(path)
+    if not isinstance(configuration.get("spec", []), list):
+        raise DatasheetError(f"{path}: spec is not a list of rows")
+    return configuration
+
+
+def build(run_folder, raw_folder, config_path, limits_path, root, out):
     """Everything the datasheet needs, read and checked before a file is written."""
     limits = read_limits(limits_path)
-    run = Run(run_folder, limits)
-    areas = cell_areas(gds, run.report)
+    rows = bench_rows(limits, read_configuration(config_path))
+    run = Run(run_folder, rows)
+    netlists = drawn_netlists(root, run)
+    check_view(run, netlists, "foundry-true")
+    sheet = {"netlists": netlists, "areas": cell_areas(root, run.report, netlists),
+             "performance": performance(run, limits), "isolation": lo_isolation(run),
+             "agreement": model_agreement(run)}
+    if raw_folder is not None:
+        raw = Run(raw_folder, rows)
+        raw_netlists = drawn_netlists(root, raw)
+        check_view(raw, raw_netlists, "Magic raw")
+        same_layout(netlists, raw_netlists)
+        sheet |= {"raw": raw, "raw_rows": raw_comparison(run, raw)}
     gains = gain_over_band(run)
-    agreement = model_agreement(run)
     model_folder = run.bench_folder("model", folder_name("tt", CENTRE))
     curves = read_curves(model_folder / "model_curves.csv")
     single = read_curves(model_folder / "model_gain.csv", GAIN_HEADER)
     p1db_bench = run.figure("p1db", folder_name("tt", CENTRE), "p1db_dbm")
     merit = okemix_merit(run)
-    text = document(run, limits, areas, gains, agreement, figure_of_merit(**PAPER), merit,
-                    figure_of_merit(**merit))
+    sheet |= {"merit": merit, "paper_fom": figure_of_merit(**PAPER), "okemix_fom": figure_of_merit(**merit)}
+    text = document(run, limits, sheet)
     images = {out.parent / "img" / IMAGES["band"]: plot_band(gains),
               out.parent / "img" / IMAGES["model"]: plot_model(curves, single, p1db_bench)}
     return {out: text.encode(), **images}
@@ -569,12 +749,14 @@ def build(run_folder, limits_path, gds, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, default=RUN, help=f"run folder (default {RUN})")
+    parser.add_argument("--raw", type=Path, help="run folder of Magic's raw view, set beside the signed-off figures")
+    parser.add_argument("--config", type=Path, default=CONFIG, help="configuration that holds the project's own rows")
     parser.add_argument("--limits", type=Path, default=LIMITS)
-    parser.add_argument("--gds", type=Path, default=GDS)
+    parser.add_argument("--root", type=Path, default=Path("."), help="project root that the run's input paths are from")
     parser.add_argument("--out", type=Path, default=OUT, help="the datasheet; plots go to img/ beside it")
     args = parser.parse_args(argv)
     try:
-        files = build(args.run, args.limits, args.gds, args.out)
+        files = build(args.run, args.raw, args.config, args.limits, args.root, args.out)
     except DatasheetError as err:
         print(f"error: {err}", file=sys.stderr)
         return 1

@@ -1,5 +1,6 @@
 import hashlib
 import json
+import os
 import shutil
 from pathlib import Path
 
@@ -10,6 +11,13 @@ from okemix import datasheet
 
 LIMITS = Path(__file__).parent.parent / "signoff" / "okemix.limits.toml"
 BAND = ["2500000000.0", "2600000000.0", "2690000000.0"]
+CENTRE = "2600000000.0"
+MADE = 1_700_000_000  # mtime of every GDS; the netlists are a minute younger
+HEADERS = {
+    "foundry": "* {cell}, foundry-true: written by layout/foundry_mim.py from Magic's\n"
+               "* extraction, less the met4 over met3 term under each MIM\n* {cell}, extracted by Magic\n",
+    "extracted": "* {cell}, extracted by Magic\n",
+}
 
 
 def place(source, target):
@@ -17,63 +25,128 @@ def place(source, target):
     shutil.copy(source, target)
 
 
+def digest(path):
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def write_netlist(path, cell, view, devices="X0 a b sky130_fd_pr__cap_mim_m3_1 l=20.6 w=20.6"):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    wiring = "1.1e-13" if view == "extracted" else "1e-14"
+    path.write_text(HEADERS[view].format(cell=cell) + f".subckt {cell} a b\n{devices}\nCw0 a b {wiring}\n.ends\n")
+    os.utime(path, (MADE + 60, MADE + 60))
+
+
+def write_report(run, root, view):
+    """report.json as a run on that view lists it: the bias by GDS and netlist, the others by netlist."""
+    inputs = {"build/gds/okemix_bias.gds": digest(root / "build" / "gds" / "okemix_bias.gds")}
+    for cell in datasheet.DRAWN:
+        inputs[f"build/{view}/{cell}.spice"] = digest(root / "build" / view / f"{cell}.spice")
+    inputs["spice/okemix_tcap.spice"] = digest(root / "spice" / "okemix_tcap.spice")
+    report = {"version": "test", "verdict": "OPEN", "inputs": inputs,
+              "checks": {"spec": {"items": [{"name": "tank_gain_q_loaded", "status": "fail"}]}}}
+    (run / "report.json").write_text(json.dumps(report))
+
+
 def small_run(root, cases):
-    """A run folder with every file the datasheet reads, from tests/cases/datasheet."""
+    """A project root with the drawn cells' views and a run folder, from tests/cases/datasheet."""
     given = cases / "datasheet"
-    run, gds = root / "run", root / "gds"
+    run = root / "run"
     spec = run / "spec"
     place(given / "values.csv", spec / "values.csv")
     for corner in datasheet.CORNERS:
         for frf in BAND:
             place(given / "conv_post.log", spec / "conv" / f"{corner}_frf_{frf}" / "post.log")
             place(given / "cells_extracted.spice", spec / "conv" / f"{corner}_frf_{frf}" / "cells.spice")
-        centre = f"{corner}_frf_2600000000.0"
+        centre = f"{corner}_frf_{CENTRE}"
         place(given / "p1db_command.log", spec / "p1db" / centre / "command.log")
         place(given / "cells_extracted.spice", spec / "p1db" / centre / "cells.spice")
         place(given / "model_command.log", spec / "model" / centre / "command.log")
         place(given / "model_curves.csv", spec / "model" / centre / "model_curves.csv")
         place(given / "model_gain.csv", spec / "model" / centre / "model_gain.csv")
-    for sample in range(1, 17):
-        folder = spec / "leak" / f"tt_frf_2600000000.0_sample_{sample}"
-        place(given / "leak_post.log", folder / "post.log")
-        place(given / "cells_extracted.spice", folder / "cells.spice")
+        for sample in range(1, 17):
+            folder = spec / "leak" / f"{centre}_sample_{sample}"
+            place(given / "leak_post.log", folder / "post.log")
+            place(given / "cells_extracted.spice", folder / "cells.spice")
 
-    # drawn cells, 10 x 20 um each
-    gds.mkdir()
-    inputs = {}
+    # drawn cells, 10 x 20 um each, and their two extracted views
+    gds = root / "build" / "gds"
+    gds.mkdir(parents=True)
     for cell in datasheet.DRAWN:
         library = gdstk.Library()
         library.new_cell(cell).add(gdstk.rectangle((0, 0), (10, 20), layer=68))
         library.write_gds(gds / f"{cell}.gds")
-        inputs[f"build/gds/{cell}.gds"] = hashlib.sha256((gds / f"{cell}.gds").read_bytes()).hexdigest()
-    report = {"version": "test", "verdict": "OPEN", "inputs": inputs,
-              "checks": {"spec": {"items": [{"name": "tank_gain_q_loaded", "status": "fail"}]}}}
-    (run / "report.json").write_text(json.dumps(report))
-    return run, gds
+        os.utime(gds / f"{cell}.gds", (MADE, MADE))
+        for view in HEADERS:
+            write_netlist(root / "build" / view / f"{cell}.spice", cell, view)
+    (root / "spice").mkdir()
+    (root / "spice" / "okemix_tcap.spice").write_text("* okemix_tcap\n.subckt okemix_tcap rfa rfm rfb vss\n.ends\n")
+    write_report(run, root, "foundry")
+    return run
 
 
-def generate(root, run, gds):
-    return datasheet.main(["--run", str(run), "--gds", str(gds), "--limits", str(LIMITS),
-                           "--out", str(root / "doc" / "datasheet.md")])
+def raw_run(root, run):
+    """Magic's raw view: the signed-off run with other gains, read from the extracted netlists."""
+    raw = root / "raw"
+    shutil.copytree(run, raw)
+    for log in (raw / "spec" / "conv").glob("*/post.log"):
+        log.write_text(log.read_text().replace("cg_lin_db = 5.6936", "cg_lin_db = 6.1234"))
+    write_report(raw, root, "extracted")
+    return raw
+
+
+def generate(root, run, *more):
+    return datasheet.main(["--run", str(run), "--root", str(root), "--limits", str(LIMITS),
+                           "--config", str(Path(__file__).parent / "cases" / "datasheet" / "okemix.toml"),
+                           "--out", str(root / "doc" / "datasheet.md"), *more])
+
+
+def text_of(root):
+    return (root / "doc" / "datasheet.md").read_text()
+
+
+def fails_and_writes_nothing(root, run, capsys, *more):
+    assert generate(root, run, *more) != 0
+    error = capsys.readouterr().err
+    assert "error:" in error
+    assert not (root / "doc").exists()
+    return error.replace(str(root), "")
+
+
+def set_leak(run, corner, figure, values):
+    for sample, value in enumerate(values, 1):
+        log = run / "spec" / "leak" / f"{corner}_frf_{CENTRE}_sample_{sample}" / "post.log"
+        log.write_text("".join(f"{figure} = {value}\n" if line.startswith(figure + " ") else line + "\n"
+                               for line in log.read_text().splitlines()))
 
 
 @pytest.fixture
 def tree(tmp_path, cases):
-    run, gds = small_run(tmp_path, cases)
-    return tmp_path, run, gds
+    return tmp_path, small_run(tmp_path, cases)
 
+
+# SIGNED-OFF RUN
 
 def test_full_run_writes_the_datasheet_and_plots(tree):
-    root, run, gds = tree
-    assert generate(root, run, gds) == 0
-    text = (root / "doc" / "datasheet.md").read_text()
+    root, run = tree
+    assert generate(root, run) == 0
+    text = text_of(root)
     head = "\n".join(text.splitlines()[:3])
     assert "generated by okemix/datasheet.py" in head
     assert str(run) in head
     assert "must not be edited by hand" in head
-    assert "| Linear-mode conversion gain (dB) | at least 0 | 5.69 | 5.69 | 5.69 | extraction |" in text
+    assert "| Linear-mode conversion gain (dB) | at least 0 | 5.69 | 5.69 | 5.69 | foundry-true |" in text
     assert "| RF pad impedance, linear mode (ohm) | none | 17.9 - j0.8 |" in text
+    assert ("| LO leakage at the RF port, worst of 16 samples (dBm) | at most -45 | -57.6 | -57.6 | -57.6 "
+            "| foundry-true |") in text
+    assert ("| 2fLO line at the RF port, worst of 16 samples (dBm) | none | -24.1 | -24.1 | -24.1 "
+            "| foundry-true |") in text
+    assert "tt only" not in text
     assert "| Sum of the four cells |  | 800 |" in text
+    assert "The GDS of okemix_bias is among the run's inputs" in text
+    assert "okemix_tcap, okemix_quad and okemix_tank came into the run as netlists from build/foundry" in text
+    assert "RFA has no ESD" not in text and "at tt alone" not in text
+    assert "Magic's raw view is not given in this file." in text
+    assert "## Magic's raw extraction" not in text
     for name in datasheet.IMAGES.values():
         image = root / "doc" / "img" / name
         assert image.read_bytes()[:4] == b"\x89PNG"
@@ -81,35 +154,36 @@ def test_full_run_writes_the_datasheet_and_plots(tree):
 
 
 def test_schematic_cells_mark_the_figure_schematic(tree, cases):
-    root, run, gds = tree
+    root, run = tree
     for folder in (run / "spec" / "conv").iterdir():
         shutil.copy(cases / "datasheet" / "cells_schematic.spice", folder / "cells.spice")
-    assert generate(root, run, gds) == 0
-    text = (root / "doc" / "datasheet.md").read_text()
+    assert generate(root, run) == 0
+    text = text_of(root)
     assert "| Linear-mode conversion gain (dB) | at least 0 | 5.69 | 5.69 | 5.69 | schematic |" in text
     assert ("| Input 1 dB compression, linear mode, p1db bench (dBm) | at least -15 "
-            "| -2.61 | -2.61 | -2.61 | extraction |") in text
+            "| -2.61 | -2.61 | -2.61 | foundry-true |") in text
 
 
 @pytest.mark.parametrize("missing", [
-    "spec/values.csv",
-    "report.json",
-    "spec/conv/ss_cold_frf_2690000000.0",
-    "spec/p1db/ff_hot_frf_2600000000.0",
-    "spec/model/ss_cold_frf_2600000000.0",
-    "spec/model/tt_frf_2600000000.0/model_curves.csv",
-    "spec/model/tt_frf_2600000000.0/model_gain.csv",
-    "spec/leak/tt_frf_2600000000.0_sample_16",
-    "spec/conv/tt_frf_2600000000.0/cells.spice",
-    "gds/okemix_quad.gds",
+    "run/spec/values.csv",
+    "run/report.json",
+    "run/spec/conv/ss_cold_frf_2690000000.0",
+    "run/spec/p1db/ff_hot_frf_2600000000.0",
+    "run/spec/model/ss_cold_frf_2600000000.0",
+    "run/spec/model/tt_frf_2600000000.0/model_curves.csv",
+    "run/spec/model/tt_frf_2600000000.0/model_gain.csv",
+    "run/spec/leak/tt_frf_2600000000.0_sample_16",
+    "run/spec/leak/ss_cold_frf_2600000000.0_sample_9",
+    "run/spec/leak/ff_hot_frf_2600000000.0_sample_1",
+    "run/spec/conv/tt_frf_2600000000.0/cells.spice",
+    "build/gds/okemix_quad.gds",
+    "build/foundry/okemix_tank.spice",
 ])
 def test_missing_file_or_corner_fails_and_writes_nothing(tree, capsys, missing):
-    root, run, gds = tree
-    path = (root if missing.startswith("gds/") else run) / missing
+    root, run = tree
+    path = root / missing
     shutil.rmtree(path) if path.is_dir() else path.unlink()
-    assert generate(root, run, gds) != 0
-    assert "error:" in capsys.readouterr().err
-    assert not (root / "doc").exists()
+    fails_and_writes_nothing(root, run, capsys)
 
 
 @pytest.mark.parametrize("bench, folder, figure", [
@@ -119,25 +193,25 @@ def test_missing_file_or_corner_fails_and_writes_nothing(tree, capsys, missing):
     ("model", "tt_frf_2600000000.0", "iip3_dbm"),
     ("model", "ff_hot_frf_2600000000.0", "cg_err_signed_db"),
     ("p1db", "ss_cold_frf_2600000000.0", "p1db_dbm"),
+    ("leak", "ff_hot_frf_2600000000.0_sample_7", "lo2_leak_dbm"),
+    ("leak", "ss_cold_frf_2600000000.0_sample_16", "lo_leak_dbm"),
 ])
 def test_missing_figure_fails_and_writes_nothing(tree, capsys, bench, folder, figure):
-    root, run, gds = tree
+    root, run = tree
     log = next(path for path in (run / "spec" / bench / folder).glob("*.log"))
     log.write_text("".join(line + "\n" for line in log.read_text().splitlines()
                            if not line.startswith(figure + " ")))
-    assert generate(root, run, gds) != 0
-    assert f"no figure {figure}" in capsys.readouterr().err
-    assert not (root / "doc").exists()
+    assert f"no figure {figure}" in fails_and_writes_nothing(root, run, capsys)
 
 
-def test_missing_corner_in_values_fails(tree, capsys):
-    root, run, gds = tree
+@pytest.mark.parametrize("row", ["cg_lin,ff_hot frf=2690000000.0", "lo_leak_ss_cold,ss_cold frf=2600000000.0 sample 4"])
+def test_missing_corner_in_values_fails(tree, capsys, row):
+    root, run = tree
     values = run / "spec" / "values.csv"
     values.write_text("".join(line + "\n" for line in values.read_text().splitlines()
-                              if not line.startswith("cg_lin,ff_hot frf=2690000000.0")))
-    assert generate(root, run, gds) != 0
-    assert "ff_hot_frf_2690000000.0" in capsys.readouterr().err
-    assert not (root / "doc").exists()
+                              if not line.startswith(row + ",")))
+    error = fails_and_writes_nothing(root, run, capsys)
+    assert row.split(",")[1].replace(" ", "_").replace("=", "_") in error
 
 
 @pytest.mark.parametrize("garbled, target", [
@@ -146,23 +220,159 @@ def test_missing_corner_in_values_fails(tree, capsys):
     ("model_curves_garbled.csv", "spec/model/tt_frf_2600000000.0/model_curves.csv"),
 ])
 def test_garbled_line_fails_and_writes_nothing(tree, cases, capsys, garbled, target):
-    root, run, gds = tree
+    root, run = tree
     shutil.copy(cases / "datasheet" / garbled, run / target)
-    assert generate(root, run, gds) != 0
-    error = capsys.readouterr().err.replace(str(root), "")
+    error = fails_and_writes_nothing(root, run, capsys)
     assert f"{target}:" in error and "garbled" in error
-    assert not (root / "doc").exists()
 
 
-def test_gds_remade_after_the_run_fails(tree, capsys):
-    root, run, gds = tree
+# LEAKAGE LINES
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+@pytest.mark.parametrize("figure, label", [
+    ("lo_leak_dbm", "LO leakage at the RF port"),
+    ("lo2_leak_dbm", "2fLO line at the RF port"),
+])
+def test_leak_line_is_the_worst_sample_at_each_corner(tree, order, figure, label):
+    root, run = tree
+    worst = {"tt": -50.3, "ss_cold": -48.6, "ff_hot": -52.9}
+    for corner, top in worst.items():
+        values = [top - 0.7 * step for step in range(16)][::order]
+        set_leak(run, corner, figure, values)
+    assert generate(root, run) == 0
+    line = next(line for line in text_of(root).splitlines() if line.startswith(f"| {label}"))
+    assert line.split(" | ")[2:5] == ["-50.3", "-48.6", "-52.9"]
+
+
+def test_isolation_needed_against_the_spurious_limit():
+    assert datasheet.isolation_needed(-22.7) == pytest.approx(24.3)
+    assert datasheet.isolation_needed(-47.0) == 0.0
+    assert datasheet.isolation_needed(-57.6) == 0.0
+
+
+def test_isolation_paragraph_gives_each_corner_and_line(tree):
+    root, run = tree
+    set_leak(run, "ff_hot", "lo2_leak_dbm", [-30.0] * 8 + [-22.7] + [-31.0] * 7)
+    set_leak(run, "ss_cold", "lo2_leak_dbm", [-25.5] * 16)
+    set_leak(run, "ss_cold", "lo_leak_dbm", [-60.0] * 15 + [-44.6])
+    assert generate(root, run) == 0
+    text = text_of(root)
+    assert "3GPP TS 36.101, E-UTRA user equipment radio transmission and reception, section 7.9.1" in text
+    assert ("It is 22.9 dB at tt, 21.5 dB at ss_cold and 24.3 dB at ff_hot for the 2fLO line, "
+            "and 0.0 dB at tt, 2.4 dB at ss_cold and 0.0 dB at ff_hot for the fLO line.") in text
+
+
+# GDS AGAINST THE RUN
+
+@pytest.mark.parametrize("cell", ["okemix_bias", "okemix_tank"], ids=["by_digest", "by_netlist"])
+def test_gds_remade_after_the_run_fails(tree, capsys, cell):
+    root, run = tree
     library = gdstk.Library()
-    library.new_cell("okemix_tank").add(gdstk.rectangle((0, 0), (12, 20), layer=68))
-    library.write_gds(gds / "okemix_tank.gds")
-    assert generate(root, run, gds) != 0
-    assert "okemix_tank.gds" in capsys.readouterr().err
-    assert not (root / "doc").exists()
+    library.new_cell(cell).add(gdstk.rectangle((0, 0), (12, 20), layer=68))
+    library.write_gds(root / "build" / "gds" / f"{cell}.gds")
+    assert f"{cell}.gds" in fails_and_writes_nothing(root, run, capsys)
 
+
+def test_netlist_remade_after_the_run_fails(tree, capsys):
+    root, run = tree
+    write_netlist(root / "build" / "foundry" / "okemix_quad.spice", "okemix_quad", "foundry",
+                  devices="X0 a b sky130_fd_pr__nfet_01v8 w=2 l=0.15")
+    error = fails_and_writes_nothing(root, run, capsys)
+    assert "okemix_quad.spice: not the netlist that the run" in error
+
+
+def test_cell_with_neither_gds_nor_netlist_in_the_report_fails(tree, capsys):
+    root, run = tree
+    report = json.loads((run / "report.json").read_text())
+    del report["inputs"]["build/foundry/okemix_tcap.spice"]
+    (run / "report.json").write_text(json.dumps(report))
+    assert "no extracted netlist of okemix_tcap" in fails_and_writes_nothing(root, run, capsys)
+
+
+def test_signed_off_run_on_the_raw_view_fails(tree, capsys):
+    root, run = tree
+    write_report(run, root, "extracted")
+    assert "must be on the foundry-true view" in fails_and_writes_nothing(root, run, capsys)
+
+
+# MAGIC'S RAW VIEW
+
+def test_raw_run_is_set_beside_the_signed_off_figures(tree):
+    root, run = tree
+    raw = raw_run(root, run)
+    assert generate(root, run, "--raw", str(raw)) == 0
+    text = text_of(root)
+    section = text.split("## Magic's raw extraction")[1].split("\n## ")[0]
+    assert ("| Figure | tt foundry-true | tt Magic raw | ss_cold foundry-true | ss_cold Magic raw "
+            "| ff_hot foundry-true | ff_hot Magic raw |") in section
+    assert "| Linear-mode conversion gain (dB) | 5.69 | 6.12 | 5.69 | 6.12 | 5.69 | 6.12 |" in section
+    assert "| 2fLO line at the RF port, worst of 16 samples (dBm) | -24.1 | -24.1 |" in section
+    assert "| Model linear-mode gain against the transistors (dB) | 0.30 | 0.30 |" in section
+    assert f"the run in {raw}" in section
+    assert f"`signoff run signoff/okemix.toml --only spec -D foundry=build/extracted --out {raw}`" in section
+    assert "Silicon has the foundry value" in section
+    assert "Magic's raw view, with the term left in, is given beside the signed-off figures." in text
+
+
+def test_raw_run_without_the_model_bench_leaves_the_model_lines_out(tree):
+    root, run = tree
+    raw = raw_run(root, run)
+    shutil.rmtree(raw / "spec" / "model")
+    assert generate(root, run, "--raw", str(raw)) == 0
+    section = text_of(root).split("## Magic's raw extraction")[1].split("\n## ")[0]
+    assert "model" not in "".join(line for line in section.splitlines() if line.startswith("| "))
+    assert "holds no model bench, so the model lines are not given" in section
+
+
+@pytest.mark.parametrize("fault, expected", [
+    ("no folder", "/raw: no such run folder"),
+    ("no values", "/raw/spec/values.csv: no such file"),
+    ("garbled values", "/raw/spec/values.csv:6: garbled line"),
+    ("no report", "/raw/report.json: no such file"),
+    ("garbled report", "/raw/report.json: garbled report"),
+    ("no corner", f"/raw/spec/conv/ss_cold_frf_{CENTRE}: no such folder"),
+    ("no leak sample", f"/raw/spec/leak/ff_hot_frf_{CENTRE}_sample_12: no such folder"),
+    ("no figure", "no figure s11_gain_db"),
+    ("garbled figure", "garbled value '11.64x9'"),
+    ("foundry view", "must be on the Magic raw view"),
+    ("other layout", "the raw run is of another layout"),
+    ("schematic", "conv at tt was not simulated on the extracted cells"),
+])
+def test_missing_or_garbled_raw_run_fails_and_writes_nothing(tree, cases, capsys, fault, expected):
+    root, run = tree
+    raw = raw_run(root, run)
+    conv = raw / "spec" / "conv" / f"ss_cold_frf_{CENTRE}"
+    if fault == "no folder":
+        shutil.rmtree(raw)
+    elif fault == "no values":
+        (raw / "spec" / "values.csv").unlink()
+    elif fault == "garbled values":
+        shutil.copy(cases / "datasheet" / "values_garbled.csv", raw / "spec" / "values.csv")
+    elif fault == "no report":
+        (raw / "report.json").unlink()
+    elif fault == "garbled report":
+        (raw / "report.json").write_text('{"verdict": "PARTIAL", "inputs": ')
+    elif fault == "no corner":
+        shutil.rmtree(conv)
+    elif fault == "no leak sample":
+        shutil.rmtree(raw / "spec" / "leak" / f"ff_hot_frf_{CENTRE}_sample_12")
+    elif fault == "no figure":
+        (conv / "post.log").write_text((conv / "post.log").read_text().replace("s11_gain_db", "s11_other_db"))
+    elif fault == "garbled figure":
+        shutil.copy(cases / "datasheet" / "conv_post_garbled.log", conv / "post.log")
+    elif fault == "foundry view":
+        write_report(raw, root, "foundry")
+    elif fault == "other layout":
+        write_netlist(root / "build" / "extracted" / "okemix_quad.spice", "okemix_quad", "extracted",
+                      devices="X0 a b sky130_fd_pr__nfet_01v8 w=2 l=0.15")
+        write_report(raw, root, "extracted")
+    elif fault == "schematic":
+        for folder in (raw / "spec" / "conv").iterdir():
+            shutil.copy(cases / "datasheet" / "cells_schematic.spice", folder / "cells.spice")
+    assert expected in fails_and_writes_nothing(root, run, capsys, "--raw", str(raw))
+
+
+# FIGURE OF MERIT
 
 def test_figure_of_merit_gives_the_paper_value():
     assert datasheet.figure_of_merit(**datasheet.PAPER) == pytest.approx(25.15, abs=0.02)
@@ -179,7 +389,7 @@ def test_figure_of_merit_in_each_term():
 
 
 def test_lo_power_is_both_sides(tree):
-    root, run, gds = tree
-    merit = datasheet.okemix_merit(datasheet.Run(run, datasheet.read_limits(LIMITS)))
+    root, run = tree
+    merit = datasheet.okemix_merit(datasheet.Run(run, datasheet.bench_rows(datasheet.read_limits(LIMITS))))
     assert merit["plo_dbm"] == pytest.approx(-6.99, abs=0.01)
     assert merit["pdc_w"] == pytest.approx(9.2911e-3)
