@@ -41,14 +41,14 @@ The board model (bench/board.spice) holds the package as estimates. Every bond w
 
 | Pad group | Order at 100 um pitch | Wires | What the model holds |
 |:--|:--|--:|:--|
-| RF | VSS, RFA, VSS | 3 | RFA with its two ground neighbours, so the input loop is about 0.8 nH by hand |
+| RF | VSS, RFA, VSS | 3 | RFA with its two ground neighbours, so the input loop is about 0.8 nH by hand, its 100 fF pad and the kit's two ESD diodes |
 | Supply | VSS, VDD, VDD, VSS | 4 | with the mutuals inside the group |
 | LO | LOP, LON | 2 | 100 fF of pad and 200 fF of ESD a pad, behind the 50 ohm source |
 | IF | IFP, IFN | 2 | pad and ESD as above, in series with the off-chip coils |
 | Output | OUTP, OUTN | 2 | pad and ESD as above, to the next stage on the board |
 | Bias and mode | IB, MODE | 2 | DC only, not modelled |
 
-RFA has its 100 fF pad and no ESD in the model. The own rows s11_loop and cg_lin_loop hold S11 and the linear gain with the RF wire 0.2 nH above and below its estimate. No on-die decoupling was added, because no figure needs it (design review R12).
+RFA is the quad's source node and the tail drain, so its ESD is the kit's own pair of diodes in the board model: sky130_fd_pr__diode_pw2nd_05v5 of 2 x 50 um from VSS and sky130_fd_pr__diode_pd2nw_05v5 of 2 x 70 um to VDD, about 207 fF in all at tt with the pad near 0.35 V. Their capacitance follows the pad voltage in every conv, p1db, leak, model and two-tone run. The own rows s11_loop and cg_lin_loop hold S11 and the linear gain with the RF wire 0.2 nH above and below its estimate. No on-die decoupling was added, because no figure needs it (design review R12).
 
 ## Results
 
@@ -100,6 +100,8 @@ On a fresh machine with the sky130A kit under PDK_ROOT, ngspice, Magic, netgen, 
 ```
 make mixer      # runs the whole mixer at tt and prints its figures
 make check      # runs every test: pytest, then signoff run on each configuration in signoff/
+make raw-view   # the whole mixer on Magic's raw extraction, MIM term left in, outside CI
+make mim-sweep  # every MIM scaled by -2.4 to +2.4% on the foundry-true view, outside CI
 make crossings  # each block's shortest bench and the whole mixer at the crossings, outside CI
 make devices    # each device function of the layout script alone, outside CI
 make two-tone   # two-tone transient at tt beside the model's IM3, outside CI
@@ -107,7 +109,7 @@ make datasheet  # doc/datasheet.md and its plots from the last full signoff run
 make images     # renders doc/img from the GDS, with the klayout module of $PYTHON_EXE
 ```
 
-Every command makes the Python virtual environment (.venv, from requirements.txt) first, and `make check` also makes the gm/ID tables (build/gmid) and the GDS of the drawn cells (build/gds, `make gds`). `.ci/run` starts from a clean tree and calls `make check`.
+Every command makes the Python virtual environment (.venv, from requirements.txt) first. `make mixer` and `make check` also make the gm/ID tables (build/gmid), the GDS of the drawn cells (build/gds, `make gds`) and their foundry-true netlists (build/foundry, `make foundry`). `.ci/run` starts from a clean tree and runs `make mixer` and then `make check`.
 
 ## Benches
 
@@ -132,7 +134,7 @@ CPU times are user plus system time of `signoff sim signoff/okemix.toml BENCH --
 | Path | Contents |
 |:--|:--|
 | spice/ | one hand-written subcircuit a cell (okemix_tcap, okemix_bias, okemix_quad, okemix_tank, okemix_buf) and the top level okemix.spice with the T-network, its held straps and the wire estimates between cells |
-| layout/ | okemix_layout.py, the gdstk script that draws the four core cells, render.py for the pictures, and devices/ with the test cell of each device function |
+| layout/ | okemix_layout.py, the gdstk script that draws the four core cells, foundry_mim.py, which writes each cell's foundry-true netlist from Magic's, render.py for the pictures, and devices/ with the test cell of each device function |
 | bench/ | ngspice decks, board.spice with the board, package and test sources, crossings.toml for `make crossings` and two_tone.toml for `make two-tone` |
 | okemix/ | gm/ID tables (gmid.py), the measurement code of the benches, the model (model.py), the datasheet generator (datasheet.py) and the crossings table |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases, and planted faults in tests/faults |

@@ -35,3 +35,15 @@ These came up while the model went in, on the extracted cells at tt. doc/model.m
 
 - **Model gain 1.49 dB over the transistors.** The first model took the IF node from an AC run of the mixer at rest, corrected by the LO-cycle mean of the switches' drain conductance, and read 126 ohm a side. A conv run with the IF nodes free read 107 ohm, and with them held at DC the quad's IF current agreed with the equations within 0.1 dB, so the IF node was the wrong term. The switching quad loads the IF node about twice as much as its mean drain conductance. The LO run now injects 20 uA at the IF and reads the node and the load directly, and the model reads 0.19 dB over the transistors.
 - **P1dB 3.7 dB low and IIP3 4.4 dB low in the model.** The input network came from the mixer at rest with the pair conductance corrected to its LO-cycle mean, which put 0.304 V at RFA a volt of EMF against 0.287 V in the transistors. With the pads iterated against the pairs' falling admittance, that network ran away above 0 dBm. A replica pair with an ideal tail compressed as the equations say, so the pair was right. The model now loads the T-network with each pair's admittance from replica quads in the LO run, and reads -2.70 dBm and +7.32 dBm against -2.61 and +7.11 dBm.
+
+## Silicon values and the RF pad ESD
+
+These came up while the capacitors moved to foundry values and the RF pad got its ESD. Figures are from `signoff sim signoff/okemix.toml BENCH` runs of the commit named in each note, on the foundry-true view.
+
+- **Every MIM tuned to Magic's count.** Magic reads the met4 over met3 overlap under each MIM as wiring, so CT, CB, CA and the tank capacitors had been sized about 4.8% small for silicon. On foundry values the old tcap read 15.53 degrees at ff_hot with 17 pH to CT, and the old tank put the gain mode at 413.3 MHz at ff_hot (d893320). The term is now measured on lone units and taken out before sign-off (doc/layout.md), the tcap units went to 20.6 um (doc/balun.md) and the tank capacitors to 47.6 um (doc/tank.md).
+- **The extracted key refused the foundry-true netlists.** signoff requires a project's own extraction to hold at least half of Magic's wiring, and with the MIM term out the tcap holds 78 of 916 fF, the quad 142 of 301 fF and the tank 247 of 605 fF. Those three come in through the netlist key, which checks nothing against the layout, and signoff/pending carries the case as a 'tool:' row.
+- **Balun centred on the held straps alone.** With the held 50 pH to CT the errors at ss_cold and ff_hot meet near 11 degrees, but the 67 pH row then read 15.3 degrees at ss_cold. The network is centred on the worst case of balun_ac at each corner instead.
+- **p1db 15 times slower with the kit's ESD diodes.** Both diodes carry a near-zero series resistance (rs of 0.6 and 0.98 nanoohm in the kit's model cards), and at reltol 1e-4 the solver cut its steps at every RF level above -15 dBm (257 s against 17 s for the -12 dBm level at tt). The same run printed two time points equal to eight digits, and the reader rightly refused the file. p1db now runs at reltol 1e-3, which reads the gain within 0.01 dB of 1e-4 at -12 dBm, and every bench writes its wrdata at 15 digits. conv and leak at -30 dBm and with the RF at rest did not slow down and stay at 1e-4.
+- **quad_tail's knee sweep did not converge at tt.** The DC sweep of the replica sink solves the whole mixer, and with the ESD diodes its operating point failed at reltol 1e-4 and fell back to a transient one at every point, past the bench's 5 minutes. The sweep now runs at 1e-3, and the transient part of the bench stays at 1e-4.
+- **A datasheet check that failed after every draw.** gdstk stamps each GDS with the time it was written, so the digest that the run's report holds changed whenever `make gds` ran again. The layout script now writes a fixed stamp.
+- **cb_one_unit stopped applying.** The patch's schematic hunk held the 20 um unit lines. It now cuts the 20.6 um CB to one unit in the layout and the schematic, as before.
