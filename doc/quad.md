@@ -67,6 +67,72 @@ cg_lin is 0.99 dB down at 0 dBm and 2.0 dB down at +3 dBm, and the gain over the
 
 Before the leak bench existed, to check the switch width, we ran a hand copy of the quad_tail deck at tt with the kit's mismatch switched on, the RF source at rest, and 8 seeds (1 to 8), and read the fLO bin at the RF port into 50 ohm. The worst seed gave -54.1 dBm (seeds from -54.1 to -77.5 dBm), and the nominal run gave -119.8 dBm. The 2fLO line was -29.9 dBm. This is 8 samples, not the 16 of the row, and it is not the leak bench.
 
+## LO leakage after extraction
+
+The fLO line at the RF port comes only from an unbalance between the two switches of a pair, because each pair's source node otherwise carries the two gate swings in antiphase. With the mismatch switched off, both views leak between -91 and -107 dBm (`signoff sim signoff/okemix.toml leak --corner CORNER --samples 0 --at frf=2.6e9`, with and without `--schematic`), so the layout adds no leakage of its own. The rows lo_leak (tt), lo_leak_ss_cold and lo_leak_ff_hot therefore measure how the switch threshold mismatch of each sample reaches the port. Every run in this section was made on commit b43d4d6, whose circuit, layout and benches are those of 5b7cafb.
+
+| Nominal run, no mismatch (dBm) | tt | ss_cold | ff_hot |
+|:--|--:|--:|--:|
+| Schematic | -103.4 | -105.1 | -91.3 |
+| Extracted (foundry-true) | -99.2 | -107.2 | -102.7 |
+
+### Sensitivity to each switch
+
+We measured how much each switch's threshold reaches the port. Each switch got a 10 mV DC source in series with its gate (every finger of it in the extracted netlist), one switch at a time, and the change of the fLO phasor at the port was divided by the offset. The runs are hand copies of signoff's run deck of the leak bench under build/leak_try, with signoff's start-up file (`set ngbehavior=hsa`), because ngspice without it gives other mismatch draws and reads -67.4 dBm for sample 4 at ss_cold in place of -47.8 dBm. A 2 mV step gave the same figures within about 0.3 dB, and the 10 mV figures are the ones given.
+
+| Netlist | Corner | M1 (V/V) | M2 | M3 | M4 | rms for 1.6 mV a switch (dBm) |
+|:--|:--|--:|--:|--:|--:|--:|
+| Schematic | tt | 0.129 | 0.130 | 0.125 | 0.125 | -57.81 |
+| Extracted | tt | 0.131 | 0.131 | 0.123 | 0.123 | -57.80 |
+| Schematic | ss_cold | 0.136 | 0.137 | 0.120 | 0.120 | -57.71 |
+| Extracted | ss_cold | 0.137 | 0.137 | 0.120 | 0.120 | -57.70 |
+| Schematic | ff_hot | 0.115 | 0.115 | 0.123 | 0.122 | -58.42 |
+| Extracted | ff_hot | 0.118 | 0.117 | 0.119 | 0.122 | -58.39 |
+
+The four phasors lie within about 20 degrees of one line, with M1 and M4 opposite M2 and M3, so the leakage of a sample is close to a Gaussian of these weights over the four switch offsets. The extraction changes the sum of squares by less than 0.05 dB at every corner.
+
+We also drew the threshold of every quad transistor at the operating point, for seeds 1 to 16 at ss_cold, against the run without mismatch. The switch offsets (the mean over its fingers in the extracted netlist) have an rms of 1.61 mV in both views. With the extracted weights these offsets predict the 16 extracted values within 0.5 dB (sample 4: -48.0 dBm predicted, -47.81 dBm simulated, from an M1 offset of -5.06 mV, 2.9 sigma). With the quad's mismatch switched off alone, sample 4 reads -94.1 dBm.
+
+### Tries on the extracted netlist
+
+Each try removes a group of Cw lines from a copy of build/foundry/okemix_quad.spice (build/leak_try/quad_*.spice) and repeats the sensitivity run at ss_cold. The removed capacitances are those of the candidates in design review R19.
+
+| Try at ss_cold | Cw lines removed | rms for 1.6 mV (dBm) | Change (dB) |
+|:--|--:|--:|--:|
+| Extracted as signed off | none of 40 | -57.70 | |
+| LO and gate wiring to the source nodes (gp, gn, lop, lon to sa, sb) | 8 | -57.67 | +0.03 |
+| Gate to drain wiring (gp, gn to ifp, ifn) | 4 | -57.68 | +0.02 |
+| Gate to VSS (MIM bottom plates, bias resistors, gate straps) | 2 | -57.67 | +0.03 |
+| All wiring of the quad | 40 | -57.64 | +0.06 |
+
+None of the candidates matters. The largest asymmetries in the extraction are 11.5 aF between lop and lon to each source node and 14 aF between gp and gn to each source node, against a gate capacitance of about 40 fF a switch, and they partly cancel. The wiring, if anything, lowers the leakage slightly.
+
+### What the extracted view changes
+
+The extracted netlist holds 32 finger devices in Magic's order where the schematic holds four switches, so the same seed gives every switch a different offset. Both views draw from the same spread, and the difference between their worst samples is the luck of those draws. Over the 16 seeds the medians of the two views are within 0.7 dB of each other.
+
+| lo_leak_dbm, worst of 16 samples (dBm) | tt | ss_cold | ff_hot |
+|:--|--:|--:|--:|
+| Schematic | -49.42 | -49.25 | -50.23 |
+| Extracted | -47.93 | -47.81 | -48.56 |
+| Median, schematic | -59.56 | -59.10 | -60.47 |
+| Median, extracted | -59.81 | -59.76 | -60.53 |
+
+The figures are from `signoff sim signoff/okemix.toml leak --corner CORNER -j 2`, with `--schematic` for the schematic rows. The schematic reads 2 to 3 dB above the figures in design review R19 (-51.8 at ss_cold, -52.8 at ff_hot). We did not rerun the commit behind those figures, so the cause of that difference is not known. Sample 4 is the worst extracted sample at every corner, because the seeds are the same at every corner. The own rows lo_leak_ss_cold and lo_leak_ff_hot run their 16 samples at their own corner with the kit's mismatch section (MC_MM_SWITCH 1 and seeds 1 to 16 in each run folder). We checked this with a copy of the two rows and the leak bench alone (`signoff run build/leak_rows.toml --only spec -j 2`, outside the tree), which met both rows at -47.81 dBm (ss_cold) and -48.56 dBm (ff_hot), each at sample 4.
+
+From the weights and the 1.61 mV spread, the leakage amplitude has a sigma of about 0.41 mV (-57.6 dBm). The limit of -45 dBm lies 4.3 sigma out, so a set of 16 samples misses it with a chance of about 3e-4. The aim of -50 dBm lies only 2.4 sigma out, and about one set of 16 seeds in four or five has a sample above it, on either view.
+
+We left the quad layout unchanged. The wiring adds nothing that a change could take out, and any redrawn row would move Magic's device order and with it the draws of the fixed seeds. A better worst sample from that would not be a better quad. Lower leakage needs less threshold spread in the switches, which means more gate area (a circuit change with its own cost in the 2fLO ripple, gain step and headroom, see Design). That was not tried.
+
+### Second LO harmonic
+
+The leak bench prints the 2fLO line at the RF port for information. It depends on the tail current and the switch size rather than on the mismatch, and its spread over the samples is under 0.1 dB. The figures are from the same extracted runs (the ss_cold and ff_hot samples of the row check above, the tt samples of `signoff sim signoff/okemix.toml leak --corner tt -j 2`). No row bounds the line (design review R20).
+
+| lo2_leak_dbm, extracted (dBm) | tt | ss_cold | ff_hot |
+|:--|--:|--:|--:|
+| Worst of 16 samples | -24.72 | -26.26 | -23.74 |
+| Median of 16 samples | -24.74 | -26.28 | -23.75 |
+
 ## Design failures met
 
 - **Wide switches with raised tails.** With 2.4 mA tails, switches of 100/0.15 um gave if_dominance_db 9.41 at ff_hot and 2.5 GHz, and 80/0.15 um gave 9.97. The unwanted line was fLO at the output. We take it to be the difference of the two pairs' 2fLO currents mixed by the LO, because it grows with the tail and with the switch width. We went to 56/0.15 um and a 2.2 mA tail, which gives 11.64 dB.
@@ -88,3 +154,4 @@ The ss_cold phase error at 2.69 GHz (21.2 degrees, 17.9 before) was fixed by the
 
 - The crossings outside the locked corners (fast and hot at low supply, for example).
 - Anything extracted. The quad and bias cell are not drawn yet.
+- The leakage rows over more than 16 seeds, and switches with more gate area against the leakage.
