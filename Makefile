@@ -56,7 +56,8 @@ mim-sweep: gmid foundry
 	    $(PYTHON) layout/foundry_mim.py --units build/extracted --cells build/extracted \
 	        --out build/mim_sweep/$$scale --mim-scale $$scale $(DRAWN) > /dev/null || exit 1; \
 	    signoff sim signoff/okemix.toml balun_ac tank_ac --corner ss_cold,tt,ff_hot -D foundry=build/mim_sweep/$$scale \
-	        --out build/signoff/mim_sweep_$$scale > build/mim_sweep/$$scale.log 2>&1; \
+	        --out build/signoff/mim_sweep_$$scale > build/mim_sweep/$$scale.log 2>&1 \
+	        || echo "scale $$scale: a row missed or the run failed (build/mim_sweep/$$scale.log)"; \
 	done
 	$(PYTHON) -m okemix.mim_sweep $(addprefix build/signoff/mim_sweep_,$(MIM_SCALES))
 

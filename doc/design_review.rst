@@ -6,8 +6,11 @@ the worst corner with real loads. Each finding below is kept with the fix taken
 and the test or run that covers it. Figures in a failing case are hand
 calculations of the review unless a run is named. Figures from our runs name the
 run and say whether the drawn cells were extracted. R12 to R15 come from a review
-of the first cut, whose failing cases were simulated on the schematic. A finding
-whose test belongs to a later part says so.
+of the first cut, whose failing cases were simulated on the schematic. R16 to
+R20 come from a review of the drawn core and the model, and R21 to R25 from a
+review of the plan for silicon values, noise, the drawn buffer and power-down.
+"Foundry-true" is Magic's extraction less the met4 over met3 term under every
+MIM (doc/layout.md). A finding whose test belongs to a later part says so.
 
 .. list-table::
    :header-rows: 1
@@ -184,3 +187,102 @@ whose test belongs to a later part says so.
      - quad_tail on the extracted bias cell at every corner (own rows
        tail_headroom_a and tail_headroom_b): at least 65 mV at ss_cold in
        `make check` of commit d7bd910.
+   * - R16
+     - Magic counts the met4 over met3 overlap under every MIM as wiring, so
+       each MIM extracted about 4.8% high and CT, CB, CA and the tank were
+       tuned to that count. On foundry values the old tcap read 15.7 degrees
+       at ff_hot with 17 pH to CT and the tank put the gain mode at
+       421.7 MHz.
+     - extracted figures untrue for silicon
+     - The term is measured on lone MIM units and taken off each MIM net by
+       layout/foundry_mim.py, and signoff/okemix.toml simulates that view.
+       The tcap units went to 20.6 um and the tank capacitors to 47.6 um,
+       with an 800 um gain switch (doc/balun.md, doc/tank.md). signoff's
+       extracted key refuses three of the four netlists, so they come in
+       through the netlist key, and signoff/pending says so in a 'tool:' row.
+       Each cell's own configuration keeps Magic's raw view, and its one
+       row is met there too.
+     - The overcount per net in doc/layout.md (`make foundry`, commit
+       d2a1c78). tests/test_foundry_mim.py. The worst balun_ac case reads
+       13.79 degrees at ss_cold and 13.36 at ff_hot, with the sweep of
+       plus and minus 2.4% in doc/balun.md (`make mim-sweep`, d2a1c78).
+       tank_ac puts the gain mode at 377.6 MHz at tt. Magic's raw view of
+       the whole mixer (`make raw-view`) is in the datasheet.
+   * - R17
+     - The noise estimate lets each tail's noise reach the IF only through
+       its own pair, leaves out the coil, match and bond losses, and gives
+       the linear mode alone.
+     - stretch figure and datasheet untrue
+     - Taken by the next part, the complete noise estimate in both modes.
+       The stretch row stays in signoff/pending until then.
+     - The next part's injection rows and pytest cases.
+   * - R18
+     - RFA, the quad's source node and the tail drain, had no ESD.
+     - blocks qualification
+     - The kit's sky130_fd_pr__diode_pw2nd_05v5 (2 x 50 um) from VSS and
+       sky130_fd_pr__diode_pd2nw_05v5 (2 x 70 um) to VDD sit at RFA in
+       the board, about 207 fF at tt, in every bench that holds the RF pad.
+       No match change was needed. The diodes made p1db about 15 times
+       slower at reltol 1e-4, so p1db runs at 1e-3 (doc/failures.md).
+     - Every conv row with the diodes in `signoff run
+       signoff/okemix.toml` on commit 4a3c7f7: S11 at worst -12.3 dB,
+       s11_loop -10.2 dB, balun phase 10.3 degrees, linear gain at least
+       3.58 dB (ff_hot).
+   * - R19
+     - LO leakage after extraction read 3.5 dB above the schematic, worst of
+       16 samples -48.5 dBm at ss_cold, with the row at tt alone.
+     - costs margin
+     - With mismatch off the extracted quad leaks at the numerical floor
+       (-99 to -107 dBm), and the leakage per volt of switch threshold
+       offset agrees with the schematic within 0.05 dB at every corner.
+       Removing the quad's wiring capacitors moved it by 0.06 dB at most.
+       The layout adds nothing to reduce, and the gap between the views is
+       which mismatch draw lands on which finger (doc/quad.md). The aim of
+       -50 dBm is missed at tt and ss_cold on both views.
+     - Own rows lo_leak_ss_cold and lo_leak_ff_hot over the same 16 seeds:
+       -47.81 and -48.56 dBm in a `signoff run` of the leak rows alone on
+       commit b43d4d6.
+   * - R20
+     - The 2fLO line leaves the RF port at -22.7 to -25.5 dBm and no row or
+       document bounds it.
+     - datasheet incomplete
+     - The datasheet gives lo2_leak_dbm at each corner and the isolation
+       that a receiver needs in front of the mixer against a -47 dBm
+       emission limit.
+     - lo2_leak_dbm in the datasheet, from the leak bench at every corner.
+   * - R21
+     - In power-down the followers still conduct into the 1 kohm loads.
+     - blocks the power-down rows
+     - Taken by the part that draws the buffer and adds power-down.
+     - That part's power-down bench of the buffer alone.
+   * - R22
+     - The IB pin and the bias source are undefined in power-down, and a
+       current read at the die pin can pass falsely.
+     - blocks a requirement or gives a false figure
+     - Taken by the power-down part.
+     - Power-down rows with the IB source on and off, read at the board
+       supply.
+   * - R23
+     - Each new bench adds CPU time, and the configurations ran one after
+       another.
+     - blocks each part's time bar
+     - No separate foundry configuration: signoff/okemix.toml itself runs on
+       the foundry-true view. The mixer's configuration now runs beside the
+       drawn cells' and the crossing's (`make signoff`). The leak rows at
+       ss_cold and ff_hot are in the README's CPU table. Turn-on and MODE
+       settling are the power-down part's.
+     - The README's CPU table and the timed clean-clone `.ci/run`.
+   * - R24
+     - Centring between Magic's view and foundry values leaves silicon at
+       14.8 to 15.0 degrees at ff_hot.
+     - costs silicon margin; leaves open rows
+     - Centred on the foundry-true view alone, as R16. Magic's raw view
+       stays in each cell's own configuration and in `make raw-view`.
+     - As R16. At +2.4% of MIM, about Magic's count, the sweep reads 16.86
+       degrees at ss_cold.
+   * - R25
+     - In power-down the switches charge the source nodes in subthreshold,
+       so the supply current falls as 1/t.
+     - false figure
+     - Taken by the power-down part: every node held, the source nodes too.
+     - That part's power-down bench, read at four times after the edge.

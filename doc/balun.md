@@ -73,9 +73,25 @@ We swept CT, CB and LT on the foundry-true view (`signoff sim` of balun_ac with 
 | CT | 8.61 pF, two halves of 5 units | 10 units, 20.6 x 20.6 um |
 | CB | 6.89 pF | 8 units, 20.6 x 20.6 um |
 
-The MIM-scale sweep below scales every MIM of the foundry-true netlists by plus and minus 2.4% around the drawn size (`make mim-sweep`, commit 5b7cafb cells with the RF pad ESD). The worst case of balun_ac reads 13.68 degrees at ss_cold and 13.38 degrees at ff_hot at the drawn size, 0.3 degree apart. At +2.4%, which is about where Magic's raw count sits, ss_cold reaches 16.7 degrees. The tank column is the gain-mode resonance of tank_ac.
+The MIM-scale sweep below scales every MIM of the foundry-true netlists by plus and minus 2.4% around the drawn size (`make mim-sweep` on commit d2a1c78, with the RF pad ESD and the recentred tank, strap rows at 17.4 and 67.4 pH). The worst case of balun_ac reads 13.79 degrees at ss_cold and 13.36 degrees at ff_hot at the drawn size, 0.4 degree apart. At +2.4%, which is about where Magic's raw count sits, ss_cold reaches 16.86 degrees. The last column is the gain-mode resonance of tank_ac, 377.6 MHz at tt against the 375 MHz middle of tank_tuning (doc/tank.md).
 
-MIM_SWEEP_TABLE
+| MIM scale | Corner | Phase error, worst case (deg) | Phase error, held straps (deg) | Gain-mode tank resonance (MHz) |
+|--:|:--|--:|--:|--:|
+| 0.976 | ss_cold | 11.04 | 7.52 | 363.0 |
+| 0.976 | tt | 9.63 | 7.66 | 381.7 |
+| 0.976 | ff_hot | 14.24 | 12.72 | 401.8 |
+| 0.988 | ss_cold | 12.38 | 8.56 | 361.1 |
+| 0.988 | tt | 9.17 | 7.14 | 379.6 |
+| 0.988 | ff_hot | 13.80 | 12.25 | 399.7 |
+| 1.0 | ss_cold | 13.79 | 9.69 | 359.2 |
+| 1.0 | tt | 8.71 | 6.62 | 377.6 |
+| 1.0 | ff_hot | 13.36 | 11.78 | 397.6 |
+| 1.012 | ss_cold | 15.28 | 10.88 | 357.3 |
+| 1.012 | tt | 8.26 | 6.10 | 375.7 |
+| 1.012 | ff_hot | 12.93 | 11.31 | 395.6 |
+| 1.024 | ss_cold | 16.86 | 12.14 | 355.4 |
+| 1.024 | tt | 7.80 | 5.57 | 373.7 |
+| 1.024 | ff_hot | 12.50 | 10.84 | 393.5 |
 
 The RF pad now has the kit's ESD diodes in the board (bench/board.spice): sky130_fd_pr__diode_pw2nd_05v5 of 2 x 50 um from VSS to RFA and sky130_fd_pr__diode_pd2nw_05v5 of 2 x 70 um from RFA to VDD, 207 fF in all at tt with RFA at about 0.35 V. balun_ac holds RFA and RFB at VDD less 0.85 V through the node loads, so the diodes sit at their working bias there too. They leave the ratio from A to B unchanged and moved the worst S11 of balun_ac by about 1 dB. No match change was needed: conv at tt reads S11 of -21.4 dB across the band and -15.4 dB worst with the input loop 0.2 nH off (`signoff sim signoff/okemix.toml conv --corner tt`, commit 5b7cafb).
 

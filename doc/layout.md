@@ -8,12 +8,12 @@ The core is placed along the RF signal flow. The two balun spirals sit beside th
 
 | Cell | Size (um) | Area (um2) | Contents |
 |:--|:--|--:|:--|
-| okemix_tcap | 130.0 x 98.5 | 12805 | CA, CT and CB as 22 MIM units of 20 um, local VSS plane, CT star |
+| okemix_tcap | 133.6 x 100.9 | 13480 | CA, CT and CB as 22 MIM units of 20.6 um, local VSS plane, CT star |
 | okemix_bias | 103.6 x 25.9 | 2684 | reference, two tails of 46 fingers, NB filter |
 | okemix_quad | 44.6 x 77.8 | 3468 | four switches in one common-centroid row, LO coupling and gate bias |
-| okemix_tank | 133.3 x 49.6 | 6613 | tank capacitors, both resistor pairs, mode switches, MODE inverter |
+| okemix_tank | 146.5 x 55.7 | 8161 | tank capacitors of 47.6 um, both resistor pairs, mode switches, MODE inverter |
 
-The areas are the `area_um2` figures of each cell's signoff run on commit d7bd910. The layout script is unchanged since, and the clean-clone CI run of b161a38 reads the same areas. The four cells add up to 25568 um2 (0.026 mm2) before the space between them.
+The sizes are the bounding boxes of the GDS that `make gds` draws on commit d2a1c78, and the areas agree with the `area_um2` figures of the cells' own signoff runs (13480 um2 for the tcap in `signoff run signoff/okemix_tcap.toml`, 8161 um2 for the tank). The four cells add up to 27792 um2 (0.028 mm2) before the space between them.
 
 ## What is matched, and how
 
@@ -53,13 +53,28 @@ Every run simulates the drawn cells as Magic extracts them (capacitance only), l
 
 The overcount was measured on lone MIM units, the device test cells dev_mim_20, dev_mim_30 and dev_mim_50p8 of layout/devices, each one unit with its met3 landing and nothing else. `signoff extract` of each gives the MIM device at its drawn size (which is its foundry value) and a wiring capacitor between the two plates that has no counterpart in silicon. Two terms, one on the capm area and one on its perimeter, fit the three units exactly.
 
-OVERCOUNT_UNITS
+| Unit | Foundry value at nominal cap (pF) | Magic's plate-to-plate wiring (fF) |
+|:--|--:|--:|
+| dev_mim_20 (20 x 20 um) | 0.812 | 35.94 |
+| dev_mim_30 (30 x 30 um) | 1.818 | 79.12 |
+| dev_mim_50p8 (50.8 x 50.8 um) | 5.19 | 222.77 |
 
-That is 4.4% of a 20.6 um unit's foundry value (0.861 pF) and 4.2% of a 30 um unit's. layout/foundry_mim.py takes that term, for each MIM at its drawn w and l, off the wiring capacitor between the MIM's two nets in Magic's netlist of each drawn cell and writes build/foundry/CELL.spice. Every other line is Magic's. The generator fails on an unread line, a MIM with no wiring capacitor on its nets, or a term above Magic's figure. `make foundry` runs it after `make gds`, every configuration that simulates the mixer reads its output, and its output is never committed.
+The fit is 84.03 aF/um2 on the area and 29.10 aF/um on the perimeter, with no unit off it by more than 0.01% (`make foundry` on commit d2a1c78).
 
-The table gives each MIM net of each drawn cell, from `make foundry` on commit COMMIT_OVERCOUNT. The wiring left is the straps, bars and the star over the met3 plane, which is real.
+That is 4.4% of a 20.6 um unit's foundry value (0.861 pF), 4.4% of a 30 um unit's and 4.3% of a 50.8 um unit's. With the real wiring of each net added, each MIM net reads 4.6 to 4.8% high in Magic. layout/foundry_mim.py takes that term, for each MIM at its drawn w and l, off the wiring capacitor between the MIM's two nets in Magic's netlist of each drawn cell and writes build/foundry/CELL.spice. Every other line is Magic's. The generator fails on an unread line, a MIM with no wiring capacitor on its nets, or a term above Magic's figure. `make foundry` runs it after `make gds`, every configuration that simulates the mixer reads its output, and its output is never committed.
 
-OVERCOUNT_TABLE
+The table gives each MIM net of each drawn cell, from `make foundry` on commit d2a1c78. The wiring left is the straps, bars and the star over the met3 plane, which is real.
+
+| Cell | Nets | Units | Magic (fF) | MIM term (fF) | Wiring left (fF) |
+|:--|:--|--:|--:|--:|--:|
+| okemix_tcap | rfm, vss | 10 | 414.4 | 380.6 | 33.8 |
+| okemix_tcap | rfb, vss | 8 | 330.4 | 304.5 | 25.9 |
+| okemix_tcap | rfa, vss | 4 | 165.1 | 152.2 | 12.9 |
+| okemix_bias | nb, vss | 1 | 103.0 | 35.9 | 67.0 |
+| okemix_quad | gp, lop | 1 | 79.2 | 79.1 | 0.1 |
+| okemix_quad | gn, lon | 1 | 79.2 | 79.1 | 0.1 |
+| okemix_tank | ifp, vss | 1 | 209.7 | 195.9 | 13.7 |
+| okemix_tank | ifn, vss | 1 | 209.7 | 195.9 | 13.7 |
 
 signoff's `extracted` key would be the natural way in, but it refuses a netlist that holds under half of Magic's wiring, and the tcap, quad and tank do once the MIM term is out (signoff/pending, foundry_netlists). Those three come in through the `netlist` key of kind models and okemix_bias through `extracted`. Each cell's own kind analog configuration keeps Magic's raw extraction for its DRC, LVS and one row, and `make raw-view` runs the whole mixer on Magic's raw view once, outside CI, for the datasheet.
 
