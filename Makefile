@@ -61,18 +61,19 @@ mim-sweep: gmid foundry
 	done
 	$(PYTHON) -m okemix.mim_sweep $(addprefix build/signoff/mim_sweep_,$(MIM_SCALES))
 
+# The first figures quickly: the mismatch samples are left to make check.
 mixer: gmid foundry
-	signoff sim signoff/okemix.toml conv --corner tt
+	signoff sim signoff/okemix.toml conv --corner tt --samples 0
 
-# The mixer's configuration takes six cores, and the drawn cells and the
-# crossing share the other two, one after another.
+# The mixer's configuration takes all eight cores, and the drawn cells and the
+# crossing run beside it on two more, one after another, for their first minutes.
 SIDE_CONFIGS := $(filter-out signoff/okemix.toml,$(CONFIGS))
 
 signoff: gmid foundry
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@mkdir -p build/logs
-	@signoff run signoff/okemix.toml -j 6 > build/logs/okemix.log 2>&1 & mixer=$$!; \
+	@signoff run signoff/okemix.toml -j 8 > build/logs/okemix.log 2>&1 & mixer=$$!; \
 	status=0; \
 	for config in $(SIDE_CONFIGS); do echo "signoff run $$config"; signoff run $$config -j 2 || status=1; done; \
 	wait $$mixer || status=1; \
