@@ -61,9 +61,10 @@ mim-sweep: gmid foundry
 	done
 	$(PYTHON) -m okemix.mim_sweep $(addprefix build/signoff/mim_sweep_,$(MIM_SCALES))
 
-# The first figures quickly: the mismatch samples are left to make check.
+# The first figures quickly, at the band centre: the band edges and the
+# mismatch samples are left to make check.
 mixer: gmid foundry
-	signoff sim signoff/okemix.toml conv --corner tt --samples 0
+	signoff sim signoff/okemix.toml conv --corner tt --samples 0 --at frf=2.6e9
 
 # The mixer's configuration takes all eight cores, and the drawn cells and the
 # crossing run beside it on two more, one after another, for their first minutes.

@@ -18,7 +18,8 @@ Xdut vdd_die vss_die ib mode lop lon rfa ifp ifn outp_die outn_die okemix
 .save v(port) v(xboard.xrf.emf) v(rfa) v(xdut.rfb) v(vss_die) v(outp) v(outn) v(vdd) i(vdd)
 * RF bond wire current for the pad impedance, named as ngspice flattens it
 .save i(l.xboard.xrf.lrf)
-.options reltol=1e-4
+* 1e-3 reads within 0.015 dB of 1e-4 at a third less CPU (doc/failures.md)
+.options reltol=1e-3
 
 .control
 set num_threads=1

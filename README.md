@@ -100,7 +100,7 @@ OKEMIX has no logic. MODE is a static pin that drives the tank switches through 
 On a fresh machine with the sky130A kit under PDK_ROOT, ngspice, Magic, netgen, KLayout and signoff on PATH:
 
 ```
-make mixer      # runs the whole mixer at tt (conv, no mismatch samples) and prints its figures
+make mixer      # runs the whole mixer at tt and 2.6 GHz (conv, no mismatch samples) and prints its figures
 make check      # runs every test: pytest, then signoff run on each configuration in signoff/
 make raw-view   # the whole mixer on Magic's raw extraction, MIM term left in, outside CI
 make mim-sweep  # every MIM scaled by -2.4 to +2.4% on the foundry-true view, outside CI
