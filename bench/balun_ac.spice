@@ -14,6 +14,7 @@ OKEMIX T-network balun and input match, AC across the band
 .param ct_strap = 50p
 .param cb_strap = 20p
 .param coil_k = 0
+.param lt_scale = 1
 
 * SOURCE-NODE LOADS
 * Quad pair plus tail at each source node, read at tt as the RF current over
@@ -32,7 +33,7 @@ Vnode node_dc vss_die {vdd - 0.85}
 Vdd vdd 0 {vdd}
 Xrf port rfa vdd_die vss_die okemix_board_rf
 Xsupply vdd vdd_die vss_die okemix_board_supply
-Xtnet rfa rfb vss_die okemix_tnet lw_ct={ct_strap} lw_cb={cb_strap} kcoil={coil_k}
+Xtnet rfa rfb vss_die okemix_tnet lw_ct={ct_strap} lw_cb={cb_strap} kcoil={coil_k} lt_scale={lt_scale}
 
 .save v(port) v(rfa) v(rfb) v(vss_die) v(xrf.emf)
 

@@ -23,17 +23,17 @@
 
 * PADS
 * Every signal pad is 100 fF of pad and 200 fF of ESD diodes to die VSS.
-* RFA carries the source-node DC and the whole RF swing, so its two ESD
-* diodes are the kit's devices, whose capacitance follows the pad voltage.
+* RFA carries the source-node DC and the whole RF swing, so its ESD is the
+* kit's analog ESD pad, whose capacitance follows the pad voltage.
 .param cpad = 100f
 .param cesd = 200f
 
 * MATCH
-* The pad reads about 20 ohm with CA on the die, and the match is a high-pass
-* L, tuned on the extracted cells. Cser sits at the pad because RFA carries the
-* source-node DC.
-.param lmatch = 2.2n
-.param cmatch = 1.7p
+* The pad reads 10 to 16 ohm with CA on the die, and the match is a high-pass
+* L, tuned on the foundry-true cells for the worst S11 over the band and the
+* input loop. Cser sits at the pad because RFA carries the source-node DC.
+.param lmatch = 1.9n
+.param cmatch = 1.55p
 
 * RF SOURCE, 50 OHM, MATCH AND THE RF PAD GROUP
 * Pads G1, RFA and G2 sit at 100 um pitch, so the RF wire returns through
@@ -48,8 +48,20 @@ Rser cser bond {1 / (2 * 3.14159265 * 2.6e9 * cmatch * 50)} $ Q 50 at 2.6 GHz
 Lrf bond rf_r {lbond + dloop}
 Rrf_w rf_r rfa 0.1
 Cpad rfa vss {cpad}
-XDesd_n vss rfa sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=104 $ 2 x 50 um, about 118 fF at 0.35 V
-XDesd_p rfa vdd sky130_fd_pr__diode_pd2nw_05v5 area=140 perim=144 $ 2 x 70 um, about 89 fF at 0.85 V reverse; 207 fF in all at tt
+* The kit's analog ESD pad: five 1 x 50 um stripes each way, each stripe its
+* own device with the ESD model's 1.11 ohm in series. 710 fF in all at tt with
+* RFA at 0.35 V (91 fF a stripe to VSS, 51 fF a stripe to VDD). Both diodes
+* discharge into the VDD to VSS rail clamp of the pad ring.
+XDesd_n1 vss rfa sky130_fd_pr__diode_pw2nd_05v5_esd area=50 perim=102
+XDesd_n2 vss rfa sky130_fd_pr__diode_pw2nd_05v5_esd area=50 perim=102
+XDesd_n3 vss rfa sky130_fd_pr__diode_pw2nd_05v5_esd area=50 perim=102
+XDesd_n4 vss rfa sky130_fd_pr__diode_pw2nd_05v5_esd area=50 perim=102
+XDesd_n5 vss rfa sky130_fd_pr__diode_pw2nd_05v5_esd area=50 perim=102
+XDesd_p1 rfa vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=50 perim=102
+XDesd_p2 rfa vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=50 perim=102
+XDesd_p3 rfa vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=50 perim=102
+XDesd_p4 rfa vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=50 perim=102
+XDesd_p5 rfa vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=50 perim=102
 Lg1 0 g1_r {lbond}
 Rg1_w g1_r vss 0.1
 Lg2 0 g2_r {lbond}

@@ -8,10 +8,11 @@ OKEMIX conversion, linear then gain mode
 .param mode0 = 0
 .param mode1 = 1
 .param tmode = 96n
+.param lt_scale = 1
 
 Vdd vdd 0 {vdd}
 Xboard vdd vdd_die vss_die rfa lop lon ib mode ifp ifn outp_die outn_die port outp outn okemix_board
-Xdut vdd_die vss_die ib mode lop lon rfa ifp ifn outp_die outn_die okemix
+Xdut vdd_die vss_die ib mode lop lon rfa ifp ifn outp_die outn_die okemix lt_scale={lt_scale}
 
 * Windows of 20 IF cycles (53.5 ns): linear 40 to 93.5 ns, gain 135 to 188.5 ns.
 .tran 10p 190n 0 10p

@@ -5,17 +5,30 @@
 .include okemix_tank.spice
 .include okemix_buf.spice
 
-.subckt okemix_tnet rfa rfb vss lw_ct=50p lw_cb=20p kcoil=0
+.subckt okemix_tnet rfa rfb vss lw_ct=50p lw_cb=20p kcoil=0 lt_scale=1
 Xtcap rfa rfm_c rfb_c vss okemix_tcap
 
 * ON-DIE BALUN COILS
 * The kit has no inductor device and Magic extracts none, so the two spirals
-* beside the core stay lumped here, with their coupling.
-Lt1 rfa lt1_r 0.65n                         $ sized with CT and CB over the cap corners
-Rt1 lt1_r rfm 1.062                        $ Q 10 at 2.6 GHz
-Lt2 rfm lt2_r 0.65n                         $ equal to Lt1
-Rt2 lt2_r rfb 1.062                        $ Q 10 at 2.6 GHz
+* beside the core stay lumped here, with their coupling. lt_scale moves both
+* inductances for the tolerance rows, and the loss stays that of the drawn coil.
+* Each spiral is 2 turns of 20 um met5 on met4, 3 um apart, 144 um outside
+* (doc/balun.md): 0.55 nH by the modified Wheeler formula, and 166 fF to the
+* substrate from its 16160 um2 and its outer and inner edges, half at each end
+* through the kit's 21.6 ohm substrate resistance.
+Lt1 rfa lt1_r {0.55n * lt_scale}            $ widest strap and coil window with CT and CB (doc/balun.md)
+Rt1 lt1_r rfm 0.898                        $ Q 10 at 2.6 GHz
+Lt2 rfm lt2_r {0.55n * lt_scale}            $ equal to Lt1
+Rt2 lt2_r rfb 0.898                        $ Q 10 at 2.6 GHz
 Kt Lt1 Lt2 {kcoil}
+Ct1_a rfa ct1_a 83f                        $ half of 166 fF
+Rt1_a ct1_a vss 21.6
+Ct1_m rfm ct1_m 83f
+Rt1_m ct1_m vss 21.6
+Ct2_m rfm ct2_m 83f
+Rt2_m ct2_m vss 21.6
+Ct2_b rfb ct2_b 83f
+Rt2_b ct2_b vss 21.6
 
 * STRAPS TO CT AND CB
 * CT is only about 7 ohm at 2.6 GHz. Magic extracts no inductance, so the
@@ -33,9 +46,9 @@ Cw_rfm rfm vss 30f
 Cw_rfb rfb vss 60f
 .ends okemix_tnet
 
-.subckt okemix vdd vss ib mode lop lon rfa ifp ifn outp outn
+.subckt okemix vdd vss ib mode lop lon rfa ifp ifn outp outn lt_scale=1
 * blocks
-Xtnet rfa rfb vss okemix_tnet
+Xtnet rfa rfb vss okemix_tnet lt_scale={lt_scale}
 Xbias ib nb sa_t sb_t vss okemix_bias
 Xquad lop_w lon_w rfa rfb ifp ifn vdd vss okemix_quad
 Xtank ifp ifn mode vdd vss okemix_tank
