@@ -262,17 +262,20 @@ def res_high_po(cell, w, l, x=0.0, y=0.0):
 
 
 # OKEMIX TCAP
-TCAP_UNIT = 20.6
-TCAP_PITCH = 22.1
+# CT units are larger than CB's to centre the network on the coils' window
+# (doc/balun.md); every unit sits in its own slot of one pitch.
+TCAP_UNITS = {"rfm": 21.1, "rfb": 20.6, "rfa": 20.6}
+TCAP_PITCH = 22.6
 
 # slot (column, row) of every unit, rows counted from the bottom; the star sits
 # on the top edge between columns 2 and 3
 TCAP_GROUPS = {
-    "rfm": [(0, 3), (1, 3), (2, 3), (0, 2), (1, 2),
-            (3, 3), (4, 3), (5, 3), (4, 2), (5, 2)],
-    "rfb": [(2, 1), (3, 1), (4, 1), (5, 1), (2, 0), (3, 0), (4, 0), (5, 0)],
+    "rfm": [(0, 3), (1, 3), (2, 3), (0, 2), (1, 2), (2, 2),
+            (3, 3), (4, 3), (5, 3), (3, 2), (4, 2), (5, 2)],
+    "rfb": [(3, 1), (4, 1), (5, 1), (2, 0), (3, 0), (4, 0), (5, 0)],
     "rfa": [(0, 1), (1, 1), (0, 0), (1, 0)],
 }
+TCAP_UNIT = max(TCAP_UNITS.values())
 
 
 def okemix_tcap(cell):
@@ -282,20 +285,21 @@ def okemix_tcap(cell):
 
     # UNITS AND TOP PLATES
     for net, slots in TCAP_GROUPS.items():
+        unit = TCAP_UNITS[net]
         for column, row in slots:
-            mim(cell, TCAP_UNIT, TCAP_UNIT, column * TCAP_PITCH, row * TCAP_PITCH)
+            mim(cell, unit, unit, column * TCAP_PITCH, row * TCAP_PITCH)
             # join each unit's met4 to its right and upper neighbours of the same net
             if (column + 1, row) in slots:
-                box(cell, "met4", column * TCAP_PITCH + TCAP_UNIT - 1, row * TCAP_PITCH,
-                    (column + 1) * TCAP_PITCH + 1, row * TCAP_PITCH + TCAP_UNIT)
+                box(cell, "met4", column * TCAP_PITCH + unit - 1, row * TCAP_PITCH,
+                    (column + 1) * TCAP_PITCH + 1, row * TCAP_PITCH + unit)
             if (column, row + 1) in slots:
-                box(cell, "met4", column * TCAP_PITCH, row * TCAP_PITCH + TCAP_UNIT - 1,
-                    column * TCAP_PITCH + TCAP_UNIT, (row + 1) * TCAP_PITCH + 1)
+                box(cell, "met4", column * TCAP_PITCH, row * TCAP_PITCH + unit - 1,
+                    column * TCAP_PITCH + unit, (row + 1) * TCAP_PITCH + 1)
 
     # CT STAR
     # The two halves meet only at the star on the top edge, so each half has
     # its own short feed from the coil junction.
-    left_inner = 2 * TCAP_PITCH + TCAP_UNIT
+    left_inner = 2 * TCAP_PITCH + TCAP_UNITS["rfm"]
     right_inner = 3 * TCAP_PITCH
     star = box(cell, "met4", left_inner - 4, height - 10, right_inner + 4, height + 6)
 
@@ -309,8 +313,8 @@ def okemix_tcap(cell):
 
     # PORTS
     label(cell, "rfm", "met4", (star[0], height, star[2], star[3]))
-    label(cell, "rfa", "met4", (0, 0, TCAP_UNIT, TCAP_UNIT))
-    label(cell, "rfb", "met4", (5 * TCAP_PITCH, 0, 5 * TCAP_PITCH + TCAP_UNIT, TCAP_UNIT))
+    label(cell, "rfa", "met4", (0, 0, TCAP_UNITS["rfa"], TCAP_UNITS["rfa"]))
+    label(cell, "rfb", "met4", (5 * TCAP_PITCH, 0, 5 * TCAP_PITCH + TCAP_UNITS["rfb"], TCAP_UNITS["rfb"]))
     label(cell, "vss", "met3", vss)
 
 
