@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv gmid gds foundry mim-sweep raw-view images devices test signoff check mixer crossings two-tone datasheet clean
+.PHONY: all venv gmid gds foundry mim-sweep coil-sweep raw-view images devices test signoff check mixer crossings two-tone datasheet clean
 
 all: gmid
 
@@ -60,6 +60,20 @@ mim-sweep: gmid foundry
 	        || echo "scale $$scale: a row missed or the run failed (build/mim_sweep/$$scale.log)"; \
 	done
 	$(PYTHON) -m okemix.mim_sweep $(addprefix build/signoff/mim_sweep_,$(MIM_SCALES))
+
+# Both balun coils scaled from -6% to +6% at the two extremes, outside CI. A
+# missed row is a figure here, so the table fails only where a run left no
+# value. doc/balun.md records the table and its window.
+COIL_SCALES := 0.94 0.95 0.96 0.97 0.98 0.99 1.0 1.01 1.02 1.03 1.04 1.05 1.06
+
+coil-sweep: gmid foundry
+	@mkdir -p build/coil_sweep
+	@for scale in $(COIL_SCALES); do \
+	    signoff sim signoff/okemix.toml balun_ac --corner ss_cold,ff_hot --at lt_scale=$$scale \
+	        --out build/signoff/coil_sweep_$$scale > build/coil_sweep/$$scale.log 2>&1 \
+	        || echo "scale $$scale: a row missed or the run failed (build/coil_sweep/$$scale.log)"; \
+	done
+	$(PYTHON) -m okemix.coil_sweep $(addprefix build/signoff/coil_sweep_,$(COIL_SCALES))
 
 # The first figures quickly, at the band centre: the band edges and the
 # mismatch samples are left to make check.
