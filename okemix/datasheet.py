@@ -37,6 +37,14 @@ FIGURE_NAME = re.compile(r"\s*([A-Za-z_]\w*)\s*=")
 FIGURE_LINE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
 EXTRACTED_CELL = re.compile(r'^(?:\* (\w+), extracted by |\.include ".*/(\w+)\.spice"$)', re.M)
 VIEWS = {"foundry-true": "* {cell}, foundry-true", "Magic raw": "* {cell}, extracted by Magic"}
+# Drawn cells that the signed-off run takes through their layout on Magic's raw
+# extraction by design, with what that view does to the figures
+MAGIC_BY_DESIGN = {
+    "okemix_quad": "Magic reads its two LO coupling MIMs about 4.8% high, which raises the LO amplitude at the "
+                   "quad gates by 0.02 to 0.04 dB and the linear-mode conversion gain by at most 0.012 dB over the "
+                   "foundry-true quad (Layout of the core, section Extraction, gives the figures and the run that "
+                   "made them)",
+}
 IMAGES = {"band": "datasheet_gain_band.png", "model": "datasheet_model_tt.png"}
 
 
@@ -194,7 +202,31 @@ class Run:
 
 # VIEW OF THE DRAWN CELLS
 # A netlist that the run read is told apart from a schematic by its first line,
-# and is trusted only while it still matches the digest in report.json.
+# and is trusted only while it still matches the digest in report.json. A cell
+# that the run extracted from its layout itself has no such netlist: its view is
+# Magic's, read from the cells.spice of each bench, and the GDS digest in
+# report.json ties it to the run (cell_areas).
+
+def run_extraction(run, cell):
+    """(key, view, text) of the one extraction of a cell that the run made from its GDS, or None."""
+    key = (GDS / f"{cell}.gds").as_posix()
+    head = VIEWS["Magic raw"].format(cell=cell) + "\n"
+    texts = set()
+    for path in sorted((run.folder / "spec").glob("*/*/cells.spice")):
+        text = read_text(path)
+        start = text.find(head)
+        if start < 0:
+            continue
+        end = text.find(f"\n.ends {cell}", start)
+        if end < 0:
+            raise DatasheetError(f"{path}: the extraction of {cell} has no .ends line")
+        texts.add(text[start:end])
+    if not texts or key not in run.report["inputs"]:
+        return None
+    if len(texts) > 1:
+        raise DatasheetError(f"{run.folder}: the benches hold {len(texts)} different extractions of {cell}")
+    return key, "Magic raw", texts.pop()
+
 
 def drawn_netlists(root, run):
     """{cell: (key, view, text)} of the extracted netlist that the run simulated for each drawn cell."""
@@ -216,17 +248,22 @@ def drawn_netlists(root, run):
         if cell in found:
             raise DatasheetError(f"{run.folder}/report.json: two netlists of {cell}, {found[cell][0]} and {key}")
         found[cell] = (key, view, data.decode())
+    for cell in DRAWN:
+        if cell not in found and (extraction := run_extraction(run, cell)):
+            found[cell] = extraction
     return found
 
 
 def check_view(run, netlists, view):
+    """Every drawn cell on the view, except that a signed-off run holds MAGIC_BY_DESIGN on Magic's."""
     for cell in DRAWN:
         if cell not in netlists:
             raise DatasheetError(f"{run.folder}/report.json: the run read no extracted netlist of {cell}")
         key, found, _ = netlists[cell]
-        if found != view:
+        meant = "Magic raw" if cell in MAGIC_BY_DESIGN else view
+        if found != meant:
             raise DatasheetError(f"{run.folder}: {cell} was simulated from {key}, the {found} view, "
-                                 f"and this run must be on the {view} view")
+                                 f"and this run must hold it on the {meant} view")
 
 
 def devices(text):
@@ -470,6 +507,19 @@ def names(items):
     return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
 
 
+FOUNDRY_TRUE = [cell for cell in DRAWN if cell not in MAGIC_BY_DESIGN]
+
+
+def view_text():
+    """What the foundry-true view of the signed-off run is, cell by cell."""
+    text = (f"That view is {names(FOUNDRY_TRUE)} as Magic extracts them (capacitance only) less the met4 over met3 "
+            "term that Magic counts as wiring under every MIM, written by layout/foundry_mim.py")
+    for cell, effect in MAGIC_BY_DESIGN.items():
+        text += (f", and {cell} on Magic's extraction itself, made by the run from the cell's GDS. That is by "
+                 f"design: {effect}")
+    return text + "."
+
+
 def area_text(areas, netlists):
     by_digest = [cell for cell, (*_, tie) in areas.items() if tie == "digest"]
     by_netlist = [cell for cell, (*_, tie) in areas.items() if tie == "netlist"]
@@ -479,9 +529,10 @@ def area_text(areas, netlists):
                  "report.json.")
     if by_netlist:
         sources = names(dict.fromkeys(Path(netlists[cell][0]).parent.as_posix() for cell in by_netlist))
-        text += (f" {names(by_netlist)} came into the run as netlists from {sources}. A netlist carries no digest of "
-                 "its layout, so the GDS of each is checked to be no newer than the netlist that the run read, which "
-                 "make foundry extracts from it.")
+        text += (f" {names(by_netlist)} came into the run as "
+                 + ("a netlist" if len(by_netlist) == 1 else "netlists") + f" from {sources}. "
+                 "A netlist carries no digest of its layout, so the GDS of each is checked to be no newer than the "
+                 "netlist that the run read, which make foundry extracts from it.")
     return text
 
 
@@ -573,9 +624,10 @@ def corner_text(limits):
 
 
 def not_covered(raw):
-    mim = ("The foundry-true view takes the met4 over met3 term under every MIM out of Magic's extraction. The term is "
-           "measured on lone MIM units of three sizes and fitted by area and perimeter (layout/foundry_mim.py), so it "
-           "is the project's own measurement.")
+    mim = (f"The foundry-true view takes the met4 over met3 term under every MIM out of Magic's extraction of "
+           f"{names(FOUNDRY_TRUE)}. The term is measured on lone MIM units of three sizes and fitted by area and "
+           "perimeter (layout/foundry_mim.py), so it is the project's own measurement. "
+           f"{names(MAGIC_BY_DESIGN)} keeps Magic's count of its MIMs.")
     mim += (" Magic's raw view, with the term left in, is given beside the signed-off figures." if raw else
             " Magic's raw view is not given in this file.")
     return [
@@ -619,6 +671,8 @@ def raw_section(raw, rows, with_model):
             "Magic extracts them, with the met4 over met3 term under every MIM left in as wiring. Silicon has the "
             "foundry value, so the foundry-true figures are the ones signed off, and the raw figures show how far "
             "Magic's view of the same layout lies from them.")
+    text += (f" {names(MAGIC_BY_DESIGN)} is on Magic's extraction in both runs, so the two views differ by the MIMs "
+             f"of {names(FOUNDRY_TRUE)} alone.")
     if not with_model:
         text += " The raw run holds no model bench, so the model lines are not given."
     header = ["Figure"] + [f"{corner} {view}" for corner in CORNERS for view in ("foundry-true", "Magic raw")]
@@ -657,9 +711,8 @@ def document(run, limits, sheet):
         f"as the worst of {LEAK_SAMPLES} fixed-seed mismatch samples at each corner.",
         table(["Figure", "Limit", *CORNERS, "Source"], sheet["performance"],
               [":--", ":--", "--:", "--:", "--:", ":--"]),
-        "The source is foundry-true where the run simulated okemix_tcap, okemix_bias, okemix_quad and okemix_tank "
-        "on the foundry-true view. That view is Magic's extraction (capacitance only) less the met4 over met3 term "
-        "that Magic counts as wiring under every MIM, written by layout/foundry_mim.py. The buffer is simulated "
+        f"The source is foundry-true where the run simulated the drawn cells on the foundry-true view. {view_text()} "
+        "The buffer is simulated "
         "from its schematic, and the source is schematic where the run simulated every cell from its schematic. "
         "Model figures come from the behavioural model at the same corner. "
         "Conversion gain is the differential IF amplitude at the load over the RF pad amplitude. "

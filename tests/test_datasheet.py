@@ -36,11 +36,14 @@ def write_netlist(path, cell, view, devices="X0 a b sky130_fd_pr__cap_mim_m3_1 l
     os.utime(path, (MADE + 60, MADE + 60))
 
 
-def write_report(run, root, view):
-    """report.json as a run on that view lists it: the bias by GDS and netlist, the others by netlist."""
-    inputs = {"build/gds/okemix_bias.gds": digest(root / "build" / "gds" / "okemix_bias.gds")}
+def write_report(run, root, view, quad="layout"):
+    """report.json as a run on that view lists it: the bias and the tank by GDS and netlist, the tcap by
+    netlist, and the quad by GDS alone, extracted by the run (quad="netlist": by netlist, as before R28)."""
+    layout = ["okemix_bias", "okemix_tank"] + ["okemix_quad"] * (quad == "layout")
+    inputs = {f"build/gds/{cell}.gds": digest(root / "build" / "gds" / f"{cell}.gds") for cell in layout}
     for cell in datasheet.DRAWN:
-        inputs[f"build/{view}/{cell}.spice"] = digest(root / "build" / view / f"{cell}.spice")
+        if cell != "okemix_quad" or quad == "netlist":
+            inputs[f"build/{view}/{cell}.spice"] = digest(root / "build" / view / f"{cell}.spice")
     inputs["spice/okemix_tcap.spice"] = digest(root / "spice" / "okemix_tcap.spice")
     report = {"version": "test", "verdict": "OPEN", "inputs": inputs,
               "checks": {"spec": {"items": [{"name": "tank_gain_q_loaded", "status": "fail"}]}}}
@@ -112,6 +115,12 @@ def fails_and_writes_nothing(root, run, capsys, *more):
     return error.replace(str(root), "")
 
 
+def edit_cells(run, old, new):
+    """Replace text in every cells.spice of the run, as another extraction of the quad would read."""
+    for path in (run / "spec").glob("*/*/cells.spice"):
+        path.write_text(path.read_text().replace(old, new))
+
+
 def set_leak(run, corner, figure, values):
     for sample, value in enumerate(values, 1):
         log = run / "spec" / "leak" / f"{corner}_frf_{CENTRE}_sample_{sample}" / "post.log"
@@ -142,8 +151,13 @@ def test_full_run_writes_the_datasheet_and_plots(tree):
             "| foundry-true |") in text
     assert "tt only" not in text
     assert "| Sum of the four cells |  | 800 |" in text
-    assert "The GDS of okemix_bias is among the run's inputs" in text
-    assert "okemix_tcap, okemix_quad and okemix_tank came into the run as netlists from build/foundry" in text
+    assert "The GDS of okemix_bias, okemix_quad and okemix_tank is among the run's inputs" in text
+    assert "okemix_tcap came into the run as a netlist from build/foundry" in text
+    assert ("That view is okemix_tcap, okemix_bias and okemix_tank as Magic extracts them (capacitance only) less "
+            "the met4 over met3 term") in text
+    assert ("and okemix_quad on Magic's extraction itself, made by the run from the cell's GDS. That is by design: "
+            "Magic reads its two LO coupling MIMs about 4.8% high") in text
+    assert "okemix_quad keeps Magic's count of its MIMs." in text
     assert "RFA has no ESD" not in text and "at tt alone" not in text
     assert "Magic's raw view is not given in this file." in text
     assert "## Magic's raw extraction" not in text
@@ -264,7 +278,8 @@ def test_isolation_paragraph_gives_each_corner_and_line(tree):
 
 # GDS AGAINST THE RUN
 
-@pytest.mark.parametrize("cell", ["okemix_bias", "okemix_tank"], ids=["by_digest", "by_netlist"])
+@pytest.mark.parametrize("cell", ["okemix_bias", "okemix_quad", "okemix_tcap"],
+                         ids=["by_digest", "extracted_by_the_run", "by_netlist"])
 def test_gds_remade_after_the_run_fails(tree, capsys, cell):
     root, run = tree
     library = gdstk.Library()
@@ -275,10 +290,10 @@ def test_gds_remade_after_the_run_fails(tree, capsys, cell):
 
 def test_netlist_remade_after_the_run_fails(tree, capsys):
     root, run = tree
-    write_netlist(root / "build" / "foundry" / "okemix_quad.spice", "okemix_quad", "foundry",
+    write_netlist(root / "build" / "foundry" / "okemix_tank.spice", "okemix_tank", "foundry",
                   devices="X0 a b sky130_fd_pr__nfet_01v8 w=2 l=0.15")
     error = fails_and_writes_nothing(root, run, capsys)
-    assert "okemix_quad.spice: not the netlist that the run" in error
+    assert "okemix_tank.spice: not the netlist that the run" in error
 
 
 def test_cell_with_neither_gds_nor_netlist_in_the_report_fails(tree, capsys):
@@ -292,7 +307,29 @@ def test_cell_with_neither_gds_nor_netlist_in_the_report_fails(tree, capsys):
 def test_signed_off_run_on_the_raw_view_fails(tree, capsys):
     root, run = tree
     write_report(run, root, "extracted")
-    assert "must be on the foundry-true view" in fails_and_writes_nothing(root, run, capsys)
+    assert "must hold it on the foundry-true view" in fails_and_writes_nothing(root, run, capsys)
+
+
+def test_run_with_the_quad_on_its_foundry_true_netlist_fails(tree, capsys):
+    """A run made before the quad came in through its layout is stale."""
+    root, run = tree
+    write_report(run, root, "foundry", quad="netlist")
+    error = fails_and_writes_nothing(root, run, capsys)
+    assert ("okemix_quad was simulated from build/foundry/okemix_quad.spice, the foundry-true view, "
+            "and this run must hold it on the Magic raw view") in error
+
+
+def test_run_with_no_extraction_of_the_quad_fails(tree, capsys):
+    root, run = tree
+    edit_cells(run, "* okemix_quad, extracted by Magic\n", "* okemix_quad\n")
+    assert "no extracted netlist of okemix_quad" in fails_and_writes_nothing(root, run, capsys)
+
+
+def test_two_extractions_of_the_quad_in_one_run_fail(tree, capsys):
+    root, run = tree
+    path = run / "spec" / "conv" / f"tt_frf_{CENTRE}" / "cells.spice"
+    path.write_text(path.read_text().replace("w=2 l=0.15", "w=4 l=0.15"))
+    assert "2 different extractions of okemix_quad" in fails_and_writes_nothing(root, run, capsys)
 
 
 # MAGIC'S RAW VIEW
@@ -312,6 +349,8 @@ def test_raw_run_is_set_beside_the_signed_off_figures(tree):
     assert f"`signoff run signoff/okemix.toml --only spec -D foundry=build/extracted --out {raw}`" in section
     assert "Silicon has the foundry value" in section
     assert "Magic's raw view, with the term left in, is given beside the signed-off figures." in text
+    assert ("okemix_quad is on Magic's extraction in both runs, so the two views differ by the MIMs of okemix_tcap, "
+            "okemix_bias and okemix_tank alone.") in section
 
 
 def test_raw_run_without_the_model_bench_leaves_the_model_lines_out(tree):
@@ -334,8 +373,9 @@ def test_raw_run_without_the_model_bench_leaves_the_model_lines_out(tree):
     ("no leak sample", f"/raw/spec/leak/ff_hot_frf_{CENTRE}_sample_12: no such folder"),
     ("no figure", "no figure s11_gain_db"),
     ("garbled figure", "garbled value '11.64x9'"),
-    ("foundry view", "must be on the Magic raw view"),
+    ("foundry view", "must hold it on the Magic raw view"),
     ("other layout", "the raw run is of another layout"),
+    ("other quad", "the devices of okemix_quad differ"),
     ("schematic", "conv at tt was not simulated on the extracted cells"),
 ])
 def test_missing_or_garbled_raw_run_fails_and_writes_nothing(tree, cases, capsys, fault, expected):
@@ -363,9 +403,11 @@ def test_missing_or_garbled_raw_run_fails_and_writes_nothing(tree, cases, capsys
     elif fault == "foundry view":
         write_report(raw, root, "foundry")
     elif fault == "other layout":
-        write_netlist(root / "build" / "extracted" / "okemix_quad.spice", "okemix_quad", "extracted",
+        write_netlist(root / "build" / "extracted" / "okemix_tank.spice", "okemix_tank", "extracted",
                       devices="X0 a b sky130_fd_pr__nfet_01v8 w=2 l=0.15")
         write_report(raw, root, "extracted")
+    elif fault == "other quad":
+        edit_cells(raw, "w=2 l=0.15", "w=4 l=0.15")
     elif fault == "schematic":
         for folder in (raw / "spec" / "conv").iterdir():
             shutil.copy(cases / "datasheet" / "cells_schematic.spice", folder / "cells.spice")
