@@ -41,7 +41,7 @@ These came up while the model went in, on the extracted cells at tt. doc/model.m
 These came up while the capacitors moved to foundry values and the RF pad got its ESD. Figures are from `signoff sim signoff/okemix.toml BENCH` runs of the commit named in each note, on the foundry-true view.
 
 - **Every MIM tuned to Magic's count.** Magic reads the met4 over met3 overlap under each MIM as wiring, so CT, CB, CA and the tank capacitors had been sized about 4.8% small for silicon. On foundry values the old tcap read 15.53 degrees at ff_hot with 17 pH to CT, and the old tank put the gain mode at 413.3 MHz at ff_hot (d893320). The term is now measured on lone units and taken out before sign-off (doc/layout.md), the tcap units went to 20.6 um (doc/balun.md) and the tank capacitors to 47.6 um (doc/tank.md).
-- **The extracted key refused the foundry-true netlists.** signoff requires a project's own extraction to hold at least half of Magic's wiring, and with the MIM term out the tcap holds 78 of 916 fF, the quad 142 of 301 fF and the tank 247 of 605 fF. Those three come in through the netlist key, which checks nothing against the layout, and signoff/pending carries the case as a 'tool:' row.
+- **The extracted key refused the foundry-true netlists.** signoff requires a project's own extraction to hold at least half of Magic's wiring, and with the MIM term out the tcap holds 78 of 916 fF, the quad 142 of 301 fF and the tank 247 of 605 fF. Those three came in through the netlist key, which checks nothing against the layout. Those tank figures were the old 45.5 um tank's: the drawn tank's netlist holds 425.8 of 817.7 fF (52%), so the tank now comes in through `extracted`, the quad through its layout on Magic's raw extraction, and only the tcap (78.4 of 915.7 fF) through the netlist key, which signoff/pending carries as a 'tool:' row (design review R28; "Layout of the core", section Extraction).
 - **Balun centred on the held straps alone.** With the held 50 pH to CT the errors at ss_cold and ff_hot meet near 11 degrees, but the 67 pH row then read 15.3 degrees at ss_cold. The network is centred on the worst case of balun_ac at each corner instead.
 - **p1db 15 times slower with the kit's ESD diodes.** Both diodes carry a near-zero series resistance (rs of 0.6 and 0.98 nanoohm in the kit's model cards), and at reltol 1e-4 the solver cut its steps at every RF level above -15 dBm (257 s against 17 s for the -12 dBm level at tt). The same run printed two time points equal to eight digits, and the reader rightly refused the file. p1db now runs at reltol 1e-3, which reads the gain within 0.01 dB of 1e-4 at -12 dBm, and every bench writes its wrdata at 15 digits. conv and leak at -30 dBm and with the RF at rest did not slow down and stayed at 1e-4 until the CI time note below.
 - **quad_tail's knee sweep did not converge at tt.** The DC sweep of the replica sink solves the whole mixer, and with the ESD diodes its operating point failed at reltol 1e-4 and fell back to a transient one at every point, past the bench's 5 minutes. The sweep now runs at 1e-3, and the transient part of the bench stays at 1e-4.
