@@ -78,7 +78,7 @@ The table gives each MIM net of each drawn cell, from `make foundry` on commit d
 
 signoff/okemix.toml and signoff/okemix_crossings.toml take okemix_bias and okemix_tank through their layout with the `extracted` key, which matches the foundry-true netlist against the layout by LVS and accepts it only if it holds at least half of Magic's wiring. Summed over every wiring capacitor after `make foundry` on commit ea419a5, the tank's holds 425.8 of 817.7 fF (52%) and the bias's 315.2 of 351.2 fF. With the tank on that key, `signoff sim signoff/okemix.toml tank_ac --corner tt` on commit 7cc2361 passes the tank's LVS and reads 377.63 MHz, 7.259 dB and 115.75 ohm, the figures that "IF tank, mode switches and output buffer" gives.
 
-The quad's holds 142.3 of 300.6 fF and the tcap's 78.4 of 915.7 fF, so the key refuses both. The quad comes in through its layout with no `extracted` key, on Magic's raw extraction, so its two LO coupling MIMs read about 4.8% high. That raises the LO at the quad gates by 0.030 dB at tt, 0.024 dB at ss_cold and 0.038 dB at ff_hot, and the linear-mode conversion gain by 0.009, 0.005 and 0.012 dB. These are the model bench at 2.6 GHz on commit 7cc2361 (`signoff sim signoff/okemix.toml model --corner tt,ss_cold,ff_hot --at frf=2.6e9 -j 2`), against the same command on a scratch copy of that configuration with the quad through `netlist = "$foundry/okemix_quad.spice"`. The LO figure is the fundamental of v(xdut.xquad.gp) less v(xdut.xquad.gn) over the ten LO cycles that the model reads before 30 ns, taken from the bench's model_lo.txt with okemix/model.py's lo_cycle by a scratch script (377.0 mV at tt on the foundry-true quad), and the gain is the bench's cg_transistor_db. Only okemix_tcap comes in through the `netlist` key of kind models, which ties it to no layout, and signoff/pending says why in a 'tool:' row. Each cell's own kind analog configuration keeps Magic's raw extraction for its DRC, LVS and one row, and `make raw-view` runs the whole mixer on Magic's raw view once, outside CI, for the datasheet.
+The quad's holds 142.3 of 300.6 fF and the tcap's 78.4 of 915.7 fF, so the key refuses both: with either on it, `signoff sim` of quad_tail at tt on a scratch copy of the configuration (commit 7cc2361) stops with "is not an extraction of this cell: it holds 142.3 fF of wiring, under half of the 300.6 fF that Magic finds" (78.39 and 915.7 fF for the tcap). The quad comes in through its layout with no `extracted` key, on Magic's raw extraction, so its two LO coupling MIMs read about 4.8% high. That raises the LO at the quad gates by 0.030 dB at tt, 0.024 dB at ss_cold and 0.038 dB at ff_hot, and the linear-mode conversion gain by 0.009, 0.005 and 0.012 dB. These are the model bench at 2.6 GHz on commit 7cc2361 (`signoff sim signoff/okemix.toml model --corner tt,ss_cold,ff_hot --at frf=2.6e9 -j 2`), against the same command on a scratch copy of that configuration with the quad through `netlist = "$foundry/okemix_quad.spice"`. The LO figure is the fundamental of v(xdut.xquad.gp) less v(xdut.xquad.gn) over the ten LO cycles that the model reads before 30 ns, taken from the bench's model_lo.txt with okemix/model.py's lo_cycle by a scratch script (377.0 mV at tt on the foundry-true quad), and the gain is the bench's cg_transistor_db. Only okemix_tcap comes in through the `netlist` key of kind models, which ties it to no layout, and signoff/pending says why in a 'tool:' row. Each cell's own kind analog configuration keeps Magic's raw extraction for its DRC, LVS and one row, and `make raw-view` runs the whole mixer on Magic's raw view once, outside CI, for the datasheet.
 
 The wire estimates between cells in spice/okemix.spice and okemix_tnet stay, because no drawn cell holds those wires.
 
