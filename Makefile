@@ -49,7 +49,7 @@ test: venv
 # Every MIM scaled by plus and minus 2.4% around the drawn values on the
 # foundry-true view, outside CI. A missed row is a figure here, so the table
 # fails only where a run left no value. doc/balun.md records the table.
-MIM_SCALES := 0.976 0.988 1.0 1.012 1.024
+MIM_SCALES := 0.976 0.988 1.0 1.012 1.024 1.036 1.048
 
 mim-sweep: gmid foundry
 	@for scale in $(MIM_SCALES); do \

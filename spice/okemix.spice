@@ -12,22 +12,22 @@ Xtcap rfa rfm_c rfb_c vss okemix_tcap
 * The kit has no inductor device and Magic extracts none, so the two spirals
 * beside the core stay lumped here, with their coupling. lt_scale moves both
 * inductances for the tolerance rows, and the loss stays that of the drawn coil.
-* Each spiral is 2 turns of 20 um met5 on met4, 3 um apart, 144 um outside
-* (doc/balun.md): 0.55 nH by the modified Wheeler formula, and 166 fF to the
-* substrate from its 16160 um2 and its outer and inner edges, half at each end
+* Each spiral is 2 turns of 20 um met5 on met4, 3 um apart, 143.5 um outside
+* (doc/balun.md): 0.543 nH by the modified Wheeler formula, and 165 fF to the
+* substrate from its 16080 um2 and its outer and inner edges, half at each end
 * through the kit's 21.6 ohm substrate resistance.
-Lt1 rfa lt1_r {0.55n * lt_scale}            $ widest strap and coil window with CT and CB (doc/balun.md)
-Rt1 lt1_r rfm 0.898                        $ Q 10 at 2.6 GHz
-Lt2 rfm lt2_r {0.55n * lt_scale}            $ equal to Lt1
-Rt2 lt2_r rfb 0.898                        $ Q 10 at 2.6 GHz
+Lt1 rfa lt1_r {0.543n * lt_scale}            $ widest strap and coil window with CT and CB (doc/balun.md)
+Rt1 lt1_r rfm 0.887                        $ Q 10 at 2.6 GHz
+Lt2 rfm lt2_r {0.543n * lt_scale}            $ equal to Lt1
+Rt2 lt2_r rfb 0.887                        $ Q 10 at 2.6 GHz
 Kt Lt1 Lt2 {kcoil}
-Ct1_a rfa ct1_a 83f                        $ half of 166 fF
+Ct1_a rfa ct1_a 82f                        $ half of 165 fF
 Rt1_a ct1_a vss 21.6
-Ct1_m rfm ct1_m 83f
+Ct1_m rfm ct1_m 82f
 Rt1_m ct1_m vss 21.6
-Ct2_m rfm ct2_m 83f
+Ct2_m rfm ct2_m 82f
 Rt2_m ct2_m vss 21.6
-Ct2_b rfb ct2_b 83f
+Ct2_b rfb ct2_b 82f
 Rt2_b ct2_b vss 21.6
 
 * STRAPS TO CT AND CB
