@@ -125,9 +125,10 @@ crossings: gmid
 two-tone: gmid foundry
 	signoff sim bench/two_tone.toml two_tone model --corner tt
 
-# Datasheet from a full `signoff run signoff/okemix.toml`, outside CI
+# Datasheet from a full `signoff run signoff/okemix.toml` and `make raw-view`,
+# outside CI; COMMIT=HASH names the commit that the runs were made on.
 datasheet: venv
-	$(PYTHON) -m okemix.datasheet --run build/signoff/okemix --raw build/signoff/okemix_raw
+	$(PYTHON) -m okemix.datasheet --run build/signoff/okemix --raw build/signoff/okemix_raw $(if $(COMMIT),--commit $(COMMIT))
 
 clean:
 	rm -rf build
