@@ -51,7 +51,8 @@ Cpad rfa vss {cpad}
 * The kit's analog ESD pad: five 1 x 50 um stripes each way, each stripe its
 * own device with the ESD model's 1.11 ohm in series. 710 fF in all at tt with
 * RFA at 0.35 V (91 fF a stripe to VSS, 51 fF a stripe to VDD). Both diodes
-* discharge into the VDD to VSS rail clamp of the pad ring.
+* discharge into the rail clamp of the clamped supply pads, which conducts only
+* in a discharge and is left out.
 XDesd_n1 vss rfa sky130_fd_pr__diode_pw2nd_05v5_esd area=50 perim=102
 XDesd_n2 vss rfa sky130_fd_pr__diode_pw2nd_05v5_esd area=50 perim=102
 XDesd_n3 vss rfa sky130_fd_pr__diode_pw2nd_05v5_esd area=50 perim=102

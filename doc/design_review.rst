@@ -7,8 +7,9 @@ and the test or run that covers it. Figures in a failing case are hand
 calculations of the review unless a run is named. Figures from our runs name the
 run and say whether the drawn cells were extracted. R12 to R15 come from a review
 of the first cut, whose failing cases were simulated on the schematic. R16 to
-R20 come from a review of the drawn core and the model, and R21 to R25 from a
-review of the plan for silicon values, noise, the drawn buffer and power-down.
+R20 come from a review of the drawn core and the model, R21 to R25 from a
+review of the plan for silicon values, noise, the drawn buffer and power-down,
+and R26 to R29 from a review of the silicon-values work.
 "Foundry-true" is Magic's extraction less the met4 over met3 term under every
 MIM (doc/layout.md). A finding whose test belongs to a later part says so.
 
@@ -190,9 +191,10 @@ MIM (doc/layout.md). A finding whose test belongs to a later part says so.
    * - R16
      - Magic counts the met4 over met3 overlap under every MIM as wiring, so
        each MIM extracted about 4.8% high and CT, CB, CA and the tank were
-       tuned to that count. On foundry values the old tcap read 15.7 degrees
-       at ff_hot with 17 pH to CT and the tank put the gain mode at
-       421.7 MHz.
+       tuned to that count. On the cells' schematics (foundry values, the
+       review's runs) the old tcap read 15.7 degrees at ff_hot with 17 pH to
+       CT and the tank put the gain mode at 421.7 MHz. On the foundry-true
+       view of d893320 the same cases read 15.53 degrees and 413.3 MHz.
      - extracted figures untrue for silicon
      - The term is measured on lone MIM units and taken off each MIM net by
        layout/foundry_mim.py, and signoff/okemix.toml simulates that view.
@@ -286,3 +288,49 @@ MIM (doc/layout.md). A finding whose test belongs to a later part says so.
      - false figure
      - Taken by the power-down part: every node held, the source nodes too.
      - That part's power-down bench, read at four times after the edge.
+   * - R26
+     - The balun coils were ideal 0.65 nH inductors with no capacitance and no
+       row moved them, so the worst balun_ac case failed from about +1.2% of
+       coil inductance at ss_cold.
+     - specification row at risk on silicon
+     - Each coil is a spiral of stated geometry (2 turns, 20 um, 3 um apart,
+       143.5 um outside) with 82 fF to the substrate at each end, and both
+       are held at plus and minus 3%. The network was recentred (0.543 nH,
+       CT 12 units of 21.1 um, CB 7 units of 20.6 um), which moved the
+       window with every strap case to -3% to +3% (doc/balun.md).
+     - Own rows tnet_amp_coil, tnet_phase_coil and balun_phase_coil.
+       `make coil-sweep` and `make mim-sweep` on commit 7d55da5. conv's
+       balun rows hold at plus and minus 5% (12.17 degrees worst).
+   * - R27
+     - The RF pad's ESD was the kit's minimum pad on the generic diode
+       models, with about 1 nanoohm in series, which slowed p1db and sent
+       quad_tail's operating point to a transient one.
+     - blocks qualification; costs accuracy and run time
+     - Five 1 x 50 um stripes each way with the kit's ESD diode models,
+       710 fF at tt, into the pad ring's VDD to VSS clamp. CA stays at
+       3.44 pF because taking the added capacitance out of it did not raise
+       the pad, and the match went to 1.55 pF and 1.9 nH (doc/balun.md).
+     - Every bench that holds the RF pad, through bench/board.spice. The
+       reltol and quad_tail runs are in doc/failures.md and the two-tone
+       run in doc/two_tone.md.
+   * - R28
+     - The 'tool:' row foundry_netlists gave the old tank's figures, and the
+       tank and the quad were tied to no layout.
+     - pending row untrue; layout check dropped
+     - The tank through its layout with the extracted key, the quad through
+       its layout on Magic's raw extraction (its coupling MIMs raise the LO
+       at the gates by 0.02 to 0.04 dB), and only okemix_tcap through the
+       netlist key, with the 'tool:' row narrowed to it.
+     - signoff/okemix.toml with one netlist key. The row's figures are from
+       `make foundry` on commit 7d55da5 (93.4 of 990.5 fF), the quad's from
+       the model bench on both views (doc/layout.md, Extraction).
+   * - R29
+     - The datasheet was from a run before the silicon-values work, several
+       notes gave stale or conflicting figures, and the claim that +2.4% of
+       MIM is about Magic's count was wrong.
+     - documents untrue
+     - README and datasheet regenerated from this part's clean-clone run.
+       The MIM-scale sweep runs to +4.8%, and doc/balun.md states where
+       Magic's raw view sits (about +4%). The stale sentences were corrected.
+     - The datasheet generator's check of the run's netlists; the documents
+       against the runs they name.

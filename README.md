@@ -8,20 +8,20 @@ There is no transconductance pair. The RF pad is the source node of one half of 
           board              |                           die
                              |
  50 ohm --[ high-pass L ]--- bond -- RFA ----+--------------- SA    quad    IFP --+-- buffer -- OUTP --> 1k || 2p
- RF port  Lsh 2.2n at port   |          |    |                     (4 nfet)       |   (2 SF)
-          Cser 1.7p at pad   |   CA 3.2p to VSS   LT 0.65n (Q 10)  LOP -||- gates  tank with
+ RF port  Lsh 1.9n at port   |          |    |                     (4 nfet)       |   (2 SF)
+          Cser 1.55p at pad  |   CA 3.4p to VSS   LT 0.54n (Q 10)  LOP -||- gates  tank with
                              |               |                     LON -||- R to VDD  MODE switches
-                             |              RFM --- CT 8.1p to VSS, two halves     |
+                             |              RFM --- CT 10.8p to VSS, two halves     |
                              |               |                               IFN --+-- buffer -- OUTN --> 1k || 2p
-                             |          LT 0.65n (Q 10)
+                             |          LT 0.54n (Q 10)
                              |               |
                              |              RFB --+------------- SB
-                             |                    CB 6.5p to VSS
+                             |                    CB 6.0p to VSS
                              |
  IF coils 33n (Q 20) from VDD, behind the IF pads    IB --> bias mirror --> tail sinks at SA and SB, buffer sinks
 ```
 
-The two balun coils are spirals on the die beside the core, modelled lumped at Q 10, and RFM and RFB are internal nets. CT is only about 7 ohm at 2.6 GHz, so the strap from the coil junction to CT is part of the design. It is drawn as a star into two halves of CT, estimated at 8.5 pH from its geometry and held at 50 pH in the netlist (doc/layout.md). CA at the pad raises the pad to about 20 ohm, so the fixed match holds over the bond-wire uncertainty.
+The two balun coils are spirals on the die beside the core (2 turns of 20 um met5 on met4, 143.5 um outside), modelled lumped at 0.543 nH and Q 10 with 82 fF to the substrate at each end, and RFM and RFB are internal nets. Own rows hold the balun with both coils 3% off their estimate, and every balun row holds with the straps and the coil tolerance together from -3% to +3% (doc/balun.md). CT is only about 6 ohm at 2.6 GHz, so the strap from the coil junction to CT is part of the design. It is drawn as a star into two halves of CT, estimated at 8.7 pH from its geometry and held at 50 pH in the netlist (doc/layout.md). CA at the pad lifts the pad to 10 to 16 ohm, so the fixed match holds over the bond-wire uncertainty.
 
 ## Pins
 
@@ -41,14 +41,14 @@ The board model (bench/board.spice) holds the package as estimates. Every bond w
 
 | Pad group | Order at 100 um pitch | Wires | What the model holds |
 |:--|:--|--:|:--|
-| RF | VSS, RFA, VSS | 3 | RFA with its two ground neighbours, so the input loop is about 0.8 nH by hand, its 100 fF pad and the kit's two ESD diodes |
+| RF | VSS, RFA, VSS | 3 | RFA with its two ground neighbours, so the input loop is about 0.8 nH by hand, its 100 fF pad and the kit's analog ESD pad |
 | Supply | VSS, VDD, VDD, VSS | 4 | with the mutuals inside the group |
 | LO | LOP, LON | 2 | 100 fF of pad and 200 fF of ESD a pad, behind the 50 ohm source |
 | IF | IFP, IFN | 2 | pad and ESD as above, in series with the off-chip coils |
 | Output | OUTP, OUTN | 2 | pad and ESD as above, to the next stage on the board |
 | Bias and mode | IB, MODE | 2 | DC only, not modelled |
 
-RFA is the quad's source node and the tail drain, so its ESD is the kit's own pair of diodes in the board model: sky130_fd_pr__diode_pw2nd_05v5 of 2 x 50 um from VSS and sky130_fd_pr__diode_pd2nw_05v5 of 2 x 70 um to VDD, about 207 fF in all at tt with the pad near 0.35 V. Their capacitance follows the pad voltage in every conv, p1db, leak, model and two-tone run. The own rows s11_loop and cg_lin_loop hold S11 and the linear gain with the RF wire 0.2 nH above and below its estimate. No on-die decoupling was added, because no figure needs it (design review R12).
+RFA is the quad's source node and the tail drain, so its ESD is the kit's analog ESD pad in the board model: five 1 x 50 um stripes of sky130_fd_pr__diode_pw2nd_05v5_esd from VSS and five of sky130_fd_pr__diode_pd2nw_05v5_esd to VDD, each with the ESD model's 1.11 ohm in series, 710 fF in all at tt with the pad near 0.35 V. Both diodes discharge into the VDD to VSS rail clamp of the supply group, whose VDD and VSS pads are the kit's clamped core supply pads (sky130_ef_io__vccd_lvc_clamped3_pad and sky130_ef_io__vssd_lvc_clamped3_pad, with the kit's sky130_fd_io__top_lvclamp between the rails). The clamp conducts only in a discharge, so the board model leaves it out. Their capacitance follows the pad voltage in every conv, p1db, leak, model and two-tone run. The own rows s11_loop and cg_lin_loop hold S11 and the linear gain with the RF wire 0.2 nH above and below its estimate. No on-die decoupling was added, because no figure needs it (design review R12).
 
 ## Results
 
@@ -78,7 +78,7 @@ The run also holds the project's own rows, all met at every corner on the extrac
 
 | Cell | Area (um2) | Configuration | Row on its own bench |
 |:--|--:|:--|:--|
-| okemix_tcap | 13480 | signoff/okemix_tcap.toml | T-network phase error, balun_ac |
+| okemix_tcap | 14056 | signoff/okemix_tcap.toml | T-network phase error, balun_ac |
 | okemix_bias | 2683 | signoff/okemix_bias.toml | tail current at 0.3 V, bias_dc |
 | okemix_quad | 3468 | signoff/okemix_quad.toml | source node at 2.2 mA a pair, quad_dc |
 | okemix_tank | 8161 | signoff/okemix_tank.toml | impedance step, tank_ac |
@@ -87,7 +87,7 @@ Each configuration is of kind analog, with the three corners of the specificatio
 
 These configurations simulate Magic's raw extraction, and each row is met there too. Magic reads every MIM about 4.8% high (the met4 over met3 overlap under capm counted as wiring), so signoff/okemix.toml and the crossing configuration simulate the foundry-true view instead: Magic's netlist of a drawn cell less that term, written by layout/foundry_mim.py into build/foundry (`make foundry`). okemix_bias and okemix_tank come in through their layout with the `extracted` key, which matches that netlist against the layout by LVS and takes it because it holds at least half of Magic's wiring (the tank's 425.8 of 817.7 fF). okemix_quad comes in through its layout with no `extracted` key, on Magic's raw extraction, because the key refuses its foundry-true netlist (142.3 of 300.6 fF); Magic's count of its two LO coupling MIMs raises the LO at the gates by 0.02 to 0.04 dB. okemix_tcap alone comes in through the `netlist` key, which ties it to no layout, because the key refuses its foundry-true netlist too (78.4 of 915.7 fF), and signoff/pending keeps that as a 'tool:' row. These figures, the runs that made them and the measured term per net are in "Layout of the core", section Extraction.
 
-The areas are the `area_um2` figures of each cell's DRC and LVS run. The four cells take 27792 um2 before the space between them and the balun spirals. doc/layout.md gives the floorplan, the matching and the strap estimates, and doc/img holds a picture of each cell.
+The areas are the `area_um2` figures of each cell's DRC and LVS run. The four cells take 28368 um2 before the space between them and the balun spirals. doc/layout.md gives the floorplan, the matching and the strap estimates, and doc/img holds a picture of each cell.
 
 ## Sign-off
 
@@ -103,7 +103,8 @@ On a fresh machine with the sky130A kit under PDK_ROOT, ngspice, Magic, netgen, 
 make mixer      # runs the whole mixer at tt and 2.6 GHz (conv, no mismatch samples) and prints its figures
 make check      # runs every test: pytest, then signoff run on each configuration in signoff/
 make raw-view   # the whole mixer on Magic's raw extraction, MIM term left in, outside CI
-make mim-sweep  # every MIM scaled by -2.4 to +2.4% on the foundry-true view, outside CI
+make mim-sweep  # every MIM scaled by -2.4 to +4.8% on the foundry-true view, outside CI
+make coil-sweep # both balun coils scaled by -6 to +6% at ss_cold and ff_hot, outside CI
 make crossings  # each block's shortest bench and the whole mixer at the crossings, outside CI
 make devices    # each device function of the layout script alone, outside CI
 make two-tone   # two-tone transient at tt beside the model's IM3, outside CI

@@ -40,11 +40,14 @@ These came up while the model went in, on the extracted cells at tt. doc/model.m
 
 These came up while the capacitors moved to foundry values and the RF pad got its ESD. Figures are from `signoff sim signoff/okemix.toml BENCH` runs of the commit named in each note, on the foundry-true view.
 
-- **Every MIM tuned to Magic's count.** Magic reads the met4 over met3 overlap under each MIM as wiring, so CT, CB, CA and the tank capacitors had been sized about 4.8% small for silicon. On foundry values the old tcap read 15.53 degrees at ff_hot with 17 pH to CT, and the old tank put the gain mode at 413.3 MHz at ff_hot (d893320). The term is now measured on lone units and taken out before sign-off (doc/layout.md), the tcap units went to 20.6 um (doc/balun.md) and the tank capacitors to 47.6 um (doc/tank.md).
-- **The extracted key refused the foundry-true netlists.** signoff requires a project's own extraction to hold at least half of Magic's wiring, and with the MIM term out the tcap holds 78 of 916 fF, the quad 142 of 301 fF and the tank 247 of 605 fF. Those three came in through the netlist key, which checks nothing against the layout. Those tank figures were the old 45.5 um tank's: the drawn tank's netlist holds 425.8 of 817.7 fF (52%), so the tank now comes in through `extracted`, the quad through its layout on Magic's raw extraction, and only the tcap (78.4 of 915.7 fF) through the netlist key, which signoff/pending carries as a 'tool:' row (design review R28; "Layout of the core", section Extraction).
+- **Every MIM tuned to Magic's count.** Magic reads the met4 over met3 overlap under each MIM as wiring, so CT, CB, CA and the tank capacitors had been sized about 4.8% small for silicon. On the foundry-true view the old tcap read 15.53 degrees at ff_hot with 17 pH to CT, and the old tank put the gain mode at 413.3 MHz at ff_hot (d893320). The design review's 15.7 degrees and 421.7 MHz for the same case are from the cells' schematics, whose estimated wire loads differ from the extracted wiring. The term is now measured on lone units and taken out before sign-off (doc/layout.md), the tcap units went to 20.6 um (doc/balun.md) and the tank capacitors to 47.6 um (doc/tank.md).
+- **The extracted key refused the foundry-true netlists.** signoff requires a project's own extraction to hold at least half of Magic's wiring, and with the MIM term out the tcap holds 78 of 916 fF, the quad 142 of 301 fF and the tank 247 of 605 fF. Those three came in through the netlist key, which checks nothing against the layout. Those tank figures were the old 45.5 um tank's: the drawn tank's netlist holds 425.8 of 817.7 fF (52%), so the tank now comes in through `extracted`, the quad through its layout on Magic's raw extraction, and only the tcap (78.4 of 915.7 fF then, 93.4 of 990.5 fF as redrawn on 7d55da5) through the netlist key, which signoff/pending carries as a 'tool:' row (design review R28; "Layout of the core", section Extraction).
 - **Balun centred on the held straps alone.** With the held 50 pH to CT the errors at ss_cold and ff_hot meet near 11 degrees, but the 67 pH row then read 15.3 degrees at ss_cold. The network is centred on the worst case of balun_ac at each corner instead.
 - **p1db 15 times slower with the kit's ESD diodes.** Both diodes carry a near-zero series resistance (rs of 0.6 and 0.98 nanoohm in the kit's model cards), and at reltol 1e-4 the solver cut its steps at every RF level above -15 dBm (257 s against 17 s for the -12 dBm level at tt). The same run printed two time points equal to eight digits, and the reader rightly refused the file. p1db now runs at reltol 1e-3, which reads the gain within 0.01 dB of 1e-4 at -12 dBm, and every bench writes its wrdata at 15 digits. conv and leak at -30 dBm and with the RF at rest did not slow down and stayed at 1e-4 until the CI time note below.
 - **quad_tail's knee sweep did not converge at tt.** The DC sweep of the replica sink solves the whole mixer, and with the ESD diodes its operating point failed at reltol 1e-4 and fell back to a transient one at every point, past the bench's 5 minutes. The sweep now runs at 1e-3, and the transient part of the bench stays at 1e-4.
 - **A datasheet check that failed after every draw.** gdstk stamps each GDS with the time it was written, so the digest that the run's report holds changed whenever `make gds` ran again. The layout script now writes a fixed stamp.
 - **cb_one_unit stopped applying.** The patch's schematic hunk held the 20 um unit lines. It now cuts the 20.6 um CB to one unit in the layout and the schematic, as before.
 - **CI over its 20 minutes.** The clean-clone `.ci/run` of 8b66fee took 23 min 19 s, and of f4217e4, with the mixer's configuration on eight cores and `make mixer` without the samples, 22 min 23 s: the two leak rows of 16 samples at ss_cold and ff_hot, the ESD diodes and the foundry step had added about 20 min of CPU, and eight ngspice runs side by side each ran about 25% slower than six, so more cores bought nothing. conv and leak now run at reltol 1e-3, as p1db does. Against 1e-4 at tt, on the f4217e4 clone and in this checkout (`signoff sim signoff/okemix.toml conv --corner tt --samples 0` and `leak --corner tt`), conv's gains moved by at most 0.015 dB, S11 by at most 0.14 dB where it reads -17 dB or worse, the balun phase by at most 0.07 degree, and the worst leakage sample by 0.004 dB (-47.966 against -47.970 dBm), while a conv run took about a third less CPU. `make mixer` runs the band centre alone.
+- **Strap row missed once the coils had capacitance.** With each coil's 82 to 93 fF at its ends and the kit's ESD pad at RFA, the old network (0.65 nH, CT 8.61 pF, CB 6.89 pF) read 15.32 degrees at ss_cold with 67.4 pH to CT. The added capacitance at RFM and RFB had moved the network towards the slow corner. The network was recentred on the coils' window with 0.55 nH coils, CT 12 units of 21.1 um and CB 7 units of 20.6 um (doc/balun.md, Coils at their tolerance).
+- **A balanced centre gave a lopsided coil window.** Centred so that the worst cases at ss_cold and ff_hot met (13.26 and 13.35 degrees), the window with the straps and the coil tolerance together ran from -4.5% to +1.9%, because the phase rises about 0.9 degree a percent of coil inductance at ss_cold and 0.37 at ff_hot. The coils went 1.3% lower, to 0.543 nH, which centres the window at -3% to +3% (`make coil-sweep`, commit 7d55da5).
+- **Taking the ESD pad's capacitance out of CA did not restore the pad.** With CA at 4 units of 18.7 um the pad read 14.6 ohm at ss_cold and 9.3 ohm at ff_hot, no nearer 20 ohm than with CA as drawn, because the lower-impedance network puts the pad below CA's parallel resonance. CA stays as drawn, and the board match went to 1.55 pF and 1.9 nH, where S11 and the loop rows hold with more margin than before (doc/balun.md, Match with the ESD pad).

@@ -8,16 +8,16 @@ The core is placed along the RF signal flow. The two balun spirals sit beside th
 
 | Cell | Size (um) | Area (um2) | Contents |
 |:--|:--|--:|:--|
-| okemix_tcap | 133.6 x 100.9 | 13480 | CA, CT and CB as 22 MIM units of 20.6 um, local VSS plane, CT star |
+| okemix_tcap | 136.6 x 102.9 | 14056 | CT as 12 MIM units of 21.1 um, CB and CA as 7 and 4 units of 20.6 um, local VSS plane, CT star |
 | okemix_bias | 103.6 x 25.9 | 2684 | reference, two tails of 46 fingers, NB filter |
 | okemix_quad | 44.6 x 77.8 | 3468 | four switches in one common-centroid row, LO coupling and gate bias |
 | okemix_tank | 146.5 x 55.7 | 8161 | tank capacitors of 47.6 um, both resistor pairs, mode switches, MODE inverter |
 
-The sizes are the bounding boxes of the GDS that `make gds` draws on commit d2a1c78, and the areas agree with the `area_um2` figures of the cells' own signoff runs (13480 um2 for the tcap in `signoff run signoff/okemix_tcap.toml`, 8161 um2 for the tank). The four cells add up to 27792 um2 (0.028 mm2) before the space between them.
+The sizes are the bounding boxes of the GDS that `make gds` draws, on commit d2a1c78 for the bias, quad and tank and on commit b7d03a1 for the redrawn tcap, and the areas agree with the `area_um2` figures of the cells' own signoff runs (14056 um2 for the tcap in `signoff run signoff/okemix_tcap.toml` on b7d03a1, 8161 um2 for the tank). The four cells add up to 28368 um2 (0.028 mm2) before the space between them.
 
 ## What is matched, and how
 
-- **okemix_tcap.** All units are equal 20 um squares on a 21.5 um pitch, in a block of six columns and four rows. The two CT halves (five units each) are mirror images about the vertical axis and meet only at the star, so each half has its own short feed from the coil junction. CB (eight units) and CA (four units) fill the two lower rows. One met3 plane forms every bottom plate and is tied to the substrate by a ptap strip along the bottom edge.
+- **okemix_tcap.** The units sit on a 22.6 um pitch in a block of six columns and four rows, every unit of a net the same size (21.1 um for CT, 20.6 um for CB and CA). The two CT halves (six units each, the top two rows) are mirror images about the vertical axis and meet at the star, so each half has its own short feed from the coil junction. CB (seven units) and CA (four units) fill the two lower rows, with one slot empty between CA and CB. One met3 plane forms every bottom plate and is tied to the substrate by a ptap strip along the bottom edge.
 - **okemix_bias.** The row holds five diffusions: an end dummy, one half of each tail, the reference between two shorted dummies, the mirror image of the first half, and an end dummy. Within each half the tail fingers run A, then drain pairs B B, A A and so on, which gives 23 fingers of each tail a half with both centroids on the reference. The tail drains leave on met3 bars along opposite long edges (TA at the top, TB at the bottom), each 75.6 x 4.85 um.
 - **okemix_quad.** The 32 fingers (7/0.15 um) form one row in the order 1432 1432 2341 2341 2341 2341 1432 1432, where M1 and M4 share the IFP drains and M2 and M3 the IFN drains. Every switch has its centroid at the row centre, half its fingers with the source on the left, and the row read from the right is the row read from the left with M1 and M2, and M3 and M4, exchanged. The script checks these rules when it draws the row. Pair A holds both end fingers. The dummies are poly on field beside the diffusion, tied to VSS, because a dummy finger on the diffusion would need all its terminals on one net to drop out of LVS. The LO coupling capacitors and the gate resistors are mirror images about the row, and each gate bar is fed at the row centre.
 - **okemix_tank.** The IFN half is the IFP half mirrored about the vertical axis. The two mode switches sit on the axis (the virtual ground), the linear switch below the gain switch, and each leaves its two terminals on straps of equal length to its own side. The MODE inverter sits on the axis at the top, away from the IF nets. A met3 plate under the switches joins the two capacitor bottom plates.
@@ -43,7 +43,7 @@ with the length l, width w and thickness t in mm.
 
 The quad source straps sit in series with the pair's source, about 47 ohm at 2.6 GHz, where 10 pH is 0.16 ohm. The tank straps carry only the IF. Neither is held in the netlist for that reason.
 
-The CT path is the one that matters, because CT is about 7 ohm at 2.6 GHz. The plate sizes above are those of the 20.6 um units. On the foundry-true view balun_ac holds the phase error within 15 degrees at 17.4 and 67.4 pH at every corner (doc/balun.md). 100 pH, twice the held value, read 20.7 degrees at ss_cold in a `signoff run signoff/okemix.toml` with the drawn tcap extracted (commit 2a4088e's cells, before the rows were set at 17 and 67 pH). The coils must therefore land on the star directly, and the lead between them must stay within the 10 um that the estimate assumes.
+The CT path is the one that matters, because CT is about 7 ohm at 2.6 GHz. The plate sizes above are those of the tcap before it was redrawn on commit b7d03a1. The redrawn CT half is three units wide and two high, and the star-to-half estimate moves by 0.1 pH (11.9 pH for a plate 43 um long and 43.7 um wide). The other estimates were not recomputed, and the rows keep 17.4, 67.4 and 40 pH. On the foundry-true view balun_ac holds the phase error within 15 degrees at 17.4 and 67.4 pH at every corner (doc/balun.md). 100 pH, twice the held value, read 20.7 degrees at ss_cold in a `signoff run signoff/okemix.toml` with the drawn tcap extracted (commit 2a4088e's cells, before the rows were set at 17 and 67 pH). The coils must therefore land on the star directly, and the lead between them must stay within the 10 um that the estimate assumes.
 
 ## Extraction
 
@@ -78,7 +78,7 @@ The table gives each MIM net of each drawn cell, from `make foundry` on commit d
 
 signoff/okemix.toml and signoff/okemix_crossings.toml take okemix_bias and okemix_tank through their layout with the `extracted` key, which matches the foundry-true netlist against the layout by LVS and accepts it only if it holds at least half of Magic's wiring. Summed over every wiring capacitor after `make foundry` on commit ea419a5, the tank's holds 425.8 of 817.7 fF (52%) and the bias's 315.2 of 351.2 fF. With the tank on that key, `signoff sim signoff/okemix.toml tank_ac --corner tt` on commit 7cc2361 passes the tank's LVS and reads 377.63 MHz, 7.259 dB and 115.75 ohm, the figures that "IF tank, mode switches and output buffer" gives.
 
-The quad's holds 142.3 of 300.6 fF and the tcap's 78.4 of 915.7 fF, so the key refuses both: with either on it, `signoff sim` of quad_tail at tt on a scratch copy of the configuration (commit 7cc2361) stops with "is not an extraction of this cell: it holds 142.3 fF of wiring, under half of the 300.6 fF that Magic finds" (78.39 and 915.7 fF for the tcap). The quad comes in through its layout with no `extracted` key, on Magic's raw extraction, so its two LO coupling MIMs read about 4.8% high. That raises the LO at the quad gates by 0.030 dB at tt, 0.024 dB at ss_cold and 0.038 dB at ff_hot, and the linear-mode conversion gain by 0.009, 0.005 and 0.012 dB. These are the model bench at 2.6 GHz on commit 7cc2361 (`signoff sim signoff/okemix.toml model --corner tt,ss_cold,ff_hot --at frf=2.6e9 -j 2`), against the same command on a scratch copy of that configuration with the quad through `netlist = "$foundry/okemix_quad.spice"`. The LO figure is the fundamental of v(xdut.xquad.gp) less v(xdut.xquad.gn) over the ten LO cycles that the model reads before 30 ns, taken from the bench's model_lo.txt with okemix/model.py's lo_cycle by a scratch script (377.0 mV at tt on the foundry-true quad), and the gain is the bench's cg_transistor_db. Only okemix_tcap comes in through the `netlist` key of kind models, which ties it to no layout, and signoff/pending says why in a 'tool:' row. Each cell's own kind analog configuration keeps Magic's raw extraction for its DRC, LVS and one row, and `make raw-view` runs the whole mixer on Magic's raw view once, outside CI, for the datasheet.
+The quad's holds 142.3 of 300.6 fF (ea419a5), and the redrawn tcap's 93.4 of 990.5 fF (`make foundry` on commit 7d55da5), so the key refuses both: with either on it, `signoff sim` of quad_tail at tt on a scratch copy of the configuration (commit 7cc2361, the tcap then at 78.39 of 915.7 fF) stops with "is not an extraction of this cell: it holds 142.3 fF of wiring, under half of the 300.6 fF that Magic finds". The quad comes in through its layout with no `extracted` key, on Magic's raw extraction, so its two LO coupling MIMs read about 4.8% high. That raises the LO at the quad gates by 0.030 dB at tt, 0.024 dB at ss_cold and 0.038 dB at ff_hot, and the linear-mode conversion gain by 0.009, 0.005 and 0.012 dB. These are the model bench at 2.6 GHz on commit 7cc2361 (`signoff sim signoff/okemix.toml model --corner tt,ss_cold,ff_hot --at frf=2.6e9 -j 2`), against the same command on a scratch copy of that configuration with the quad through `netlist = "$foundry/okemix_quad.spice"`. The LO figure is the fundamental of v(xdut.xquad.gp) less v(xdut.xquad.gn) over the ten LO cycles that the model reads before 30 ns, taken from the bench's model_lo.txt with okemix/model.py's lo_cycle by a scratch script (377.0 mV at tt on the foundry-true quad), and the gain is the bench's cg_transistor_db. Only okemix_tcap comes in through the `netlist` key of kind models, which ties it to no layout, and signoff/pending says why in a 'tool:' row. Each cell's own kind analog configuration keeps Magic's raw extraction for its DRC, LVS and one row, and `make raw-view` runs the whole mixer on Magic's raw view once, outside CI, for the datasheet.
 
 The wire estimates between cells in spice/okemix.spice and okemix_tnet stay, because no drawn cell holds those wires.
 
