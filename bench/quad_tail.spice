@@ -89,9 +89,6 @@ set drain_b_min = "$&drain_b_min_v"
 * The saturation line is fitted from 0.4 to 0.6 V, so channel-length modulation
 * is not counted as loss. The knee is where the sink falls 8% below that line,
 * which sits 9 to 19 mV above the model's vdsat at the three corners.
-* The RF pad's ESD diodes keep the operating point from converging at
-* reltol 1e-4 at tt, and the knee needs no more than 1e-3.
-option reltol=1e-3
 dc vknee 0 0.8 2m
 let drain = v(knee)
 let sink_a = i(vknee_a)

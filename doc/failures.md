@@ -44,7 +44,7 @@ These came up while the capacitors moved to foundry values and the RF pad got it
 - **The extracted key refused the foundry-true netlists.** signoff requires a project's own extraction to hold at least half of Magic's wiring, and with the MIM term out the tcap holds 78 of 916 fF, the quad 142 of 301 fF and the tank 247 of 605 fF. Those three come in through the netlist key, which checks nothing against the layout, and signoff/pending carries the case as a 'tool:' row.
 - **Balun centred on the held straps alone.** With the held 50 pH to CT the errors at ss_cold and ff_hot meet near 11 degrees, but the 67 pH row then read 15.3 degrees at ss_cold. The network is centred on the worst case of balun_ac at each corner instead.
 - **p1db 15 times slower with the kit's ESD diodes.** Both diodes carry a near-zero series resistance (rs of 0.6 and 0.98 nanoohm in the kit's model cards), and at reltol 1e-4 the solver cut its steps at every RF level above -15 dBm (257 s against 17 s for the -12 dBm level at tt). The same run printed two time points equal to eight digits, and the reader rightly refused the file. p1db now runs at reltol 1e-3, which reads the gain within 0.01 dB of 1e-4 at -12 dBm, and every bench writes its wrdata at 15 digits. conv and leak at -30 dBm and with the RF at rest did not slow down and stayed at 1e-4 until the CI time note below.
-- **quad_tail's knee sweep did not converge at tt.** The DC sweep of the replica sink solves the whole mixer, and with the ESD diodes its operating point failed at reltol 1e-4 and fell back to a transient one at every point, past the bench's 5 minutes. The sweep now runs at 1e-3, and the transient part of the bench stays at 1e-4.
+- **quad_tail's knee sweep did not converge at tt.** The DC sweep of the replica sink solves the whole mixer, and with the ESD diodes its operating point failed at reltol 1e-4 and fell back to a transient one at every point, past the bench's 5 minutes. The sweep ran at 1e-3 until the pad moved to the ESD diode models. With those it converges at 1e-4 at tt, ss_cold and ff_hot with no transient fallback and reads the same knee to five digits (`signoff sim signoff/okemix.toml quad_tail --corner tt,ss_cold,ff_hot` on 08e152a with the sweep at 1e-4), so the whole bench is at 1e-4 again.
 - **A datasheet check that failed after every draw.** gdstk stamps each GDS with the time it was written, so the digest that the run's report holds changed whenever `make gds` ran again. The layout script now writes a fixed stamp.
 - **cb_one_unit stopped applying.** The patch's schematic hunk held the 20 um unit lines. It now cuts the 20.6 um CB to one unit in the layout and the schematic, as before.
 - **CI over its 20 minutes.** The clean-clone `.ci/run` of 8b66fee took 23 min 19 s, and of f4217e4, with the mixer's configuration on eight cores and `make mixer` without the samples, 22 min 23 s: the two leak rows of 16 samples at ss_cold and ff_hot, the ESD diodes and the foundry step had added about 20 min of CPU, and eight ngspice runs side by side each ran about 25% slower than six, so more cores bought nothing. conv and leak now run at reltol 1e-3, as p1db does. Against 1e-4 at tt, on the f4217e4 clone and in this checkout (`signoff sim signoff/okemix.toml conv --corner tt --samples 0` and `leak --corner tt`), conv's gains moved by at most 0.015 dB, S11 by at most 0.14 dB where it reads -17 dB or worse, the balun phase by at most 0.07 degree, and the worst leakage sample by 0.004 dB (-47.966 against -47.970 dBm), while a conv run took about a third less CPU. `make mixer` runs the band centre alone.
