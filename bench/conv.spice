@@ -19,7 +19,10 @@ Xdut vdd_die vss_die ib mode lop lon rfa ifp ifn outp_die outn_die okemix lt_sca
 .save v(port) v(xboard.xrf.emf) v(rfa) v(xdut.rfb) v(vss_die) v(outp) v(outn) v(vdd) i(vdd)
 * RF bond wire current for the pad impedance, named as ngspice flattens it
 .save i(l.xboard.xrf.lrf)
-* 1e-3 reads within 0.015 dB of 1e-4 at a third less CPU (doc/failures.md)
+* Kept at 1e-3 for CI time, about 25% less CPU than 1e-4. Against 1e-4 over the
+* band it moves the gains by at most 0.003, 0.014 and 0.002 dB at tt, ss_cold and
+* ff_hot, S11 by 0.06, 0.03 and 0.02 dB and the balun phase by 0.08, 0.06 and 0.05
+* degree (Design failures, Silicon values and the RF pad ESD).
 .options reltol=1e-3
 
 .control

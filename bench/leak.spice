@@ -17,8 +17,7 @@ Xdut vdd_die vss_die ib mode lop lon rfa ifp ifn outp_die outn_die okemix
 * One window of 20 IF cycles (53.5 ns) from 20 ns.
 .tran 10p 74n 0 10p
 .save v(port) v(xboard.xrf.emf)
-* 1e-3 reads the worst sample within 0.01 dB of 1e-4 (doc/failures.md)
-.options reltol=1e-3
+.options reltol=1e-4
 
 .control
 set num_threads=1

@@ -16,10 +16,7 @@ Xdut vdd_die vss_die ib mode lop lon rfa ifp ifn outp_die outn_die okemix
 * One window of 20 IF cycles (53.5 ns) from 40 ns, as in conv.
 .tran 10p 94n 0 10p
 .save v(xboard.xrf.emf) v(outp) v(outn)
-* The kit's ESD diodes at the RF pad hold a near-zero series resistance, which
-* makes reltol 1e-4 take about 15 times longer above -15 dBm. 1e-3 reads the
-* gain within 0.01 dB of 1e-4 at -12 dBm (tt).
-.options reltol=1e-3
+.options reltol=1e-4
 
 .control
 set num_threads=1

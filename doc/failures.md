@@ -43,8 +43,35 @@ These came up while the capacitors moved to foundry values and the RF pad got it
 - **Every MIM tuned to Magic's count.** Magic reads the met4 over met3 overlap under each MIM as wiring, so CT, CB, CA and the tank capacitors had been sized about 4.8% small for silicon. On foundry values the old tcap read 15.53 degrees at ff_hot with 17 pH to CT, and the old tank put the gain mode at 413.3 MHz at ff_hot (d893320). The term is now measured on lone units and taken out before sign-off (doc/layout.md), the tcap units went to 20.6 um (doc/balun.md) and the tank capacitors to 47.6 um (doc/tank.md).
 - **The extracted key refused the foundry-true netlists.** signoff requires a project's own extraction to hold at least half of Magic's wiring, and with the MIM term out the tcap holds 78 of 916 fF, the quad 142 of 301 fF and the tank 247 of 605 fF. Those three come in through the netlist key, which checks nothing against the layout, and signoff/pending carries the case as a 'tool:' row.
 - **Balun centred on the held straps alone.** With the held 50 pH to CT the errors at ss_cold and ff_hot meet near 11 degrees, but the 67 pH row then read 15.3 degrees at ss_cold. The network is centred on the worst case of balun_ac at each corner instead.
-- **p1db 15 times slower with the kit's ESD diodes.** Both diodes carry a near-zero series resistance (rs of 0.6 and 0.98 nanoohm in the kit's model cards), and at reltol 1e-4 the solver cut its steps at every RF level above -15 dBm (257 s against 17 s for the -12 dBm level at tt). The same run printed two time points equal to eight digits, and the reader rightly refused the file. p1db now runs at reltol 1e-3, which reads the gain within 0.01 dB of 1e-4 at -12 dBm, and every bench writes its wrdata at 15 digits. conv and leak at -30 dBm and with the RF at rest did not slow down and stayed at 1e-4 until the CI time note below.
+- **p1db 15 times slower with the kit's ESD diodes.** Both diodes carry a near-zero series resistance (rs of 0.6 and 0.98 nanoohm in the kit's model cards), and at reltol 1e-4 the solver cut its steps at every RF level above -15 dBm (257 s against 17 s for the -12 dBm level at tt). The same run printed two time points equal to eight digits, and the reader rightly refused the file. p1db moved to reltol 1e-3, which read the gain within 0.01 dB of 1e-4 at -12 dBm, and every bench writes its wrdata at 15 digits. With the ESD diode models p1db is back at 1e-4 (the reltol note below). conv and leak at -30 dBm and with the RF at rest did not slow down and stayed at 1e-4 until the CI time note below.
 - **quad_tail's knee sweep did not converge at tt.** The DC sweep of the replica sink solves the whole mixer, and with the ESD diodes its operating point failed at reltol 1e-4 and fell back to a transient one at every point, past the bench's 5 minutes. The sweep ran at 1e-3 until the pad moved to the ESD diode models. With those it converges at 1e-4 at tt, ss_cold and ff_hot with no transient fallback and reads the same knee to five digits (`signoff sim signoff/okemix.toml quad_tail --corner tt,ss_cold,ff_hot` on 08e152a with the sweep at 1e-4), so the whole bench is at 1e-4 again.
 - **A datasheet check that failed after every draw.** gdstk stamps each GDS with the time it was written, so the digest that the run's report holds changed whenever `make gds` ran again. The layout script now writes a fixed stamp.
 - **cb_one_unit stopped applying.** The patch's schematic hunk held the 20 um unit lines. It now cuts the 20.6 um CB to one unit in the layout and the schematic, as before.
-- **CI over its 20 minutes.** The clean-clone `.ci/run` of 8b66fee took 23 min 19 s, and of f4217e4, with the mixer's configuration on eight cores and `make mixer` without the samples, 22 min 23 s: the two leak rows of 16 samples at ss_cold and ff_hot, the ESD diodes and the foundry step had added about 20 min of CPU, and eight ngspice runs side by side each ran about 25% slower than six, so more cores bought nothing. conv and leak now run at reltol 1e-3, as p1db does. Against 1e-4 at tt, on the f4217e4 clone and in this checkout (`signoff sim signoff/okemix.toml conv --corner tt --samples 0` and `leak --corner tt`), conv's gains moved by at most 0.015 dB, S11 by at most 0.14 dB where it reads -17 dB or worse, the balun phase by at most 0.07 degree, and the worst leakage sample by 0.004 dB (-47.966 against -47.970 dBm), while a conv run took about a third less CPU. `make mixer` runs the band centre alone.
+- **CI over its 20 minutes.** The clean-clone `.ci/run` of 8b66fee took 23 min 19 s, and of f4217e4, with the mixer's configuration on eight cores and `make mixer` without the samples, 22 min 23 s: the two leak rows of 16 samples at ss_cold and ff_hot, the ESD diodes and the foundry step had added about 20 min of CPU, and eight ngspice runs side by side each ran about 25% slower than six, so more cores bought nothing. conv and leak then moved to reltol 1e-3, as p1db had. Against 1e-4 at tt, on the f4217e4 clone and in this checkout (`signoff sim signoff/okemix.toml conv --corner tt --samples 0` and `leak --corner tt`), conv's gains moved by at most 0.015 dB, S11 by at most 0.14 dB where it reads -17 dB or worse, the balun phase by at most 0.07 degree, and the worst leakage sample by 0.004 dB (-47.966 against -47.970 dBm), while a conv run took about a third less CPU. The leakage figure held at tt alone: the same comparison read 0.07 dB at ss_cold and 0.10 dB at ff_hot (Design review of the plan, Review of the silicon-values work, R29). `make mixer` runs the band centre alone.
+- **reltol with the ESD diode models.** Once the pad carried the kit's analog ESD pad with its ESD diode models (1.11 ohm in series), we compared reltol 1e-4 with 1e-3 again on 08e152a, on the foundry-true view, at tt, ss_cold and ff_hot. conv ran the three band points with the nominal loop and coils (`signoff sim signoff/okemix.toml conv --samples 0 --at frf=2.5e9,2.6e9,2.69e9 --at dloop=0 --at lt_scale=1`), leak the 16 fixed-seed samples at each corner, and p1db the band centre, each from a scratch copy of the deck that differed only in reltol. The table gives the largest change of each figure between the two settings.
+
+| Figure | tt | ss_cold | ff_hot |
+|:--|--:|--:|--:|
+| conv: cg_lin, cg_gain, cg_step (dB) | 0.003 | 0.014 | 0.002 |
+| conv: s11_db (dB) | 0.06 | 0.03 | 0.02 |
+| conv: s11_lin_db (dB) | 0.13 | 0.03 | 0.03 |
+| conv: balun amplitude error (dB) | 0.006 | 0.006 | 0.009 |
+| conv: balun phase error (degree) | 0.08 | 0.06 | 0.05 |
+| conv: IF dominance (dB) | 0.04 | 0.01 | 0.05 |
+| conv: p_lin_mw (mW) | 0.004 | 0.027 | 0.002 |
+| leak: worst of 16 samples (dB) | 0.003 | 0.004 | 0.004 |
+| leak: lo2_leak_dbm, highest sample (dB) | 0.03 | 0.02 | 0.03 |
+| p1db: p1db_dbm (dB) | 0.001 | 0.016 | 0.017 |
+| p1db: reference gain at -30 dBm (dB) | 0.006 | 0.007 | 0.008 |
+
+The largest S11 change is at tt and 2.5 GHz in linear mode, where S11 reads -31.4 dB. The worst leakage sample is sample 6 at every corner (-50.97, -50.42 and -51.97 dBm at 1e-3). Samples near the numerical floor (-84 dBm) moved by up to 0.36 dB. CPU time is user plus system of each `signoff sim` call on three cores, signoff's own set-up included.
+
+| Run | reltol 1e-3 (s) | reltol 1e-4 (s) |
+|:--|--:|--:|
+| conv, 3 band points at 3 corners | 428 | 573 |
+| leak, 16 samples at tt | 314 | 389 |
+| leak, 16 samples at ss_cold | 389 | 443 |
+| leak, 16 samples at ff_hot | 373 | 436 |
+| p1db, band centre at 3 corners | 970 | 956 |
+
+p1db no longer slows down at 1e-4, so it is back at 1e-4. leak is back at 1e-4 too, because its 48 runs in CI cost about 4 s of CPU more each. conv stays at 1e-3. A conv run at ss_cold took 60 s at 1e-4 against 43 s at 1e-3 here, and CI holds 74 conv runs (`make mixer`, 61 in the mixer's configuration, 3 in the model's bench and 9 at the crossings), so 1e-4 would add 21 to 32 CPU-min, 3 to 4 min of wall on eight cores, for changes of 0.014 dB or less in gain.
