@@ -10,11 +10,22 @@ okemix/two_tone.py reads the differential voltage v(outp) - v(outn) over one fla
 - IIP3 is Pin + (Pfund - Pim3) / 2 for each side, with Pin the available power per tone, and the lower one is reported.
 - The floor is read at 354 and 394 MHz, where no product of low order falls. The script notes when the weaker product stands less than 20 dB over it, and it fails with no figure when the fundamentals do not stand 20 dB over it.
 
-A run on the extracted cells takes about 130 s of CPU and one on the schematics about 11 s. `--at ptone=LEVEL` changes the tone level, and the script then takes that level for Pin.
+The transient takes about 150 s of CPU on the foundry-true cells with the ESD pad, and about 11 s on the schematics. `--at ptone=LEVEL` changes the tone level, and the script then takes that level for Pin.
 
 ## Results at tt
 
-Each tone at -20 dBm available power.
+Each tone at -20 dBm available power, from `make two-tone` on commit bbb9542. The four drawn cells are on the foundry-true view as in signoff/okemix.toml, and RFA carries the kit's analog ESD pad with its ESD diode models.
+
+| Run | Fundamentals (dBm) | Products (dBm) | IM3 (dBc) | IIP3 (dBm) | Floor margin (dB) |
+|:--|--:|--:|--:|--:|--:|
+| Transistors: two_tone | -35.78, -35.86 | -90.92, -91.48 | -55.14 | +7.57 | 42.2 |
+| Model: model | -35.67 (one tone) | -90.79 | -55.12 | +7.56 | |
+
+The model reads IM3 0.02 dB and IIP3 0.01 dB from the transistors. Its input network is an AC run at the pad's operating point, so it holds the ESD diodes' capacitance at the DC voltage of RFA and leaves out how that capacitance follows the swing. The two still agree at -20 dBm a tone, so the diodes' nonlinear capacitance is left out of the model. The lower side is again the worse one, by 0.24 dB in IIP3, and the floor reads -98 dBc against the fundamentals.
+
+## Earlier runs at tt
+
+These runs are from 8a55c3e, on Magic's raw extraction, with RFA carrying its 100 fF pad and no ESD diodes. Each tone at -20 dBm available power.
 
 | Run | Fundamentals (dBm) | Products (dBm) | IM3 (dBc) | IIP3 (dBm) | Floor margin (dB) |
 |:--|--:|--:|--:|--:|--:|
@@ -22,7 +33,7 @@ Each tone at -20 dBm available power.
 | Schematic: `--schematic` | -35.33, -35.11 | -89.79, -89.76 | -54.47 | +7.23 | 39.1 |
 | Model: `signoff sim signoff/okemix.toml model --corner tt` | -35.04 (one tone) | -89.68 | -54.63 | +7.32 | |
 
-The extracted run holds the four drawn cells as Magic extracts them and the buffer from its schematic, as in signoff/okemix.toml. The lower side is the worse one in both runs, by about 0.1 dB in IIP3. The floor reads -95 dBc (extracted) and -94 dBc (schematic) against the fundamentals.
+The extracted run holds the four drawn cells as Magic extracts them and the buffer from its schematic, as signoff/okemix.toml then did. The lower side is the worse one in both runs, by about 0.1 dB in IIP3. The floor reads -95 dBc (extracted) and -94 dBc (schematic) against the fundamentals.
 
 ## Level check
 
@@ -36,7 +47,7 @@ We ran the same bench at two more tone levels to check that the products follow 
 
 From -20 to -14 dBm the products rise by 17.8 dB (extracted) and 17.9 dB (schematic), a slope of 3.0, so the -20 dBm figure lies on the cubic line. At -26 dBm the products fell 20.7 dB below the -20 dBm run, a slope of 3.45, with the floor 21.6 dB under them. The products there are near -69 dBc, which may be close to the accuracy of a transient at reltol = 1e-4. We have not traced this further and take the IIP3 from the -20 dBm run.
 
-The input 1 dB compression point at tt is -2.6 dBm (README), 9.7 dB under this IIP3. This is close to the 9.6 dB of a pure cubic, which agrees with the slope above.
+The input 1 dB compression point at tt was then -2.6 dBm (README), 9.7 dB under this IIP3. This is close to the 9.6 dB of a pure cubic, which agrees with the slope above. With the ESD pad, p1db reads -2.31 dBm at tt (`signoff sim signoff/okemix.toml p1db --corner tt --at frf=2.6e9` on 08e152a, reltol 1e-3), 9.9 dB under the IIP3 above.
 
 ## Failures
 
