@@ -117,11 +117,11 @@ Every command makes the Python virtual environment (.venv, from requirements.txt
 
 | Bench | What it runs | Prints | CPU time at ss_cold, extracted |
 |:--|:--|:--|--:|
-| conv | whole mixer, -30 dBm, linear then gain mode, 190 ns, post script okemix/conv.py | cg_lin_db, cg_gain_db, cg_step_db, s11_db, if_dominance_db, balun errors, p_lin_mw, if_offset_lin_mv | 634 s for 9 runs (3 frequencies, 3 loop settings) |
-| p1db | command bench okemix/p1db.py, one 94 ns transient a level, linear mode | p1db_dbm | 296 s |
+| conv | whole mixer, -30 dBm, linear then gain mode, 190 ns, post script okemix/conv.py | cg_lin_db, cg_gain_db, cg_step_db, s11_db, if_dominance_db, balun errors, p_lin_mw, if_offset_lin_mv | 769 s for 15 runs (3 frequencies, each with the nominal loop and coils, 2 loop and 2 coil settings) |
+| p1db | command bench okemix/p1db.py, one 94 ns transient a level, linear mode | p1db_dbm | 336 s |
 | model | command bench okemix/model.py: block runs (LO run with replica quads, switch curves and noise, input network, IF node and noise), then conv | cg_model_db, cg_transistor_db, cg_err_db, iip3_dbm, p1db_model_dbm, nf_ssb_db and the model's own parts | 105 s |
-| leak | LO only, RF source at rest, 74 ns, post script okemix/leak.py | lo_leak_dbm (fLO bin), lo2_leak_dbm (2fLO, information) | 427 s for 16 mismatch samples |
-| quad_tail | whole mixer at -15 dBm with ammeters at the quad source pins, and a second bias cell swept for the sink knee | pair_min_ma, tail currents, sink headroom over the knee | 91 s |
+| leak | LO only, RF source at rest, 74 ns, post script okemix/leak.py | lo_leak_dbm (fLO bin), lo2_leak_dbm (2fLO, information) | 376 s for 16 mismatch samples |
+| quad_tail | whole mixer at -15 dBm with ammeters at the quad source pins, and a second bias cell swept for the sink knee | pair_min_ma, tail currents, sink headroom over the knee | 70 s |
 | tank_ac | okemix_tank with its IF pads and coils, AC in each mode | per-side impedance, resonance, Q, step | 3.6 s |
 | tank_loaded_ac | whole mixer with the LO at rest, AC into the IF nodes in each mode | loaded impedance, gain-mode Q | 8.1 s |
 | buf_ac | okemix_buf alone into the output pads and 1 kohm and 2 pF | buf_gain_db, buf_gm_ms, buf_gm_gds | 3.8 s |
@@ -129,7 +129,7 @@ Every command makes the Python virtual environment (.venv, from requirements.txt
 | bias_dc | okemix_bias alone, tail drains at 0.3 V (signoff/okemix_bias.toml) | tail_a_ma, tail_b_ma, tail_mismatch_pct | 3.4 s |
 | quad_dc | okemix_quad alone, 2.2 mA a pair, gates at VDD (signoff/okemix_quad.toml) | sa_v, sb_v, quad_split_pct | 2.6 s |
 
-CPU times are user plus system time of `signoff sim signoff/okemix.toml BENCH --corner ss_cold --samples 0` with the four cells extracted, one ngspice thread a run (leak with its 16 samples). They were measured before the tank capacitors went from 46.5 to 45.5 um, except the model's, which was measured on the model's commit (40c8ca5). The extracted cells hold every finger as a device, so a conv transient takes about ten times its schematic time. The whole of CI (`.ci/run` on a clean clone of commit b161a38 with an empty HOME, pytest and `signoff run` on the six configurations) took 12 min 23 s of wall time and 72 min of CPU on 8 cores. That clone had no shared/ beside it, so signoff's lock check was not applicable there.
+CPU times are user plus system time of `signoff sim signoff/okemix.toml BENCH --corner ss_cold --samples 0` with the four cells extracted, one ngspice thread a run (leak with its 16 samples). conv, p1db, leak and quad_tail were measured on commit bbb9542 on the foundry-true view, with the RF pad's ESD diode models, conv at reltol 1e-3 and the other three at 1e-4, three runs at a time on a shared machine, where leak at ss_cold with the same deck read 443 s in an earlier run. The others were measured before the tank capacitors went from 46.5 to 45.5 um, except the model's, which was measured on the model's commit (40c8ca5). The extracted cells hold every finger as a device, so a conv transient takes about ten times its schematic time. The whole of CI (`.ci/run` on a clean clone of commit b161a38 with an empty HOME, pytest and `signoff run` on the six configurations) took 12 min 23 s of wall time and 72 min of CPU on 8 cores. That clone had no shared/ beside it, so signoff's lock check was not applicable there.
 
 ## Layout of the repository
 
