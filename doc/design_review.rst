@@ -223,7 +223,9 @@ MIM (doc/layout.md). A finding whose test belongs to a later part says so.
        sky130_fd_pr__diode_pd2nw_05v5 (2 x 70 um) to VDD sit at RFA in
        the board, about 207 fF at tt, in every bench that holds the RF pad.
        No match change was needed. The diodes made p1db about 15 times
-       slower at reltol 1e-4, so p1db runs at 1e-3 (doc/failures.md).
+       slower at reltol 1e-4, so p1db ran at 1e-3 until the pad moved to
+       the kit's ESD diode models (Design failures, Silicon values and the
+       RF pad ESD).
      - Every conv row with the diodes in `signoff run
        signoff/okemix.toml` on commit 4a3c7f7: S11 at worst -12.3 dB,
        s11_loop -10.2 dB, balun phase 10.3 degrees, linear gain at least

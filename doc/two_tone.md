@@ -47,7 +47,7 @@ We ran the same bench at two more tone levels to check that the products follow 
 
 From -20 to -14 dBm the products rise by 17.8 dB (extracted) and 17.9 dB (schematic), a slope of 3.0, so the -20 dBm figure lies on the cubic line. At -26 dBm the products fell 20.7 dB below the -20 dBm run, a slope of 3.45, with the floor 21.6 dB under them. The products there are near -69 dBc, which may be close to the accuracy of a transient at reltol = 1e-4. We have not traced this further and take the IIP3 from the -20 dBm run.
 
-The input 1 dB compression point at tt was then -2.6 dBm (README), 9.7 dB under this IIP3. This is close to the 9.6 dB of a pure cubic, which agrees with the slope above. With the ESD pad, p1db reads -2.31 dBm at tt (`signoff sim signoff/okemix.toml p1db --corner tt --at frf=2.6e9` on 08e152a, reltol 1e-3), 9.9 dB under the IIP3 above.
+The input 1 dB compression point at tt was then -2.6 dBm (README), 9.7 dB under this IIP3. This is close to the 9.6 dB of a pure cubic, which agrees with the slope above. With the ESD pad, p1db reads -2.31 dBm at tt (`signoff sim signoff/okemix.toml p1db --corner tt,ss_cold,ff_hot --at frf=2.6e9` on 08e152a, reltol 1e-3), 9.9 dB under the IIP3 above.
 
 ## Failures
 
