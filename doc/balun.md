@@ -97,7 +97,7 @@ The MIM-scale sweep below scales every MIM of the foundry-true netlists by plus 
 | 1.024 | tt | 7.80 | 5.57 | 373.7 |
 | 1.024 | ff_hot | 12.50 | 10.84 | 393.5 |
 
-The RF pad now has the kit's ESD diodes in the board (bench/board.spice): sky130_fd_pr__diode_pw2nd_05v5 of 2 x 50 um from VSS to RFA and sky130_fd_pr__diode_pd2nw_05v5 of 2 x 70 um from RFA to VDD, 207 fF in all at tt with RFA at about 0.35 V. balun_ac holds RFA and RFB at VDD less 0.85 V through the node loads, so the diodes sit at their working bias there too. They leave the ratio from A to B unchanged and moved the worst S11 of balun_ac by about 1 dB. No match change was needed: conv at tt reads S11 of -21.4 dB across the band and -15.4 dB worst with the input loop 0.2 nH off (`signoff sim signoff/okemix.toml conv --corner tt`, commit 5b7cafb).
+The RF pad then had the kit's generic ESD diodes in the board (bench/board.spice), since replaced by the kit's analog ESD pad (section Match with the ESD pad): sky130_fd_pr__diode_pw2nd_05v5 of 2 x 50 um from VSS to RFA and sky130_fd_pr__diode_pd2nw_05v5 of 2 x 70 um from RFA to VDD, 207 fF in all at tt with RFA at about 0.35 V. balun_ac holds RFA and RFB at VDD less 0.85 V through the node loads, so the diodes sit at their working bias there too. They leave the ratio from A to B unchanged and moved the worst S11 of balun_ac by about 1 dB. No match change was needed: conv at tt reads S11 of -21.4 dB across the band and -15.4 dB worst with the input loop 0.2 nH off (`signoff sim signoff/okemix.toml conv --corner tt`, commit 5b7cafb).
 
 ## Coils at their tolerance
 
