@@ -52,27 +52,27 @@ RFA is the quad's source node and the tail drain, so its ESD is the kit's analog
 
 ## Results
 
-The figures come from two kinds of run. Extraction is the `.ci/run` of commit b161a38 on a clean clone (`signoff run signoff/okemix.toml` inside `make check`, verdict SIGNOFF OPEN with only tank_gain_q_loaded open), with okemix_tcap, okemix_bias, okemix_quad and okemix_tank extracted by Magic (capacitance only) and the buffer from its schematic. Schematic is `signoff sim signoff/okemix.toml BENCH --corner CORNER --schematic` for each bench, run on 76bce2a for the circuit's rows (no circuit has changed since) and on b161a38 for the model's. The worst value over 2.5, 2.6 and 2.69 GHz is given where a row covers the band. doc/datasheet.md is generated from that extracted run, and doc/model.md describes the model.
+The figures come from two runs on one clean clone of commit 2243f32. Foundry-true is its `.ci/run` (`signoff run signoff/okemix.toml` inside `make check`, verdict SIGNOFF PASS): okemix_tcap, okemix_bias and okemix_tank as Magic extracts them (capacitance only) less the MIM term that layout/foundry_mim.py takes out, okemix_quad on Magic's own extraction (doc/layout.md, Extraction), and the buffer from its schematic. Magic raw is `make raw-view` on the same clone after it, the same cells with the MIM term left in. The schematic was not rerun for this table. The worst value over 2.5, 2.6 and 2.69 GHz is given where a row covers the band. doc/datasheet.md is generated from both runs, and doc/model.md describes the model.
 
-| Row | Limit | tt schematic | tt extraction | ss_cold schematic | ss_cold extraction | ff_hot schematic | ff_hot extraction |
+| Row | Limit | tt foundry-true | tt Magic raw | ss_cold foundry-true | ss_cold Magic raw | ff_hot foundry-true | ff_hot Magic raw |
 |:--|:--|--:|--:|--:|--:|--:|--:|
-| IF tone over the largest other output line (dB) | at least 10 | 18.3 | 20.0 | 22.3 | 23.3 | 14.7 | 16.8 |
-| Linear-mode conversion gain (dB) | at least 0 | 5.72 | 5.68 | 7.35 | 7.23 | 3.78 | 3.76 |
-| Gain step, gain mode over linear (dB) | at least 4 | 5.83 | 5.93 | 5.96 | 5.65 | 5.41 | 5.64 |
-| Input 1 dB compression, linear mode (dBm) | at least -15 | -2.58 | -2.61 | -3.09 | -3.02 | -2.11 | -2.21 |
-| Balun amplitude error (dB) | at most 2 | 1.21 | 1.30 | 1.27 | 1.30 | 1.05 | 1.26 |
-| Balun phase error (deg) | at most 15 | 7.8 | 5.8 | 4.7 | 8.4 | 11.9 | 9.9 |
-| Input S11, both modes (dB) | at most -8 | -17.4 | -21.1 | -20.1 | -14.2 | -12.4 | -15.2 |
-| LO leakage at the RF port, worst of 16 samples (dBm) | at most -45 | -52.1 | -48.8 |  |  |  |  |
-| Linear-mode supply power (mW) | at most 12 | 9.28 | 9.29 | | | | |
-| Model gain against transistors (dB) | at most 1 | 0.18 | 0.19 | 0.37 | 0.38 | 0.20 | 0.19 |
-| Input 1 dB compression from the model (dBm) | none | -2.70 | -2.70 | -2.41 | -2.31 | -2.78 | -2.86 |
-| IIP3 from the model (dBm, stretch) | at least -3 | 7.32 | 7.32 | 7.69 | 7.76 | 7.12 | 7.06 |
-| SSB noise figure estimate (dB, stretch) | at most 18 | 18.3 | 18.3 | 17.7 | 17.9 | 19.6 | 19.5 |
+| IF tone over the largest other output line (dB) | at least 10 | 22.5 | 23.2 | 26.2 | 26.6 | 18.6 | 19.7 |
+| Linear-mode conversion gain (dB) | at least 0 | 5.71 | 5.66 | 6.86 | 6.73 | 4.04 | 3.99 |
+| Gain step, gain mode over linear (dB) | at least 4 | 6.03 | 5.99 | 5.60 | 5.38 | 5.73 | 5.80 |
+| Input 1 dB compression, linear mode (dBm) | at least -15 | -2.28 | -2.28 | -2.81 | -2.73 | -1.64 | -1.71 |
+| Balun amplitude error (dB) | at most 2 | 0.55 | 0.56 | 0.58 | 0.60 | 0.44 | 0.45 |
+| Balun phase error (deg) | at most 15 | 5.1 | 3.5 | 8.5 | 11.7 | 9.4 | 7.8 |
+| Input S11, both modes (dB) | at most -8 | -19.7 | -20.8 | -18.4 | -16.5 | -14.2 | -15.6 |
+| LO leakage at the RF port, worst of 16 samples (dBm) | at most -45 | -51.1 | -50.9 | -50.5 | -50.4 | -52.1 | -51.9 |
+| Linear-mode supply power (mW) | at most 12 at tt | 9.29 | 9.29 | | | | |
+| Model gain against transistors (dB) | at most 1 | 0.16 | 0.16 | 0.32 | 0.33 | 0.22 | 0.21 |
+| Input 1 dB compression from the model (dBm) | none | -2.42 | -2.40 | -2.29 | -2.19 | -2.42 | -2.46 |
+| IIP3 from the model (dBm, stretch) | at least -3 | 7.58 | 7.60 | 7.78 | 7.87 | 7.47 | 7.44 |
+| SSB noise figure estimate (dB, stretch) | at most 18 | 18.7 | 18.7 | 18.1 | 18.2 | 20.0 | 19.9 |
 
-LO leakage is the worst of 16 fixed-seed mismatch samples at tt, and supply power is at tt alone, as the specification asks. Over the same 16 samples on the extracted cells, the IF tone stays at least 17.6 dB over every other output line, the gain step at least 5.83 dB, and the IF output offset lies between -2.53 and +1.70 mV.
+LO leakage is the worst of 16 fixed-seed mismatch samples at each corner (the specification's row runs at tt, and the own rows lo_leak_ss_cold and lo_leak_ff_hot at the two extremes), and supply power is bounded at tt alone. On the raw view two own rows miss at ss_cold: tnet_phase_ct_strap (16.12 degrees) and tank_gain_q_loaded (3.008 against 3). They are met on the foundry-true view, which is what silicon has, and signoff/pending holds no row for them. The noise figure estimate still leaves out the T-network's coupling of the tails (design review R17), and it rose by 0.5 dB at ff_hot with the kit's ESD pad and the recentred network.
 
-The run also holds the project's own rows, all met at every corner on the extracted cells: the T-network alone within 1.63 dB and 13.7 degrees with twice the strap estimates and coil coupling of plus and minus 0.05, S11 within -11.5 dB with the input loop 0.2 nH off, a gain step of at least 5.64 dB (1 dB over the specification's, and 5.10 dB at the thinnest crossing), a tail headroom of at least 65 mV over the 8% knee, and the buffer at -2.29 dB or better. The loaded gain-mode Q is 3.07 at ss_cold against an aim of 3 and stays in signoff/pending.
+The foundry-true run also holds the project's own rows, all met at every corner: the T-network alone within 0.79 dB and 13.73 degrees with the strap estimates doubled and more and coil coupling of plus and minus 0.05, within 0.69 dB and 12.63 degrees with both coils 3% off, the whole mixer's balun phase within 10.64 degrees with both coils 3% off, S11 within -10.38 dB with the input loop 0.2 nH off, a gain step of at least 5.60 dB (the own row asks for 5), a tail headroom of at least 69 mV over the 8% knee, the gain-mode loaded Q within 3 (2.97 at ss_cold), and the buffer at -2.29 dB or better. Over the 16 samples at tt the IF tone stays at least 19.0 dB over every other output line and the gain step at least 5.97 dB.
 
 ## Drawn cells
 
@@ -126,11 +126,11 @@ Every command makes the Python virtual environment (.venv, from requirements.txt
 | tank_ac | okemix_tank with its IF pads and coils, AC in each mode | per-side impedance, resonance, Q, step | 3.6 s |
 | tank_loaded_ac | whole mixer with the LO at rest, AC into the IF nodes in each mode | loaded impedance, gain-mode Q | 8.1 s |
 | buf_ac | okemix_buf alone into the output pads and 1 kohm and 2 pF | buf_gain_db, buf_gm_ms, buf_gm_gds | 3.8 s |
-| balun_ac | T-network with the board, its package and the source-node loads, AC | tnet_amp_err_db, tnet_phase_err_deg, tnet_s11_db | 4.6 s for 6 cases |
+| balun_ac | T-network with the board, its package and the source-node loads, AC | tnet_amp_err_db, tnet_phase_err_deg, tnet_s11_db | 5.4 s for 8 cases (commit 2243f32) |
 | bias_dc | okemix_bias alone, tail drains at 0.3 V (signoff/okemix_bias.toml) | tail_a_ma, tail_b_ma, tail_mismatch_pct | 3.4 s |
 | quad_dc | okemix_quad alone, 2.2 mA a pair, gates at VDD (signoff/okemix_quad.toml) | sa_v, sb_v, quad_split_pct | 2.6 s |
 
-CPU times are user plus system time of `signoff sim signoff/okemix.toml BENCH --corner ss_cold --samples 0` with the four cells extracted, one ngspice thread a run (leak with its 16 samples). conv, p1db, leak and quad_tail were measured on commit bbb9542 on the foundry-true view, with the RF pad's ESD diode models, conv at reltol 1e-3 and the other three at 1e-4, three runs at a time on a shared machine, where leak at ss_cold with the same deck read 443 s in an earlier run. The others were measured before the tank capacitors went from 46.5 to 45.5 um, except the model's, which was measured on the model's commit (40c8ca5). The extracted cells hold every finger as a device, so a conv transient takes about ten times its schematic time. The whole of CI (`.ci/run` on a clean clone of commit b161a38 with an empty HOME, pytest and `signoff run` on the six configurations) took 12 min 23 s of wall time and 72 min of CPU on 8 cores. That clone had no shared/ beside it, so signoff's lock check was not applicable there.
+CPU times are user plus system time of `signoff sim signoff/okemix.toml BENCH --corner ss_cold --samples 0` with the four cells extracted, one ngspice thread a run (leak with its 16 samples). conv, p1db, leak and quad_tail were measured on commit bbb9542 on the foundry-true view, with the RF pad's ESD diode models, conv at reltol 1e-3 and the other three at 1e-4, three runs at a time on a shared machine, where leak at ss_cold with the same deck read 443 s in an earlier run. The others were measured before the tank capacitors went from 46.5 to 45.5 um, except the model's, which was measured on the model's commit (40c8ca5). The extracted cells hold every finger as a device, so a conv transient takes about ten times its schematic time. The whole of CI (`.ci/run` on a clean clone of commit 2243f32 with an empty HOME: `make mixer`, then pytest and `signoff run` on the six configurations) took 19 min 25 s of wall time and 128 min of CPU on 8 cores, close to its 20 minutes. That clone had no shared/ beside it, so signoff's lock check was not applicable there.
 
 ## Layout of the repository
 
