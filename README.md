@@ -130,7 +130,7 @@ Every command makes the Python virtual environment (.venv, from requirements.txt
 | bias_dc | okemix_bias alone, tail drains at 0.3 V (signoff/okemix_bias.toml) | tail_a_ma, tail_b_ma, tail_mismatch_pct | 3.4 s |
 | quad_dc | okemix_quad alone, 2.2 mA a pair, gates at VDD (signoff/okemix_quad.toml) | sa_v, sb_v, quad_split_pct | 2.6 s |
 
-CPU times are user plus system time of `signoff sim signoff/okemix.toml BENCH --corner ss_cold --samples 0` with the four cells extracted, one ngspice thread a run (leak with its 16 samples). conv, p1db, leak and quad_tail were measured on commit bbb9542 on the foundry-true view, with the RF pad's ESD diode models, conv at reltol 1e-3 and the other three at 1e-4, three runs at a time on a shared machine, where leak at ss_cold with the same deck read 443 s in an earlier run. The others were measured before the tank capacitors went from 46.5 to 45.5 um, except the model's, which was measured on the model's commit (40c8ca5). The extracted cells hold every finger as a device, so a conv transient takes about ten times its schematic time. The whole of CI (`.ci/run` on a clean clone of commit 2243f32 with an empty HOME: `make mixer`, then pytest and `signoff run` on the six configurations) took 19 min 25 s of wall time and 128 min of CPU on 8 cores, close to its 20 minutes. That clone had no shared/ beside it, so signoff's lock check was not applicable there.
+CPU times are user plus system time of `signoff sim signoff/okemix.toml BENCH --corner ss_cold --samples 0` with the four cells extracted, one ngspice thread a run (leak with its 16 samples). conv, p1db, leak and quad_tail were measured on commit bbb9542 on the foundry-true view, with the RF pad's ESD diode models, conv at reltol 1e-3 and the other three at 1e-4, three runs at a time on a shared machine, where leak at ss_cold with the same deck read 443 s in an earlier run. The others were measured before the tank capacitors went from 46.5 to 45.5 um, except the model's, which was measured on the model's commit (40c8ca5). The extracted cells hold every finger as a device, so a conv transient takes about ten times its schematic time. The whole of CI (`.ci/run` on a clean clone of commit 2243f32 with an empty HOME: `make mixer`, then pytest and `signoff run` on the six configurations) took 19 min 25 s of wall time and 128 min of CPU on 8 cores, close to its 20 minutes. The same run on a clean clone of aeb0792, whose changes since are comments and documents, took 24 min 31 s and 165 min of CPU, every step about 30% slower on the shared machine, so the 20-minute bar holds only when the machine is quiet. That clone had no shared/ beside it, so signoff's lock check was not applicable there.
 
 ## Layout of the repository
 

@@ -78,3 +78,4 @@ The largest S11 change is at tt and 2.5 GHz in linear mode, where S11 reads -31.
 | p1db, band centre at 3 corners | 970 | 956 |
 
 p1db no longer slows down at 1e-4, so it is back at 1e-4. leak is back at 1e-4 too, because its 48 runs in CI cost about 4 s of CPU more each. conv stays at 1e-3. A conv run at ss_cold took 60 s at 1e-4 against 43 s at 1e-3 here, and CI holds 74 conv runs (`make mixer`, 61 in the mixer's configuration, 3 in the model's bench and 9 at the crossings), so 1e-4 would add 21 to 32 CPU-min, 3 to 4 min of wall on eight cores, for changes of 0.014 dB or less in gain.
+- **CI past 20 minutes again with the coil rows.** balun_phase_coil adds 18 conv runs (three band points, two coil settings, three corners), and the clean-clone `.ci/run` of 2243f32 took 19 min 25 s, that of aeb0792 24 min 31 s with every step about 30% slower on the shared machine. No trim is made yet. The nearest is to hold balun_phase_coil at the band edges alone, where the phase error peaks (2.69 GHz at ss_cold, 2.5 GHz at ff_hot), which saves six conv runs.
