@@ -1,6 +1,7 @@
 """Linear-mode input 1 dB compression point, one short transient a level."""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -13,10 +14,24 @@ COLUMNS = ["time", "v(xboard.xrf.emf)", "v(outp)", "v(outn)"]
 
 REFERENCE_DBM = -30.0
 START_DBM = -18.0
-STEP_DB = 3.0
+STEP_DB = 6.0
 LAST_DBM = 10.0
 RESOLUTION_DB = 0.2
 DROP_DB = 1.0
+
+
+def estimate(low, low_drop, high, high_drop):
+    """Level inside [low, high] where the drop reaches DROP_DB.
+
+    Small-signal compression grows with the input power, so the drop in dB is
+    close to exponential in the level in dBm: interpolate ln(drop) linearly
+    when both drops are positive, and the drop itself otherwise (expansion).
+    """
+    if low_drop > 0 and high_drop > 0:
+        a, b, target = math.log(low_drop), math.log(high_drop), math.log(DROP_DB)
+    else:
+        a, b, target = low_drop, high_drop, DROP_DB
+    return low + (target - a) / (b - a) * (high - low)
 
 
 def search(gain_at, reference=REFERENCE_DBM, start=START_DBM, step=STEP_DB,
@@ -25,6 +40,9 @@ def search(gain_at, reference=REFERENCE_DBM, start=START_DBM, step=STEP_DB,
 
     gain_at(level) gives the gain in dB at one available power in dBm. The gain
     may rise first, because the balanced input expands before it compresses.
+    Steps of `step` dB bracket the first level more than DROP_DB down; then two
+    probes `resolution` apart around the estimate close the bracket, so that a
+    smooth curve costs the reference, the steps and two more runs.
     Returns (p1db, trace), where trace lists (level, gain) in the order run.
     """
     trace = []
@@ -51,14 +69,18 @@ def search(gain_at, reference=REFERENCE_DBM, start=START_DBM, step=STEP_DB,
                                f"(gain {-level_drop:+.2f} dB from the reference there)")
         level = min(level + step, last)
 
-    # bisect the bracket
-    while high - low > resolution:
-        middle = 0.5 * (low + high)
-        middle_drop = drop(middle)
-        if middle_drop > DROP_DB:
-            high, high_drop = middle, middle_drop
-        else:
-            low, low_drop = middle, middle_drop
+    # close the bracket with probes half a resolution either side of the estimate
+    while high - low > resolution * (1 + 1e-9):
+        half = 0.5 * resolution
+        centre = min(max(estimate(low, low_drop, high, high_drop), low + half), high - half)
+        for probe in (centre - half, centre + half):
+            if not low < probe < high:
+                continue
+            probe_drop = drop(probe)
+            if probe_drop > DROP_DB:
+                high, high_drop = probe, probe_drop
+                break
+            low, low_drop = probe, probe_drop
 
     share = (DROP_DB - low_drop) / (high_drop - low_drop)
     return low + share * (high - low), trace

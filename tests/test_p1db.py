@@ -63,3 +63,27 @@ def test_missing_environment_fails_with_no_figure(capsys, monkeypatch):
     captured = capsys.readouterr()
     assert " = " not in captured.out
     assert "error:" in captured.err
+
+
+def test_smooth_curve_costs_the_steps_and_two_probes():
+    # reference, -18, -12, -6 and 0 dBm, then one probe either side of the estimate
+    found, trace = p1db.search(tanh_gain)
+    assert len(trace) <= 7
+    assert found == pytest.approx(truth(tanh_gain, -18, 10), abs=0.05)
+
+
+def test_bracket_a_rounding_error_wider_than_the_resolution_ends():
+    # The gains that the p1db bench printed at tt in the clean-clone run of
+    # 2243f32, joined by straight lines. The two probes land 0.2 dB apart plus
+    # one rounding error, which once left the search with no probe to run.
+    levels = [-30, -18, -15, -12, -9, -6, -3, 0, -1.5, -2.25, -2.625, -2.4375]
+    gains = [-5.756, -5.772, -5.795, -5.844, -5.942, -6.149, -6.589, -7.541,
+             -6.976, -6.764, -6.672, -6.717]
+    order = np.argsort(levels)
+
+    def measured(level):
+        return float(np.interp(level, np.array(levels)[order], np.array(gains)[order]))
+
+    found, trace = p1db.search(measured)
+    assert len(trace) == 7
+    assert found == pytest.approx(-2.28, abs=0.02)
