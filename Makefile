@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv gmid gds foundry mim-sweep coil-sweep raw-view images devices test signoff check mixer crossings two-tone datasheet clean
+.PHONY: all venv gmid gds foundry mim-sweep coil-sweep raw-view images devices test signoff check mixer crossings two-tone switch-noise datasheet clean
 
 all: gmid
 
@@ -124,6 +124,12 @@ crossings: gmid
 # records the figures.
 two-tone: gmid foundry
 	signoff sim bench/two_tone.toml two_tone model --corner tt
+
+# Channel noise of the four switches at the load from seeded random currents,
+# at tt, outside CI. The noise run and its floor take about 20 minutes each,
+# side by side, because the random draws cut the time step every 10 ps.
+switch-noise: gmid foundry
+	signoff sim bench/switch_noise.toml switch_noise --corner tt --at frf=2.6e9
 
 # Datasheet from a full `signoff run signoff/okemix.toml` and `make raw-view`,
 # outside CI; COMMIT=HASH names the commit that the runs were made on.

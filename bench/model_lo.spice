@@ -6,8 +6,8 @@ OKEMIX model, LO only, the quad in circuit
 .param prf = -240
 .param lo_amp = 0.2
 .param mode0 = 0
-.param mode1 = 0
-.param tmode = 1
+.param mode1 = 1
+.param tmode = 84n
 
 Vdd vdd 0 {vdd}
 Xboard vdd vdd_die vss_die rfa lop lon ib mode ifp ifn outp_die outn_die port outp outn okemix_board
@@ -46,8 +46,10 @@ Iif ifn ifp dc 0 sin(0 {iif} {fif} 30n)
 
 * The source nodes settle in a few ns and the gates stay at VDD on average,
 * so the LO cycle is read from the 10 cycles before 30 ns, and the IF node
-* over 20 IF cycles from 30 ns.
-.tran 10p 84n 0 10p
+* over 20 IF cycles from 30 ns in the linear mode. MODE rises at 84 ns, and
+* the gain mode's IF node is read over 20 IF cycles from 123 ns, 39 ns after
+* the edge as in the conv bench.
+.tran 10p 177n 0 10p
 .save v(xdut.xquad.gp) v(xdut.xquad.gn) v(rfa) v(xdut.rfb) v(ifp) v(ifn) v(vss_die) v(vdd_die)
 + v(outp) v(outn) i(vrest_p) i(vrest_n) i(vtone_a) i(vtone_a_p) i(vtone_a_n) i(vtone_b)
 + i(vtone_b_p) i(vtone_b_n)

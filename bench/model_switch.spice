@@ -22,15 +22,6 @@ Xquad lop lon src src ifp ifn gate 0 okemix_quad
 * drain current as a voltage for .noise
 Hsense sense 0 Vdp 1
 
-* TAIL SINKS
-* Drains held at the source-node voltage, for the sink's current noise.
-Vsupply supply 0 {vdd}
-Xib supply ib okemix_board_bias
-Xbias ib nb tail_a tail_b 0 okemix_bias
-Vtail_a tail_a 0 {vsource}
-Vtail_b tail_b 0 {vsource}
-Htail tail_sense 0 Vtail_a 1
-
 .control
 set num_threads=1
 
@@ -59,10 +50,5 @@ while step < 41
 end
 alter vgate dc = vdd_run
 
-* TAIL NOISE
-noise v(tail_sense) vsource lin 1 $&frf_run $&frf_run
-setplot noise1
-let s = onoise_spectrum
-echo "tail $&s"
 .endc
 .end

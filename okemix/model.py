@@ -1,4 +1,12 @@
-"""OKEMIX model: conversion gain, compression, IM3, balun and noise from block runs."""
+"""OKEMIX model: conversion gain, compression, IM3, balun and noise from block runs.
+
+Each figure comes from a short function with the equation it computes named
+above it. The blocks run in this order: the LO run (the quad's cycle, the IF
+node in each mode, each pair's admittance), the switch curves and noise, the
+input network (its AC runs and its .noise through the pairs' combination),
+the IF node at rest in each mode, and the whole mixer's conv run it is held
+against.
+"""
 
 import argparse
 import math
@@ -207,11 +215,6 @@ def conversion_current(coefficient_a, coefficient_b, beta):
     return -(np.conj(coefficient_a) - beta * np.conj(coefficient_b)) / 2
 
 
-def image_current(coefficient_a, coefficient_b, beta):
-    """The same for a tone at the image, LO less IF, which converts conjugated."""
-    return -(coefficient_a - np.conj(beta) * coefficient_b) / 2
-
-
 # LARGE SIGNAL WITH THE TAIL HELD (R10)
 
 def pair_large_signal(current, theta, gate_p, gate_n, source, amplitude, rf_phases=RF_PHASES,
@@ -304,26 +307,58 @@ class InputNetwork:
         load = np.eye(2) + self.impedance @ np.diag([extra_a, extra_b])
         return np.linalg.solve(load, self.base)
 
-    def node_admittance(self):
-        """Driving-point admittance at RFA and RFB, everything attached."""
-        return 1 / self.impedance[0, 0], 1 / self.impedance[1, 1]
+    def network_admittance(self, pair_a, pair_b):
+        """The 2 by 2 admittance of the network alone: Y_net = Z^-1 - diag(Y_pair,A, Y_pair,B)."""
+        return np.linalg.inv(self.impedance) - np.diag([pair_a, pair_b])
 
 
 # NOISE
+# Every RF-side source reaches the IF as the two pairs convert the voltages it
+# makes at RFA and RFB. In either band, fRF or the image, the IF current is
+# |c_A| / 2 times w = v_A - k v_B, with k = conj(c_B) / conj(c_A).
 
-def pair_noise(conductance_1, conductance_2, noise_1, noise_2, tail_noise, node_admittance):
-    """Differential drain-current noise of one pair, averaged over the LO cycle.
+# k = conj(c_B) / conj(c_A): node B's weight against node A's in the IF
+def coupling(coefficient_a, coefficient_b):
+    return np.conj(coefficient_b) / np.conj(coefficient_a)
 
-    At each LO phase the switch noise splits between the two switches and the
-    source network's admittance, and the tail's noise reaches the output as the
-    pair's imbalance. The noise is taken white over the bands the LO folds in.
+
+# |i_p - i_n| = |c_A| |v_A - k v_B| / 2 for node voltages v = Z e_A a unit current at RFA
+def injection_transfer(coefficient_a, weight, column):
+    return abs(coefficient_a) * abs(column[0] - weight * column[1]) / 2
+
+
+# S_load = T^2 |c_A|^2 / 4 S_w for each element's noise S_w at w
+def rf_side_at_load(elements, coefficient_a, transfer):
+    scale = transfer ** 2 * abs(coefficient_a) ** 2 / 4
+    return {name: scale * value for name, value in elements.items()}
+
+
+def switch_noise(conductance, density, network):
+    """Differential drain-current noise of the four switches, averaged over the LO cycle.
+
+    At each LO phase a switch's channel noise i flows into its source node, and
+    i_p - i_n = s i + u^T (Y_net + G)^-1 e_node i, where G holds each node's
+    switch conductance, u = (-(g_A1 - g_A2), g_B1 - g_B2) steers the node
+    voltages to the IF as the pairs do, and s is +1 for the switches on IFP.
+    The network is held at one frequency and the noise taken white.
     """
-    share = (conductance_1 - conductance_2) / (conductance_1 + conductance_2 + node_admittance)
-    density = (np.abs(1 - share) ** 2 * noise_1 + np.abs(1 + share) ** 2 * noise_2
-               + np.abs(share) ** 2 * tail_noise)
-    return float(np.mean(density))
+    total_a = conductance["a1"] + conductance["a2"]
+    total_b = conductance["b1"] + conductance["b2"]
+    matrix = np.empty((total_a.size, 2, 2), dtype=complex)
+    matrix[:] = network
+    matrix[:, 0, 0] += total_a
+    matrix[:, 1, 1] += total_b
+    inverse = np.linalg.inv(matrix)
+    steer = np.stack([-(conductance["a1"] - conductance["a2"]),
+                      conductance["b1"] - conductance["b2"]], axis=1)
+    out = np.zeros(total_a.size)
+    for name, node, sign in (("a1", 0, 1), ("a2", 0, -1), ("b1", 1, -1), ("b2", 1, 1)):
+        gain = sign + np.einsum("pi,pi->p", steer, inverse[:, :, node])
+        out += np.abs(gain) ** 2 * density[name]
+    return float(np.mean(out))
 
 
+# F = (N_source,RF + N_image + N_added) / N_source,RF
 def noise_figure_db(signal_noise, image_noise, added_noise):
     """SSB noise figure: all output noise over the source's share in the signal band."""
     if signal_noise <= 0:
@@ -331,9 +366,40 @@ def noise_figure_db(signal_noise, image_noise, added_noise):
     return 10 * math.log10((signal_noise + image_noise + added_noise) / signal_noise)
 
 
+# RF-SIDE GROUPS
+# Elements of the input network's .noise by their place in the board and the die.
+SOURCE_ELEMENT = "xrf.rrf"
+RF_GROUPS = (
+    ("esd", ("xrf.xdesd",)),
+    ("match", ("xrf.rsh", "xrf.rser")),
+    ("bond", ("xrf.rrf_w", "xrf.rg", "xsupply.")),
+    ("coils", ("xtnet.rt1", "xtnet.rt2")),
+    ("straps", ("xtnet.rw_c", "rw_ta", "rw_tb", "xtnet.xtcap")),
+    ("tails", ("xbias.", "xib.")),
+)
+GROUPS = ("source_rf", "source_image", *(name for name, _ in RF_GROUPS), "other", "switches", "if_side")
+
+
+def rf_group(name):
+    if name.endswith(SOURCE_ELEMENT):
+        return "source"
+    for group, parts in RF_GROUPS:
+        if any(part in name for part in parts):
+            return group
+    return "other"
+
+
+def grouped(elements):
+    groups = {}
+    for name, value in elements.items():
+        group = rf_group(name)
+        groups[group] = groups.get(group, 0.0) + value
+    return groups
+
+
 # IF-SIDE NOISE SOURCES
-# Everything on the IF side of the quad. The quad, the tail sinks and the RF
-# side are modelled switching, so their at-rest noise is left out.
+# Everything on the IF side of the quad, from the mixer at rest. The quad, the
+# tail sinks and the RF side are taken switching, above, so they are left out.
 RF_SIDE = ("xdut.xquad.", "xdut.xtnet.", "xboard.xrf.", "xdut.xbias.", "xdut.rw_t", "rda", "rdb")
 
 
@@ -348,8 +414,8 @@ class Runs:
     def __init__(self, root, workdir, header, netlist):
         self.root, self.workdir, self.header, self.netlist = root, workdir, header, netlist
 
-    def deck(self, name, params=None):
-        folder = self.workdir / name
+    def deck(self, name, params=None, tag=""):
+        folder = self.workdir / f"{name}{tag}"
         folder.mkdir(parents=True, exist_ok=True)
         text = signoff_deck(self.root, folder, f"{name}.spice", self.header, self.netlist, params)
         log = run_ngspice(text, folder, name)
@@ -368,113 +434,134 @@ REPLICA_NAMES = ["i(vrest_p)", "i(vrest_n)", "i(vtone_a)", "i(vtone_a_p)", "i(vt
 LO_NAMES = ["time", "v(xdut.xquad.gp)", "v(xdut.xquad.gn)", "v(rfa)", "v(xdut.rfb)", "v(ifp)",
             "v(ifn)", "v(vss_die)", "v(vdd_die)", "v(outp)", "v(outn)", *REPLICA_NAMES]
 AC_NAMES = ["v(rfa)", "v(rfb)", "v(vss_die)", "v(xrf.emf)", "l.xrf.lrf#branch"]
+MODES = ("lin", "gain")
 INJECTION_START = 30e-9   # as bench/model_lo.spice
+IF_WINDOWS = {"lin": INJECTION_START, "gain": 123e-9}  # MODE rises at 84 ns in bench/model_lo.spice
 INJECTION_AMPS = 20e-6
 PROBE_SIEMENS = 1e-3      # as bench/model_ac.spice
 REPLICA_VOLTS = 1e-3      # as bench/model_lo.spice
 SMALL_VOLTS = 1e-3        # RF amplitude for the small-signal input admittance
 
 
-def model(runs, frf):
-    flo = frf - FIF
-    temp = header_value(runs.header, r"^\.temp\s+(\S+)", ".temp")
-    kt4 = 4 * BOLTZMANN * (temp + 273.15)
-    figures = {}
+# LO RUN
 
-    # LO cycle with the quad in circuit, then the IF node it loads
-    folder, _ = runs.deck("model_lo")
-    data = read_wrdata(folder / "model_lo.txt", LO_NAMES)
-    cycle = lo_cycle(data, flo, INJECTION_START)
-    theta = cycle["theta"]
-    gp, gn, va, vb = cycle["gate_p"], cycle["gate_n"], cycle["source_a"], cycle["source_b"]
-    window = (INJECTION_START, INJECTION_START + 20 / FIF)
-    if_node = tone(data["time"], data["v(ifp)"] - data["v(ifn)"], FIF, *window)
-    if_load = tone(data["time"], data["v(outp)"] - data["v(outn)"], FIF, *window)
-    # the run pushes the current into IFP and draws it from IFN, so (i_p - i_n) is -2 I
-    transfer = abs(if_load) / (2 * INJECTION_AMPS)
-    z_switching = abs(if_node) / (2 * INJECTION_AMPS)
-    figures["z_if_side_ohm"] = z_switching
-    figures["buf_gain_db"] = 20 * math.log10(abs(if_load / if_node))
+# T = |V_load| / |i_p - i_n| and Z_if = |V_if| / |i_p - i_n|; the run drives i_p - i_n = -2 I
+def if_node(data, start):
+    window = (start, start + 20 / FIF)
+    node = tone(data["time"], data["v(ifp)"] - data["v(ifn)"], FIF, *window)
+    load = tone(data["time"], data["v(outp)"] - data["v(outn)"], FIF, *window)
+    return {"transfer": abs(load) / (2 * INJECTION_AMPS), "z_switching": abs(node) / (2 * INJECTION_AMPS),
+            "buf_gain_db": 20 * math.log10(abs(load / node))}
 
-    # each pair's RF input admittance and IF current from the replicas
+
+# Y_pair = I_tone / V_tone at fRF, and g_replica = |I_IF| / V_tone, against the quad at rest
+def replica_pairs(data, frf):
     time = data["time"]
+    window = (INJECTION_START, INJECTION_START + 20 / FIF)
     tone_phasor = REPLICA_VOLTS * np.exp(1j * (2 * np.pi * frf * window[0] - np.pi / 2))
     rest = data["i(vrest_p)"] - data["i(vrest_n)"]
-    admittance, replica_current = [], []
+    admittance, current = [], []
     for node in ("a", "b"):
         source = tone(time, data[f"i(vtone_{node})"], frf, *window)
         drains = data[f"i(vtone_{node}_p)"] - data[f"i(vtone_{node}_n)"] - rest
         admittance.append(source / tone_phasor)
-        replica_current.append(abs(tone(time, drains, FIF, *window)) / REPLICA_VOLTS)
-    figures["y_pair_re_ms"] = 0.5 * (admittance[0].real + admittance[1].real) * 1e3
-    figures["y_pair_im_ms"] = 0.5 * (admittance[0].imag + admittance[1].imag) * 1e3
+        current.append(abs(tone(time, drains, FIF, *window)) / REPLICA_VOLTS)
+    return admittance, current
 
-    # switch curves and noise at this corner
-    source_mean = 0.5 * (va.mean() + vb.mean())
+
+def lo_block(runs, frf):
+    """The quad's LO cycle, the IF node it loads in each mode, and each pair's RF admittance."""
+    folder, _ = runs.deck("model_lo")
+    data = read_wrdata(folder / "model_lo.txt", LO_NAMES)
+    admittance, replica = replica_pairs(data, frf)
+    return {"cycle": lo_cycle(data, frf - FIF, INJECTION_START),
+            "if": {mode: if_node(data, start) for mode, start in IF_WINDOWS.items()},
+            "admittance": admittance, "replica": replica}
+
+
+# SWITCH CURVES AND NOISE
+
+def switch_block(runs, source_mean):
+    """The DC curves of one switch and its channel noise along the gate swing."""
     folder, log = runs.deck("model_switch", {"vsource": f"{source_mean:.5f}"})
     switch = read_switch(folder / "model_switch_dc.txt")
     channel = read_echo(log, "noise")
     if channel.shape[1] != 2:
         raise ModelError("noise lines need a gate voltage and a density")
-    tail_noise = float(read_echo(log, "tail")[0, 0]) ** 2
 
-    def switch_noise(gate, source):
-        # two switches on the port in the run, at the mean source voltage
+    # S_i at V_GS taken from the run at the mean source voltage; two switches share the port there
+    def density(gate, source):
         equivalent = np.clip(gate - source + source_mean, channel[0, 0], channel[-1, 0])
         return np.interp(equivalent, channel[:, 0], channel[:, 1]) ** 2 / 2
 
-    # conversion transconductance with the tail held
-    coefficient_a = conversion_coefficient(switch.source_conductance, theta, gp, gn, va)
-    coefficient_b = conversion_coefficient(switch.source_conductance, theta, gp, gn, vb)
+    return switch, density
+
+
+# CONVERSION
+
+def conversion_block(switch, cycle):
+    """Each pair's conversion coefficient, switch conductances over the cycle, and eta."""
+    gp, gn, va, vb = cycle["gate_p"], cycle["gate_n"], cycle["source_a"], cycle["source_b"]
     conductance = {
         "a1": switch.source_conductance(gp, va), "a2": switch.source_conductance(gn, va),
         "b1": switch.source_conductance(gp, vb), "b2": switch.source_conductance(gn, vb),
     }
-    mean_a = float(np.mean(conductance["a1"] + conductance["a2"]))
-    mean_b = float(np.mean(conductance["b1"] + conductance["b2"]))
+    coefficient_a = fundamental(cycle["theta"], conductance["a1"] - conductance["a2"])
+    coefficient_b = fundamental(cycle["theta"], conductance["b1"] - conductance["b2"])
     gate_rest = float(np.mean(cycle["vdd"]))
-    balance = []
-    for source in (va, vb):
-        tail = float(np.mean(switch.current(gp, source) + switch.current(gn, source)))
-        rest = held_source(switch.current, [gate_rest], [gate_rest], tail, *switch.source_range)[0]
-        balance.append(2 * switch.source_conductance(gate_rest, rest))
-    figures["eta"] = efficiency(coefficient_a, balance[0])
-    figures["g_conv_ms"] = 0.5 * (abs(coefficient_a) + abs(coefficient_b)) * 1e3
-    figures["g_conv_replica_ms"] = (replica_current[0] + replica_current[1]) * 1e3
-    figures["g_source_ms"] = 0.5 * (mean_a + mean_b) * 1e3
+    tail = float(np.mean(switch.current(gp, va) + switch.current(gn, va)))
+    rest = held_source(switch.current, [gate_rest], [gate_rest], tail, *switch.source_range)[0]
+    balance = 2 * switch.source_conductance(gate_rest, rest)
+    tails = [float(np.mean(switch.current(gp, source) + switch.current(gn, source))) for source in (va, vb)]
+    return {"a": coefficient_a, "b": coefficient_b, "conductance": conductance, "tails": tails,
+            "eta": efficiency(coefficient_a, balance)}
 
-    # input network, each pair as its switching admittance
+
+# INPUT NETWORK
+
+def network_block(runs, frf, admittance, source_mean, conversion):
+    """The input network at fRF and at the image from its AC runs, and its .noise at w."""
     omega = 2 * np.pi * frf
-    tails = [float(np.mean(switch.current(gp, source) + switch.current(gn, source)))
-             for source in (va, vb)]
+    weight = coupling(conversion["a"], conversion["b"])
     folder, _ = runs.deck("model_ac", {
         "gpair_a": f"{admittance[0].real:.6e}", "cpair_a": f"{max(admittance[0].imag, 0) / omega:.6e}",
         "gpair_b": f"{admittance[1].real:.6e}", "cpair_b": f"{max(admittance[1].imag, 0) / omega:.6e}",
-        "vsource": f"{source_mean:.5f}", "itail": f"{0.5 * sum(tails):.6e}"})
-    networks = {}
-    for band in ("rf", "image"):
+        "vsource": f"{source_mean:.5f}", "itail": f"{0.5 * sum(conversion['tails']):.6e}",
+        "kr": f"{weight.real:.9e}", "ki": f"{weight.imag:.9e}"})
+    bands = {}
+    for band, frequency in (("rf", frf), ("image", frf - 2 * FIF)):
         nodes = []
         for probe in range(3):
             run = read_columns(folder / f"model_ac_{band}_{probe}.txt", AC_NAMES)
-            vss = run["v(vss_die)"][0]
-            emf = run["v(xrf.emf)"][0]
+            vss, emf = run["v(vss_die)"][0], run["v(xrf.emf)"][0]
             nodes.append(((run["v(rfa)"][0] - vss) / emf, (run["v(rfb)"][0] - vss) / emf))
-            if band == "rf" and probe == 0:
+            if probe == 0:
                 pad_current = run["l.xrf.lrf#branch"][0] / emf
-        networks[band] = InputNetwork(*nodes, PROBE_SIEMENS)
-    network = networks["rf"]
-    pad, node_b = network.base
+        # the deck's pairs: G_pair + j omega C_pair, with C_pair held at zero or above
+        pairs = [a.real + 1j * 2 * np.pi * frequency * max(a.imag, 0) / omega for a in admittance]
+        network = InputNetwork(*nodes, PROBE_SIEMENS)
+        bands[band] = {"network": network, "pad_current": pad_current,
+                       "y_net": network.network_admittance(*pairs),
+                       "noise": element_noise(read_noise(folder / f"model_ac_noise_{band}.txt"))}
+    return bands, weight
+
+
+# beta = v_B / v_A and Z_pad = v_A / I_bond at fRF
+def balun_figures(band):
+    pad, node_b = band["network"].base
     beta = node_b / pad
-    z_pad = pad / pad_current
-    figures["balun_amp_err_db"] = abs(20 * math.log10(abs(beta)))
-    figures["balun_phase_err_deg"] = abs(abs(math.degrees(np.angle(beta))) - 180)
-    figures["pad_re_ohm"] = z_pad.real
-    figures["pad_im_ohm"] = z_pad.imag
+    z_pad = pad / band["pad_current"]
+    return {"balun_amp_err_db": abs(20 * math.log10(abs(beta))),
+            "balun_phase_err_deg": abs(abs(math.degrees(np.angle(beta))) - 180),
+            "pad_re_ohm": z_pad.real, "pad_im_ohm": z_pad.imag}
 
-    gain = transfer * abs(conversion_current(coefficient_a, coefficient_b, beta))
-    figures["cg_model_db"] = 20 * math.log10(gain)
 
-    # compression and IM3, each pair's tail held and the pads loaded by the pairs
+# COMPRESSION AND IM3
+
+def compression_block(switch, cycle, network, transfer):
+    """Gain against level with each pair's tail held, P1dB, IIP3 and the two-tone curves."""
+    gp, gn, va, vb, theta = (cycle[key] for key in ("gate_p", "gate_n", "source_a", "source_b", "theta"))
+
     def pair(source, amplitude):
         return pair_large_signal(switch.current, theta, gp, gn, source, amplitude,
                                  limits=switch.source_range)
@@ -482,22 +569,48 @@ def model(runs, frf):
     small_a = pair(va, SMALL_VOLTS)[1]
     small_b = pair(vb, SMALL_VOLTS)[1]
 
+    # the pads loaded by the pairs' large-signal admittance, solved by iteration
     def output(level_emf):
         voltages = network.voltages() * level_emf
         for _ in range(8):
             pair_a = pair(va, abs(voltages[0]))
             pair_b = pair(vb, abs(voltages[1]))
             updated = network.voltages(pair_a[1] - small_a, pair_b[1] - small_b) * level_emf
-            if np.max(np.abs(updated - voltages)) < 1e-6 * np.max(np.abs(updated)):
-                voltages = updated
-                break
+            converged = np.max(np.abs(updated - voltages)) < 1e-6 * np.max(np.abs(updated))
             voltages = updated
+            if converged:
+                break
         total = (pair_a[0] * np.exp(1j * np.angle(voltages[0]))
                  - pair_b[0] * np.exp(1j * np.angle(voltages[1])))
         return transfer * abs(total)
 
-    # levels to 6 dB past the 1 dB point, for two tones there, or as far as the
-    # DC curves reach once the gain is 1 dB down
+    levels, gains = gain_table(output)
+    emf_table = np.array([emf_amplitude(level) for level in levels])
+    gain_spline = CubicSpline(np.concatenate(([0.0], emf_table)),
+                              np.concatenate(([10 ** (gains[0] / 20)], 10 ** (gains / 20))))
+
+    def response(emf):
+        if np.max(emf) > emf_table[-1]:
+            raise ModelError("two-tone envelope beyond the compression table")
+        return emf * gain_spline(emf)
+
+    first, third = two_tone(response, emf_amplitude(TWO_TONE_DBM))
+    figures = {"p1db_model_dbm": compression_dbm(levels, gains, gains[0]),
+               "iip3_dbm": intercept_dbm(TWO_TONE_DBM, first, third),
+               "im3_dbc": 20 * math.log10(third / first)}
+    curves = []
+    for level, level_gain in zip(levels, gains):
+        if 2 * emf_amplitude(level) > emf_table[-1]:
+            break
+        first, third = two_tone(response, emf_amplitude(level))
+        # tone power into the differential 2 kohm of the load
+        curves.append((level, level_gain, 10 * math.log10(first ** 2 / 4e3 / 1e-3),
+                       10 * math.log10(third ** 2 / 4e3 / 1e-3)))
+    return figures, list(zip(levels, gains)), curves
+
+
+def gain_table(output):
+    """Gain at levels to 6 dB past the 1 dB point, or as far as the DC curves reach once 1 dB down."""
     levels, gains = [], []
     for level in np.arange(REFERENCE_DBM, 10.01, 0.5):
         emf = emf_amplitude(level)
@@ -512,61 +625,130 @@ def model(runs, frf):
         compressed = [low for low, value in zip(levels, gains) if gains[0] - value > 1]
         if compressed and level >= compressed[0] + 6:
             break
-    levels, gains = np.array(levels), np.array(gains)
-    figures["p1db_model_dbm"] = compression_dbm(levels, gains, gains[0])
-
-    emf_table = np.array([emf_amplitude(level) for level in levels])
-    gain_spline = CubicSpline(np.concatenate(([0.0], emf_table)),
-                              np.concatenate(([10 ** (gains[0] / 20)], 10 ** (gains / 20))))
-
-    def response(emf):
-        if np.max(emf) > emf_table[-1]:
-            raise ModelError("two-tone envelope beyond the compression table")
-        return emf * gain_spline(emf)
-
-    first, third = two_tone(response, emf_amplitude(TWO_TONE_DBM))
-    figures["iip3_dbm"] = intercept_dbm(TWO_TONE_DBM, first, third)
-    figures["im3_dbc"] = 20 * math.log10(third / first)
-
-    curves = []
-    for level, level_gain in zip(levels, gains):
-        if 2 * emf_amplitude(level) > emf_table[-1]:
-            break
-        first, third = two_tone(response, emf_amplitude(level))
-        # tone power into the differential 2 kohm of the load
-        curves.append((level, level_gain, 10 * math.log10(first ** 2 / 4e3 / 1e-3),
-                       10 * math.log10(third ** 2 / 4e3 / 1e-3)))
-
-    # noise, referred to the source as an SSB figure
-    source_density = kt4 * SOURCE_OHM
-    signal_noise = source_density * gain ** 2 * abs(pad) ** 2
-    image_pad = networks["image"].base[0]
-    image_beta = networks["image"].base[1] / image_pad
-    image = transfer * abs(image_current(coefficient_a, coefficient_b, image_beta))
-    image_noise = source_density * image ** 2 * abs(image_pad) ** 2
-    folder, _ = runs.deck("model_if")
-    if_run = read_columns(folder / "model_if.txt", ["v(ifp)", "v(ifn)"])
-    z_rest = abs(if_run["v(ifp)"][0] - if_run["v(ifn)"][0]) / 2
-    if_noise = if_side(element_noise(read_noise(folder / "model_noise.txt")))
-    if_noise *= (z_switching / z_rest) ** 2
-    node_a, node_b = network.node_admittance()
-    switching = (pair_noise(conductance["a1"], conductance["a2"], switch_noise(gp, va),
-                            switch_noise(gn, va), tail_noise, node_a - admittance[0])
-                 + pair_noise(conductance["b1"], conductance["b2"], switch_noise(gp, vb),
-                              switch_noise(gn, vb), tail_noise, node_b - admittance[1]))
-    switch_out = switching * transfer ** 2
-    total = signal_noise + image_noise + if_noise + switch_out
-    figures["nf_ssb_db"] = noise_figure_db(signal_noise, image_noise, if_noise + switch_out)
-    figures["noise_if_share"] = if_noise / total
-    figures["noise_switch_share"] = switch_out / total
-    figures["noise_image_share"] = image_noise / total
-    return figures, list(zip(levels, gains)), curves
+    return np.array(levels), np.array(gains)
 
 
-def transistor_gain(runs, frf):
-    """Linear-mode conversion gain of the whole mixer, as the conv bench reads it."""
+# NOISE BUDGET
+
+def if_block(runs, mode):
+    """IF-side noise at the load and the IF node's impedance, the mixer at rest in one mode."""
+    level = "1" if mode == "gain" else "0"
+    folder, _ = runs.deck("model_if", {"mode0": level, "mode1": level}, tag=f"_{mode}")
+    run = read_columns(folder / "model_if.txt", ["v(ifp)", "v(ifn)"])
+    z_rest = abs(run["v(ifp)"][0] - run["v(ifn)"][0]) / 2
+    return if_side(element_noise(read_noise(folder / "model_noise.txt"))), z_rest
+
+
+def noise_budget(bands, conversion, density, if_node_mode, if_rest):
+    """Output noise of each group at the load in one mode, V^2/Hz."""
+    transfer = if_node_mode["transfer"]
+    budget = dict.fromkeys(GROUPS, 0.0)
+    for band in ("rf", "image"):
+        for group, value in grouped(rf_side_at_load(bands[band]["noise"], conversion["a"],
+                                                    transfer)).items():
+            key = f"source_{band}" if group == "source" else group
+            budget[key] += value
+    cycle_density = {name: density(*args) for name, args in conversion["switch_bias"].items()}
+    switching = np.mean([switch_noise(conversion["conductance"], cycle_density, bands[band]["y_net"])
+                         for band in ("rf", "image")])
+    budget["switches"] = switching * transfer ** 2
+    if_noise, z_rest = if_rest
+    # the IF-side sources see the switching quad's IF impedance, not the one at rest
+    budget["if_side"] = if_noise * (if_node_mode["z_switching"] / z_rest) ** 2
+    return budget
+
+
+def noise_figures(budget, mode):
+    added = sum(value for key, value in budget.items() if key not in ("source_rf", "source_image"))
+    total = sum(budget.values())
+    figures = {f"nf_ssb_{mode}_db": noise_figure_db(budget["source_rf"], budget["source_image"], added)}
+    for key, value in budget.items():
+        figures[f"noise_{mode}_{key}_share"] = value / total
+    # at the load, for the switch run outside CI (okemix.switch_noise)
+    figures[f"noise_{mode}_switches_v2hz"] = budget["switches"]
+    figures[f"noise_{mode}_total_v2hz"] = total
+    return figures
+
+
+# THE MODEL
+
+# V_load / I_tail = T |c_A| |Z_AA - k Z_BA| / 2, a current into tail A's drain, each band and mode
+def tail_transfers(lo, conversion, bands, weight):
+    out = {}
+    for mode in MODES:
+        for band in ("rf", "image"):
+            column = bands[band]["network"].impedance[:, 0]
+            out[f"tail_{band}_{mode}_ohm"] = (lo["if"][mode]["transfer"]
+                                               * injection_transfer(conversion["a"], weight, column))
+    return out
+
+
+# V_load / I_port = R_s T |c_A| |v_A - k v_B| / 2, v per volt of EMF: a current into the
+# port beside the 50 ohm source is an EMF of R_s I_port, each band and mode
+def source_transfers(lo, conversion, bands, weight):
+    out = {}
+    for mode in MODES:
+        for band in ("rf", "image"):
+            column = bands[band]["network"].base
+            out[f"source_{band}_{mode}_ohm"] = (SOURCE_OHM * lo["if"][mode]["transfer"]
+                                                 * injection_transfer(conversion["a"], weight, column))
+    return out
+
+
+def input_side(runs, frf):
+    """The blocks up to the input network: LO run, switch, conversion, and both bands."""
+    lo = lo_block(runs, frf)
+    cycle = lo["cycle"]
+    source_mean = 0.5 * (cycle["source_a"].mean() + cycle["source_b"].mean())
+    switch, density = switch_block(runs, source_mean)
+    conversion = conversion_block(switch, cycle)
+    conversion["switch_bias"] = {
+        "a1": (cycle["gate_p"], cycle["source_a"]), "a2": (cycle["gate_n"], cycle["source_a"]),
+        "b1": (cycle["gate_p"], cycle["source_b"]), "b2": (cycle["gate_n"], cycle["source_b"])}
+    bands, weight = network_block(runs, frf, lo["admittance"], source_mean, conversion)
+    return lo, switch, density, conversion, bands, weight
+
+
+def model(runs, frf):
+    lo, switch, density, conversion, bands, weight = input_side(runs, frf)
+    cycle = lo["cycle"]
+    rf = bands["rf"]
+
+    figures = {"z_if_side_ohm": lo["if"]["lin"]["z_switching"], "buf_gain_db": lo["if"]["lin"]["buf_gain_db"],
+               "y_pair_re_ms": 0.5 * (lo["admittance"][0].real + lo["admittance"][1].real) * 1e3,
+               "y_pair_im_ms": 0.5 * (lo["admittance"][0].imag + lo["admittance"][1].imag) * 1e3,
+               "eta": conversion["eta"],
+               "g_conv_ms": 0.5 * (abs(conversion["a"]) + abs(conversion["b"])) * 1e3,
+               "g_conv_replica_ms": sum(lo["replica"]) * 1e3,
+               "k_re": weight.real, "k_im": weight.imag}
+    figures.update(balun_figures(rf))
+    pad, node_b = rf["network"].base
+    current = abs(conversion_current(conversion["a"], conversion["b"], node_b / pad))
+    for mode in MODES:
+        figures[f"cg_model_{mode}_db"] = 20 * math.log10(lo["if"][mode]["transfer"] * current)
+    figures.update(tail_transfers(lo, conversion, bands, weight))
+
+    large, gain_curve, curves = compression_block(switch, cycle, rf["network"], lo["if"]["lin"]["transfer"])
+    figures.update(large)
+
+    for mode in MODES:
+        budget = noise_budget(bands, conversion, density, lo["if"][mode], if_block(runs, mode))
+        figures.update(noise_figures(budget, mode))
+    figures["nf_ssb_db"] = max(figures["nf_ssb_lin_db"], figures["nf_ssb_gain_db"])
+    figures["cg_model_db"] = figures["cg_model_lin_db"]
+    return figures, gain_curve, curves
+
+
+def transistor_gains(runs, frf):
+    """Conversion gain of the whole mixer in each mode, as the conv bench reads it."""
     folder, _ = runs.deck("conv")
-    return conv_figures(read_wrdata(folder / "conv.txt", CONV_COLUMNS), frf)["cg_lin_db"]
+    conv = conv_figures(read_wrdata(folder / "conv.txt", CONV_COLUMNS), frf)
+    return conv["cg_lin_db"], conv["cg_gain_db"]
+
+
+FIRST = ("cg_model_db", "cg_transistor_db", "cg_err_db", "cg_err_signed_db", "cg_model_gain_db",
+         "cg_transistor_gain_db", "cg_err_gain_db", "iip3_dbm", "p1db_model_dbm", "nf_ssb_db",
+         "nf_ssb_lin_db", "nf_ssb_gain_db")
 
 
 def main(argv=None):
@@ -577,24 +759,24 @@ def main(argv=None):
         workdir, header, netlist, frf = command_environment()
         runs = Runs(root, workdir, header, netlist)
         figures, gain_curve, curves = model(runs, frf)
-        figures["cg_transistor_db"] = transistor_gain(runs, frf)
+        figures["cg_transistor_db"], figures["cg_transistor_gain_db"] = transistor_gains(runs, frf)
     except (MeasureError, RuntimeError, ValueError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
     error = figures["cg_model_db"] - figures["cg_transistor_db"]
     figures["cg_err_db"] = abs(error)
     figures["cg_err_signed_db"] = error
+    figures["cg_err_gain_db"] = abs(figures["cg_model_gain_db"] - figures["cg_transistor_gain_db"])
     for name, header, rows in (("model_gain.csv", "pin_dbm,cg_db", gain_curve),
                                ("model_curves.csv", "pin_dbm,cg_db,fund_dbm,im3_dbm", curves)):
         with open(workdir / name, "w") as out:
             out.write(header + "\n")
             for row in rows:
                 out.write(",".join(f"{value:.4f}" for value in row) + "\n")
-    for name in ("cg_model_db", "cg_transistor_db", "cg_err_db", "cg_err_signed_db", "iip3_dbm",
-                 "p1db_model_dbm", "nf_ssb_db"):
+    for name in FIRST:
         print(f"{name} = {figures.pop(name):.4f}")
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+        print(f"{name} = {value:.6g}")
     return 0
 
 

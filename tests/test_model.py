@@ -123,12 +123,74 @@ def test_noise_figure_of_a_known_resistor():
     assert model.noise_figure_db(source, 0.0, third) == pytest.approx(10 * math.log10(3), abs=1e-9)
 
 
-def test_pair_noise_splits_with_the_node_admittance():
-    ones = np.ones(8)
-    assert model.pair_noise(ones, ones, 2 * ones, 3 * ones, 7.0, 1e12) == pytest.approx(5.0)
-    # with no node admittance the on switch shields the output from the other
-    assert model.pair_noise(3 * ones, ones, ones, ones, 4.0, 0.0) == pytest.approx(
-        0.25 + 2.25 + 0.25 * 4.0)
+# COUPLED NODES (design review R17)
+# A tail's current at RFA reaches the IF through both pairs, weighted by the
+# node voltages it makes at RFA and RFB.
+
+def test_coupled_nodes_with_a_ratio_of_minus_one_give_four_times_the_tail_term():
+    coefficient = 0.02 * np.exp(0.3j)
+    weight = model.coupling(coefficient, coefficient)
+    single = model.injection_transfer(coefficient, weight, np.array([15.0 + 4j, 0.0]))
+    coupled = model.injection_transfer(coefficient, weight, np.array([15.0 + 4j, -(15.0 + 4j)]))
+    assert coupled ** 2 == pytest.approx(4 * single ** 2, rel=1e-12, abs=0)
+
+
+def test_coupled_nodes_with_a_ratio_of_zero_give_the_single_node_term():
+    coefficient_a, coefficient_b = 0.02 * np.exp(0.3j), 0.018 * np.exp(-0.2j)
+    z_node = 15.0 + 4j
+    weight = model.coupling(coefficient_a, coefficient_b)
+    assert model.injection_transfer(coefficient_a, weight, np.array([z_node, 0.0])) == pytest.approx(
+        abs(coefficient_a) * abs(z_node) / 2)
+
+
+def test_coupling_reproduces_the_signal_path():
+    coefficient_a, coefficient_b = 0.02 * np.exp(0.3j), 0.018 * np.exp(-0.2j)
+    beta = 0.9 * np.exp(1j * np.radians(172))
+    weight = model.coupling(coefficient_a, coefficient_b)
+    assert model.injection_transfer(coefficient_a, weight, np.array([1.0, beta])) == pytest.approx(
+        abs(model.conversion_current(coefficient_a, coefficient_b, beta)))
+
+
+def old_pair_noise(conductance_1, conductance_2, noise_1, noise_2, node_admittance):
+    """The single-node switch term that the estimate held before R17."""
+    share = (conductance_1 - conductance_2) / (conductance_1 + conductance_2 + node_admittance)
+    return np.mean(np.abs(1 - share) ** 2 * noise_1 + np.abs(1 + share) ** 2 * noise_2)
+
+
+def switch_case():
+    theta = 2 * np.pi * (np.arange(64) + 0.5) / 64
+    on = 0.02 * (1 + np.cos(theta)) + 1e-4
+    off = 0.02 * (1 - np.cos(theta)) + 1e-4
+    conductance = {"a1": on, "a2": off, "b1": 0.9 * on, "b2": 0.9 * off}
+    density = {"a1": 2e-23 * on / 0.04, "a2": 2e-23 * off / 0.04,
+               "b1": 1.8e-23 * on / 0.04, "b2": 1.8e-23 * off / 0.04}
+    return conductance, density
+
+
+def test_switch_term_with_uncoupled_nodes_is_the_old_figure():
+    conductance, density = switch_case()
+    y_a, y_b = 0.03 - 0.01j, 0.025 + 0.005j
+    coupled = model.switch_noise(conductance, density, np.diag([y_a, y_b]))
+    old = (old_pair_noise(conductance["a1"], conductance["a2"], density["a1"], density["a2"], y_a)
+           + old_pair_noise(conductance["b1"], conductance["b2"], density["b1"], density["b2"], y_b))
+    assert coupled == pytest.approx(old, rel=1e-9, abs=0)
+
+
+def test_switch_term_changes_with_the_coupling():
+    conductance, density = switch_case()
+    uncoupled = model.switch_noise(conductance, density, np.diag([0.03, 0.03]))
+    # a strong mutual admittance ties node B to node A, and pair B then converts
+    # node A's noise voltage against pair A: 1.61 times the uncoupled term
+    tied = np.array([[0.03 + 0.5, -0.5], [-0.5, 0.03 + 0.5]])
+    assert model.switch_noise(conductance, density, tied) / uncoupled == pytest.approx(1.605, abs=0.01)
+
+
+def test_rf_side_elements_fall_in_their_groups():
+    names = {"onoise_r.xrf.rrf": "source", "onoise_r.xrf.rrf_w": "bond", "onoise_r.xrf.rsh": "match",
+             "onoise_r.xtnet.rt2": "coils", "onoise_r.rw_ta": "straps", "onoise.m.xbias.xm1.msky": "tails",
+             "onoise_d.xrf.xdesd_n.d0": "esd", "onoise_r.xsupply.rv1_w": "bond", "onoise_r.elsewhere": "other"}
+    for name, group in names.items():
+        assert model.rf_group(name) == group
 
 
 def test_element_noise_sums_squares_without_parts(cases):
@@ -139,6 +201,16 @@ def test_element_noise_sums_squares_without_parts(cases):
 
 
 # BLOCK DATA
+
+def test_garbled_input_network_noise_fails(tmp_path):
+    path = tmp_path / "model_ac_noise_rf.txt"
+    path.write_text("onoise_spectrum = 2.0e-09\nonoise_r.xrf.rrf = 1.0e-09\nonoise_r.xtnet.rt1 = 1.0e-09\n")
+    with pytest.raises(model.ModelError):
+        model.element_noise(model.read_noise(path))
+    path.write_text("onoise_spectrum = 2.0e-09\nonoise_r.xrf.rrf = 2.0e-0#9\n")
+    with pytest.raises(model.ModelError):
+        model.read_noise(path)
+
 
 def test_garbled_switch_curves_fail(cases):
     with pytest.raises(model.ModelError):
