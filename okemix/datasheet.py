@@ -24,6 +24,7 @@ OUT = Path("doc/datasheet.md")
 RAW_COMMAND = "signoff run signoff/okemix.toml --only spec -D foundry=build/extracted --out {folder}"
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
+MODES = ("lin", "gain")
 BAND = (2.5e9, 2.6e9, 2.69e9)
 CENTRE = 2.6e9
 LEAK_SAMPLES = 16
@@ -299,8 +300,9 @@ LINES = [
     Line("Input 1 dB compression, linear mode, p1db bench", "dBm", "p1db_lin", "p1db", "p1db_dbm", 2),
     Line("Input 1 dB compression, linear mode, model", "dBm", None, "model", "p1db_model_dbm", 2, model=True),
     Line("IIP3, linear mode, 20 MHz spacing, model", "dBm", "iip3_lin", "model", "iip3_dbm", 2, model=True),
-    Line("SSB noise figure, estimate from .noise through the model", "dB", "nf_ssb", "model", "nf_ssb_db", 2,
-         model=True),
+    Line("SSB noise figure, worse mode, estimate", "dB", "nf_ssb", "model", "nf_ssb_db", 2, model=True),
+    Line("SSB noise figure, linear mode, estimate", "dB", None, "model", "nf_ssb_lin_db", 2, model=True),
+    Line("SSB noise figure, gain mode, estimate", "dB", None, "model", "nf_ssb_gain_db", 2, model=True),
     Line("Balun amplitude error", "dB", "balun_amp", "conv", "balun_amp_err_db", 2, max),
     Line("Balun phase error", "deg", "balun_phase", "conv", "balun_phase_err_deg", 1, max),
     Line("Input S11, linear mode", "dB", "s11", "conv", "s11_lin_db", 1, max),
@@ -451,15 +453,45 @@ def figure_of_merit(cg_db, nf_db, iip3_dbm, pdc_w, plo_dbm):
 PAPER = {"cg_db": 5.0, "nf_db": 16.16, "iip3_dbm": 1.0, "pdc_w": 5.87e-3, "plo_dbm": -13.0}
 
 
-def okemix_merit(run):
+def okemix_merit(run, mode="lin"):
     tt = folder_name("tt", CENTRE)
     return {
-        "cg_db": run.figure("conv", tt, "cg_lin_db"),
-        "nf_db": run.figure("model", tt, "nf_ssb_db"),
+        "cg_db": run.figure("conv", tt, f"cg_{mode}_db"),
+        "nf_db": run.figure("model", tt, f"nf_ssb_{mode}_db"),
         "iip3_dbm": run.figure("model", tt, "iip3_dbm"),
-        "pdc_w": run.figure("conv", tt, "p_lin_mw") * 1e-3,
+        "pdc_w": run.figure("conv", tt, f"p_{mode}_mw") * 1e-3,
         "plo_dbm": LO_SIDE_DBM + 10 * math.log10(2),
     }
+
+
+# NOISE BUDGET
+# Each group's share of the output noise at the load, from the model at tt
+BUDGET = [
+    ("Source, signal band", "source_rf"),
+    ("Source, image band", "source_image"),
+    ("Quad switches", "switches"),
+    ("Tail sinks", "tails"),
+    ("Balun coils", "coils"),
+    ("Match", "match"),
+    ("Bond wires and package", "bond"),
+    ("Straps to CT and CB", "straps"),
+    ("RF pad ESD", "esd"),
+    ("Other RF-side elements", "other"),
+    ("IF side (tank, buffer, IF coils, load)", "if_side"),
+]
+
+
+def noise_budget(run):
+    tt = folder_name("tt", CENTRE)
+    rows = []
+    for label, key in BUDGET:
+        shares = [run.figure("model", tt, f"noise_{mode}_{key}_share") for mode in MODES]
+        rows.append([label, *(f"{100 * share:.1f}" for share in shares)])
+    totals = [sum(run.figure("model", tt, f"noise_{mode}_{key}_share") for _, key in BUDGET) for mode in MODES]
+    if any(abs(total - 1) > 0.01 for total in totals):
+        raise DatasheetError("the model's noise shares at tt do not add up to the whole: "
+                             + ", ".join(f"{total:.4f}" for total in totals))
+    return rows
 
 
 # AREA
@@ -642,8 +674,9 @@ def not_covered(raw):
         "The package (1 nH and 0.1 ohm a bond wire, their mutuals and the pads) is an estimate, and IB and MODE "
         "are DC only.",
         "ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is "
-        "an estimate from .noise through the model. It leaves out the loss resistances of the balun coils, the "
-        "match and the bond wires at the RF.",
+        "an estimate from .noise and AC runs through the model. Its coupling is held against the transistors "
+        "with deterministic tones at a tail drain and at the RF port (noise_inj bench, tt), and its switch term "
+        "once against seeded random currents outside CI (make switch-noise, doc/model.md).",
         "IIP3 comes from the model. A two-tone transient on the transistors at tt (make two-tone, "
         "doc/two_tone.md) runs outside CI.",
         "No on-die decoupling is included.",
@@ -734,17 +767,27 @@ def document(run, limits, sheet):
         "it, and the output power of one fundamental and one IM3 product for two tones at each level, at tt "
         f"(model bench, {name}). The dotted line is the P1dB of the p1db bench at tt.",
         *(raw_section(raw, *sheet["raw_rows"]) if raw else []),
+        "## Noise",
+        "The noise figure is an SSB estimate from .noise and AC runs of the blocks, through the model at each "
+        "corner (model bench). Every RF-side source reaches the IF through both pairs, as the signal does, and "
+        "the IF side is taken at rest and scaled to the IF node with the quad switching. The shares of the "
+        f"output noise at the load at tt and 2.6 GHz (model bench, {name}):",
+        table(["Source", "Linear mode (%)", "Gain mode (%)"], sheet["budget"], [":--", "--:", "--:"]),
         "## Figure of merit",
         "We use the figure of merit of eq. (5) in section 4 and Tab. 1 of \"A 0.8 V T Network-Based 2.6 GHz "
         "Downconverter RFIC\" (Radioengineering), FOM = 10 log10(CG IIP3 / (NF PDC PLO)) in 1/W, with CG and NF "
         "as power ratios and IIP3, PDC and PLO in watts. For OKEMIX we take the linear-mode conversion gain of the "
         "conv bench, the IIP3 and the noise figure estimate of the model, the linear-mode supply power, and the "
-        "LO power of both sides together (two times -10 dBm, so -7 dBm), all at tt and 2.6 GHz.",
+        "LO power of both sides together (two times -10 dBm, so -7 dBm), all at tt and 2.6 GHz. The gain mode "
+        "takes its own gain, noise figure and supply power. The model's compression holds the IF side linear, "
+        "so its input IIP3 is the same in both modes, and the gain mode's FOM rests on that.",
         table(["", "CG (dB)", "NF (dB)", "IIP3 (dBm)", "PDC (mW)", "PLO (dBm)", "FOM (1/W)"], [
             ["Paper, from its published figures", *(f"{PAPER[key]:g}" for key in ("cg_db", "nf_db", "iip3_dbm")),
              f"{PAPER['pdc_w'] * 1e3:g}", f"{PAPER['plo_dbm']:g}", f"{sheet['paper_fom']:.2f}"],
-            ["OKEMIX, tt", f"{merit['cg_db']:.2f}", f"{merit['nf_db']:.2f}", f"{merit['iip3_dbm']:.2f}",
-             f"{merit['pdc_w'] * 1e3:.2f}", f"{merit['plo_dbm']:.1f}", f"{sheet['okemix_fom']:.2f}"],
+            *([f"OKEMIX, {label}, tt", f"{merit[mode]['cg_db']:.2f}", f"{merit[mode]['nf_db']:.2f}",
+               f"{merit[mode]['iip3_dbm']:.2f}", f"{merit[mode]['pdc_w'] * 1e3:.2f}",
+               f"{merit[mode]['plo_dbm']:.1f}", f"{sheet['okemix_fom'][mode]:.2f}"]
+              for mode, label in (("lin", "linear mode"), ("gain", "gain mode"))),
         ], [":--", "--:", "--:", "--:", "--:", "--:", "--:"]),
         "Note that the two conversion gains are not over the same reference. The paper measured a power gain "
         "between 50 ohm RF and IF ports, with the IF taken through a balun, while OKEMIX's figure is a voltage "
@@ -792,8 +835,9 @@ def build(run_folder, raw_folder, config_path, limits_path, root, out, commit=No
     curves = read_curves(model_folder / "model_curves.csv")
     single = read_curves(model_folder / "model_gain.csv", GAIN_HEADER)
     p1db_bench = run.figure("p1db", folder_name("tt", CENTRE), "p1db_dbm")
-    merit = okemix_merit(run)
-    sheet |= {"merit": merit, "paper_fom": figure_of_merit(**PAPER), "okemix_fom": figure_of_merit(**merit)}
+    merit = {mode: okemix_merit(run, mode) for mode in MODES}
+    sheet |= {"merit": merit, "paper_fom": figure_of_merit(**PAPER), "budget": noise_budget(run),
+              "okemix_fom": {mode: figure_of_merit(**merit[mode]) for mode in MODES}}
     text = document(run, limits, sheet)
     images = {out.parent / "img" / IMAGES["band"]: plot_band(gains),
               out.parent / "img" / IMAGES["model"]: plot_model(curves, single, p1db_bench)}

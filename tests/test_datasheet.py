@@ -435,3 +435,28 @@ def test_lo_power_is_both_sides(tree):
     merit = datasheet.okemix_merit(datasheet.Run(run, datasheet.bench_rows(datasheet.read_limits(LIMITS))))
     assert merit["plo_dbm"] == pytest.approx(-6.99, abs=0.01)
     assert merit["pdc_w"] == pytest.approx(9.2911e-3)
+
+
+def test_gain_mode_merit_takes_its_own_gain_noise_and_power(tree):
+    root, run = tree
+    rows = datasheet.bench_rows(datasheet.read_limits(LIMITS))
+    merit = datasheet.okemix_merit(datasheet.Run(run, rows), "gain")
+    assert merit["cg_db"] == pytest.approx(11.6489)
+    assert merit["nf_db"] == pytest.approx(14.9)
+    assert merit["pdc_w"] == pytest.approx(9.2569e-3)
+
+
+def test_noise_budget_lists_both_modes_at_tt(tree):
+    root, run = tree
+    rows = datasheet.noise_budget(datasheet.Run(run, datasheet.bench_rows(datasheet.read_limits(LIMITS))))
+    assert rows[0] == ["Source, signal band", "2.6", "3.2"]
+    assert ["Quad switches", "49.0", "62.0"] in rows
+
+
+def test_noise_budget_that_does_not_add_up_fails(tree):
+    root, run = tree
+    log = run / "spec" / "model" / f"tt_frf_{CENTRE}" / "command.log"
+    log.write_text(log.read_text().replace("noise_gain_switches_share = 0.6200",
+                                           "noise_gain_switches_share = 0.5200"))
+    with pytest.raises(datasheet.DatasheetError, match="do not add up"):
+        datasheet.noise_budget(datasheet.Run(run, datasheet.bench_rows(datasheet.read_limits(LIMITS))))

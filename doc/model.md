@@ -6,10 +6,10 @@ okemix/model.py is a chain of equations whose parameters come from short block r
 
 | Deck | What it runs | What the model takes from it |
 |:--|:--|:--|
-| bench/model_lo.spice | whole mixer, LO only, 84 ns, with three replica quads on buffered copies of the quad's node voltages and a 20 uA IF current into the IF nodes from 30 ns | gate and source waveforms over one LO cycle, the IF node impedance and the load voltage a unit of IF current with the quad switching, and each pair's RF input admittance while it switches |
-| bench/model_switch.spice | okemix_quad with all four switches at one bias, DC sweep of gate and source voltage, then .noise of the drain current along the gate swing, and of a tail sink | DC curves of one switch, channel noise, tail noise |
-| bench/model_ac.spice | board, package, T-network and bias cell, with each pair as its switching admittance, AC at the RF and the image, with a 1 mS probe at RFA and then at RFB | pad transfer, balun ratio and the 2 by 2 impedance of the two source nodes |
-| bench/model_if.spice | whole mixer at rest, AC and .noise at the IF | IF node impedance at rest and the noise of every element on the IF side |
+| bench/model_lo.spice | whole mixer, LO only, 177 ns, with three replica quads on buffered copies of the quad's node voltages and a 20 uA IF current into the IF nodes from 30 ns, MODE raised at 84 ns | gate and source waveforms over one LO cycle, the IF node impedance and the load voltage a unit of IF current with the quad switching in each mode (windows from 30 ns and from 123 ns), and each pair's RF input admittance while it switches |
+| bench/model_switch.spice | okemix_quad with all four switches at one bias, DC sweep of gate and source voltage, then .noise of the drain current along the gate swing | DC curves of one switch, channel noise |
+| bench/model_ac.spice | board, package, T-network and bias cell, with each pair as its switching admittance, AC at the RF and the image with a 1 mS probe at RFA and then at RFB, and .noise at w = v(RFA) - k v(RFB) in each band | pad transfer, balun ratio, the 2 by 2 impedance of the two source nodes, and the noise of every RF-side element as the pairs convert it |
+| bench/model_if.spice | whole mixer at rest in each mode, AC and .noise at the IF | IF node impedance at rest and the noise of every element on the IF side |
 
 ## Equations
 
@@ -21,7 +21,19 @@ The large-signal steering curve is not used, because it reads about 3 dB high (d
 
 For compression and IM3 each pair keeps its LO-averaged current at its tail. For an RF amplitude a at its source node, the model averages the switch currents over the LO and RF cycles and shifts the source node until the pair's mean current equals the LO-only one (design review R10). The same sums give the pair's IF current and its RF input admittance at that amplitude. The drop in input admittance is put back at RFA and RFB through the impedance of the source nodes, and the pad voltages are iterated to a fixed point. The two-tone response follows from the single-tone one, because the source node follows the 20 MHz envelope: the output is F(2A cos psi), whose cos(3 psi) part is the IM3.
 
-The noise is an estimate from .noise, referred to the input as an SSB noise figure. The source's noise in the signal band sets the reference. Its noise in the image band, the IF-side noise at rest scaled to the IF impedance with the quad switching, and the switch and tail noise are added. At each LO phase the switch noise splits between the two switches and the node admittance of the source network, and the tail noise reaches the output as the pair's imbalance, all averaged over the cycle and taken white over the bands the LO folds in. The loss resistances of the balun coils, the match and the bond wires are not counted at the RF, so the estimate leaves out their share. ngspice has no periodic noise analysis, so the figure is an estimate and the datasheet says so.
+The noise is an estimate from .noise and AC runs, referred to the input as an SSB noise figure in each mode. The source's noise in the signal band sets the reference, and nf_ssb_db is the worse mode's figure. ngspice has no periodic noise analysis, so the datasheet calls the figure an estimate.
+
+Every RF-side source reaches the IF as the two pairs convert the voltages that it makes at RFA and RFB. In either band the IF current is
+
+    (i_p - i_n) = |c_A| |w| / 2,    w = v_A - k v_B,    k = c_B* / c_A*
+
+so the input network's .noise at w, with the pairs as their switching admittance and their resistors noiseless, gives the share of the source in each band, both tails, both coils, the match, the bond wires, the straps and the pad's ESD at once. The T-network carries node A's noise to node B with a ratio near -0.85, and k is near +1, so a tail's noise voltage at RFA comes out nearly doubled in w, as the signal does (design review R17).
+
+The switches are taken at each LO phase. A switch's channel noise i flows from its drain into its source node, and
+
+    (i_p - i_n) = s i + u^T (Y_net + G)^-1 e_node i
+
+where Y_net is the network's 2 by 2 admittance without the pairs, G holds each node's switch conductance at that phase, u = (-(g_A1 - g_A2), g_B1 - g_B2) steers the node voltages to the IF as the pairs do, and s is +1 for a switch on IFP. The density is averaged over the cycle and taken white over the bands the LO folds in, with Y_net at fRF and at the image averaged. The IF-side sources come from the mixer at rest in each mode, scaled to the IF node's impedance with the quad switching.
 
 ## Results
 
