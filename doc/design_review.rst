@@ -215,9 +215,19 @@ MIM (doc/layout.md). A finding whose test belongs to a later part says so.
        its own pair, leaves out the coil, match and bond losses, and gives
        the linear mode alone.
      - stretch figure and datasheet untrue
-     - Taken by the next part, the complete noise estimate in both modes.
-       The stretch row stays in signoff/pending until then.
-     - The next part's injection rows and pytest cases.
+     - Every RF-side source is taken through the .noise of the input network
+       at w = v(RFA) - k v(RFB), the combination the two pairs convert, at
+       fRF and at the image. The switch term solves the 2 by 2 network with
+       the switch conductances at each LO phase. The model prints each mode's
+       figure and each group's share, and nf_ssb_db is the worse mode.
+     - pytest: coupled nodes with a ratio of -1 give four times the single
+       node's tail term, a ratio of 0 the old figure, the coupling gives the
+       signal path, and the switch term reduces to the old one with no
+       coupling. Own rows inj_tail_*, inj_source_* and inj_ratio_* on the
+       noise_inj bench at tt, within 0.40 dB on 1cf1269
+       (`signoff sim signoff/okemix.toml noise_inj --corner tt`), and the
+       planted fault model_no_cross_term. The switch term against seeded
+       random currents in doc/model.md.
    * - R18
      - RFA, the quad's source node and the tail drain, had no ESD.
      - blocks qualification

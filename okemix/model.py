@@ -558,8 +558,8 @@ def balun_figures(band):
 
 # COMPRESSION AND IM3
 
-def compression_block(switch, cycle, network, transfer):
-    """Gain against level with each pair's tail held, P1dB, IIP3 and the two-tone curves."""
+def loaded_output(switch, cycle, network, transfer):
+    """V_load(E): the pads loaded by the pairs' large-signal admittance, solved by iteration."""
     gp, gn, va, vb, theta = (cycle[key] for key in ("gate_p", "gate_n", "source_a", "source_b", "theta"))
 
     def pair(source, amplitude):
@@ -569,7 +569,7 @@ def compression_block(switch, cycle, network, transfer):
     small_a = pair(va, SMALL_VOLTS)[1]
     small_b = pair(vb, SMALL_VOLTS)[1]
 
-    # the pads loaded by the pairs' large-signal admittance, solved by iteration
+    # V_load = T |I_A e^(j arg v_A) - I_B e^(j arg v_B)|, v = (1 + Z diag(Y - Y_small))^-1 v_0 E
     def output(level_emf):
         voltages = network.voltages() * level_emf
         for _ in range(8):
@@ -584,7 +584,11 @@ def compression_block(switch, cycle, network, transfer):
                  - pair_b[0] * np.exp(1j * np.angle(voltages[1])))
         return transfer * abs(total)
 
-    levels, gains = gain_table(output)
+    return output
+
+
+# F(E) = E g(E), g a spline through the gain table and its small-signal value at E = 0
+def single_tone_response(levels, gains):
     emf_table = np.array([emf_amplitude(level) for level in levels])
     gain_spline = CubicSpline(np.concatenate(([0.0], emf_table)),
                               np.concatenate(([10 ** (gains[0] / 20)], 10 ** (gains / 20))))
@@ -594,13 +598,20 @@ def compression_block(switch, cycle, network, transfer):
             raise ModelError("two-tone envelope beyond the compression table")
         return emf * gain_spline(emf)
 
+    return response, emf_table[-1]
+
+
+def compression_block(switch, cycle, network, transfer):
+    """Gain against level with each pair's tail held, P1dB, IIP3 and the two-tone curves."""
+    levels, gains = gain_table(loaded_output(switch, cycle, network, transfer))
+    response, last_emf = single_tone_response(levels, gains)
     first, third = two_tone(response, emf_amplitude(TWO_TONE_DBM))
     figures = {"p1db_model_dbm": compression_dbm(levels, gains, gains[0]),
                "iip3_dbm": intercept_dbm(TWO_TONE_DBM, first, third),
                "im3_dbc": 20 * math.log10(third / first)}
     curves = []
     for level, level_gain in zip(levels, gains):
-        if 2 * emf_amplitude(level) > emf_table[-1]:
+        if 2 * emf_amplitude(level) > last_emf:
             break
         first, third = two_tone(response, emf_amplitude(level))
         # tone power into the differential 2 kohm of the load

@@ -55,6 +55,23 @@ From the model bench in the `.ci/run` of commit b161a38 on a clean clone (four c
 
 The stretch IIP3 of at least -3 dBm is met at every corner. The stretch noise figure of at most 18 dB is missed at tt and ff_hot, where the switches give 58% and 48% of the output noise and the IF side 40% and 50%. It stays in signoff/pending. No change to the circuit was tried for it.
 
+### Noise paths against the transistors
+
+bench/noise_inj.spice drives 100 uA at fRF, then at the image, into tail A's drain, and then into the RF port, where beside the source's 50 ohm it stands for an EMF of 5 mV. Each run reads the IF line at the load in both modes over the conv bench's windows. The model gives the same transfers from its input network and conversion coefficients (tail_transfers and source_transfers). The tail's transfer over the source's is what the noise figure rests on, so it is held too. The own rows ask for 1 dB at tt. From `signoff sim signoff/okemix.toml noise_inj --corner tt` on 1cf1269:
+
+| Transfer to the IF line (ohm) | Model | Transistors | Error (dB) |
+|:--|--:|--:|--:|
+| Tail A at fRF, linear mode | 16.15 | 15.51 | 0.35 |
+| Tail A at fRF, gain mode | 32.88 | 31.57 | 0.35 |
+| Tail A at the image, linear mode | 11.72 | 11.21 | 0.39 |
+| Tail A at the image, gain mode | 23.87 | 22.81 | 0.39 |
+| RF port at fRF, linear mode | 26.11 | 25.73 | 0.13 |
+| RF port at fRF, gain mode | 53.16 | 52.40 | 0.12 |
+| RF port at the image, linear mode | 7.70 | 7.55 | 0.16 |
+| RF port at the image, gain mode | 15.67 | 15.38 | 0.16 |
+
+The ratio of tail to source agrees within 0.23 dB in every case. With the cross term dropped (the planted fault model_no_cross_term), the model's tail transfer is that of node A alone, about 5 dB low.
+
 ### P1dB against the p1db bench
 
 Both from the same run.
