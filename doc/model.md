@@ -72,6 +72,22 @@ bench/noise_inj.spice drives 100 uA at fRF, then at the image, into tail A's dra
 
 The ratio of tail to source agrees within 0.23 dB in every case. With the cross term dropped (the planted fault model_no_cross_term), the model's tail transfer is that of node A alone, about 5 dB low.
 
+### Switch noise against seeded random currents
+
+A deterministic tone does not test a time-varying noise path, so the switch term was checked once, outside CI, with `make switch-noise` (bench/switch_noise.spice through okemix/switch_noise.py) on 2634ef4 at tt and 2.6 GHz, linear mode, RF at rest, against the model bench at tt on 0a075b9, whose circuit is the same. Each of the four switches carries a current from drain to source of trrandom unit white noise (seed 7, a new draw every 10 ps) times the switch's channel density at its instantaneous gate-source voltage, taken from the .noise of bench/model_switch.spice at the LO run's source voltage as the model takes it. The IF line at the load is read over 1 us after 30 ns, in 19 Welch averages of 100 ns, from 360 to 390 MHz. A second run with the draws zeroed gives the numerical floor, and a check deck puts the same sources into resistors.
+
+| Figure | Value |
+|:--|--:|
+| Switch noise at the load, random currents (V^2/Hz) | 8.83e-18 |
+| Floor with the draws zeroed (V^2/Hz) | 7.1e-24 |
+| Relative standard error of the estimate | 0.16 |
+| The model's switch term at the load (V^2/Hz) | 8.63e-18 |
+| Model against the random currents (dB) | -0.10 |
+| Unit sources into 1 kohm, in band, over 4e-16 V^2/Hz | 0.78 to 1.11 |
+| The same from 100 MHz to 10 GHz | 0.98 to 1.03 |
+
+The two agree well within the estimate's own scatter of about 0.6 dB. The noise run and its floor took 1112 s and 1040 s of CPU, side by side.
+
 ### P1dB against the p1db bench
 
 Both from the same run.
