@@ -65,3 +65,61 @@ The figures in this section come from hand runs at tt on the extracted cells of 
 2. That version put P1dB at -6.35 dBm and IIP3 at +2.7 dBm, against -2.61 and +7.11 dBm. A replica pair with an ideal tail and a driven source compressed 0.81 dB at 0.1 V and 1.46 dB at 0.134 V, close to the equations' 0.86 and 1.6 dB, so the pair was right and the input network was wrong. The mixer at rest with its pair conductance corrected gave 0.304 at RFA a volt of EMF, the transistors 0.287, and the T-network with each pair as its switching admittance 0.287. The model now uses that network, with each pair's admittance from a replica quad in the LO run, which gave -2.70 dBm and +7.32 dBm.
 
 The quasi-static mean of g1 + g2 agrees with the replica's input conductance within 0.6 mS at tt. The quad at rest does not stand in for it, because a run of the mixer at rest with that conductance added does not give the switching pad voltage. We did not trace why.
+
+## Noise figure attempt: IF tank
+
+In the linear mode the IF side (buffer and tank resistors) gives 42% of the output noise at tt and 51% at ff_hot, and the switches 51% and 44%. A higher shunt resistance in the tank raises the signal and the switch noise at the load together, while the buffer's noise stays where it is and the tank's own noise grows more slowly than the signal. We tried to buy IF gain that way. The gain step holds only 0.61 dB over gain_step_margin at ss_cold, so whatever the linear pair gains, the gain pair must gain as well.
+
+### Room on the tank rows
+
+From `signoff sim signoff/okemix.toml BENCH --corner CORNER -j 2` on commit 2634ef4, tank_ac and tank_loaded_ac without `--at`, conv and model with `--at frf=2.6e9 --samples 0`.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|:--|:--|--:|--:|--:|
+| tank_step (dB) | at least 5 | 7.26 | 6.69 | 6.96 |
+| tank_tuning (MHz) | 340 to 410 | 377.6 | 359.2 | 397.6 |
+| tank_linear_side (ohm) | 100 to 170 | 115.7 | 130.6 | 101.6 |
+| tank_gain_q_loaded | at most 3 | 2.436 | 2.974 | 1.955 |
+| gain_step_margin, cg_step_db at 2.6 GHz (dB) | at least 5 | 6.04 | 5.61 | 5.73 |
+
+The linear pair has room on its own rows, since a longer linear resistor only moves tank_linear_side away from its 100 ohm floor at ff_hot and costs tank_step, which has at least 1.69 dB. The gain pair has almost none. The loaded Q at ss_cold moves with the gain resistance, and a trial with the gain resistors at l 4.60 read 3.019. That row leaves the gain mode about 0.05 dB, and the step then holds the linear mode to the same.
+
+A narrower linear switch does not open a path around the Q row. With 30 of its 40 fingers (300 um), the gain mode at ss_cold rose by 0.10 dB in tank_loaded_ac and the loaded Q went to 2.980, because the off switch carries less capacitance, but the on resistance rose most at ss_cold and took 0.24 dB into the linear mode. The loaded step fell from 5.46 to 5.32 dB there. Only the tank benches were run on that trial.
+
+### Result
+
+The candidate has the linear resistors at l 0.97 um (0.95 before) and the gain resistors at l 4.50 um (4.45 before), for about 0.05 dB in each mode. Every row on the list stays met.
+
+| Figure | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|:--|--:|--:|--:|--:|--:|--:|
+| nf_ssb_lin_db | 18.71 | 18.69 | 18.10 | 18.08 | 20.05 | 20.02 |
+| nf_ssb_gain_db | 17.25 | 17.23 | 16.92 | 16.91 | 18.19 | 18.18 |
+| model_agree, cg_err_db | 0.155 | 0.157 | 0.320 | 0.321 | 0.220 | 0.219 |
+| model_agree_gain, cg_err_gain_db | 0.289 | 0.291 | 0.410 | 0.411 | 0.096 | 0.095 |
+| tank_step_db | 7.259 | 7.258 | 6.688 | 6.687 | 6.958 | 6.953 |
+| tank_gain_f0_hz (MHz) | 377.6 | 377.6 | 359.2 | 359.2 | 397.6 | 397.6 |
+| tank_lin_side_ohm | 115.7 | 116.5 | 130.6 | 131.4 | 101.6 | 102.2 |
+| loaded_gain_q | 2.436 | 2.448 | 2.974 | 2.989 | 1.955 | 1.964 |
+| conv cg_lin_db | 5.718 | 5.770 | 6.888 | 6.934 | 4.126 | 4.179 |
+| conv cg_gain_db | 11.76 | 11.81 | 12.50 | 12.54 | 9.856 | 9.898 |
+| conv cg_step_db | 6.042 | 6.035 | 5.614 | 5.607 | 5.730 | 5.720 |
+| p1db_dbm | | | -2.815 | -2.818 | | |
+
+The noise figure moved by 0.01 to 0.03 dB, well inside the model's own gain error, and the loaded Q at ss_cold kept 0.011 of its 0.026. The raw view already reads 3.008 on that row at ss_cold (README), so the change was not kept, and the tank stays as drawn on 2634ef4.
+
+To see what the lever is worth past the Q row, a second trial took the linear resistors to l 1.10 um and the gain resistors to l 5.00 um. It missed tank_gain_q_loaded at ss_cold (3.131) and was not meant to be kept.
+
+| Change from 2634ef4 (dB) | tt | ss_cold | ff_hot |
+|:--|--:|--:|--:|
+| conv cg_lin_db | +0.37 | +0.33 | +0.37 |
+| conv cg_gain_db | +0.47 | +0.42 | +0.44 |
+| nf_ssb_lin_db | -0.13 | -0.10 | -0.16 |
+| nf_ssb_gain_db | -0.07 | -0.06 | -0.09 |
+
+The linear mode thus gains 0.3 to 0.45 dB of noise figure per dB of IF gain. At that rate ff_hot would need more than 4 dB of IF gain in both modes to reach 18 dB, and the rate falls as the IF share shrinks. A lower noise figure has to come from the switches or from the buffer's own noise rather than from the tank's resistance.
+
+### Runs
+
+Each trial edited the tank's foundry-true netlist (build/foundry/okemix_tank.spice after `make foundry` on 2634ef4) and its schematic in copies under build/, with a copy of signoff/okemix.toml whose schematic and foundry entries point at them and nothing else changed. The figures come from the same `signoff sim` commands as above on that copy, one bench and one corner a run, p1db at ss_cold alone. The candidate was also drawn (TANK_L_LIN and TANK_L_GAIN in layout/okemix_layout.py), extracted with `signoff extract signoff/okemix_tank.toml okemix_tank` and layout/foundry_mim.py, and tank_ac and tank_loaded_ac through signoff/okemix.toml read the same figures to four digits. None of these netlists was committed.
+
+Not run on any trial: the band edges, the input loop and coil rows, the mismatch rows, noise_inj, `signoff run signoff/okemix_tank.toml` and `make crossings`, which is left for a change that is kept.
