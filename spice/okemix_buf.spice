@@ -2,10 +2,12 @@
 .subckt okemix_buf ifp ifn outp outn nb vdd vss
 * FOLLOWERS
 * L 0.25 rather than 0.15 because at L 0.15 gm/gds falls to 8.5 at ff_hot (VDS 0.6).
-* The width is three times the first cut's to lower the noise. It adds about
-* 100 fF to each IF node and lifts the sources by 70 mV, which the sinks need at ss_cold.
-XMfp vdd ifp sourcep vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.25 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 $ gm/ID 15, tt, L 0.25: 7.1 uA/um, gm/gds 49
-XMfn vdd ifn sourcen vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.25 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 $ gm/ID 15, tt, L 0.25: 7.1 uA/um, gm/gds 49
+* The width is one and a half times the first cut's. The extra gm makes up for
+* the lvt sinks' low current at the ss_hot crossing. Width must not grow much
+* further, because each 40 um adds about 26 fF to the IF node and about 0.013 to
+* the loaded gain-mode Q at ss_cold, which has an aim of 3.
+XMfp vdd ifp sourcep vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.25 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ gm/ID 12, tt, L 0.25: 12.9 uA/um, gm/gds 45
+XMfn vdd ifn sourcen vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.25 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ gm/ID 12, tt, L 0.25: 12.9 uA/um, gm/gds 45
 
 * SINKS
 * The lvt device on NB sits at gm/ID 6.6, in strong inversion, so its channel
@@ -18,10 +20,8 @@ XMsn sourcen nb vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 nf=12 ad=17.4 as=2
 * OUTPUT RESISTORS
 * At the LO the board load behind its bond wire is about 20 ohm and capacitive,
 * so the follower's output resistance sets how much of the LO on the IF nodes
-* reaches the load. The wide follower alone let about 2.5 dB more through against
-* the IF, and these resistors put its output resistance back near the first cut's.
-* Their own noise is about a sixth of the IF side at tt, so a larger value buys
-* LO rejection with noise figure.
-XRop sourcep outp vss sky130_fd_pr__res_high_po w=23 l=0.5 $ about 25 ohm, 12 mV at the load current at tt
-XRon sourcen outn vss sky130_fd_pr__res_high_po w=23 l=0.5 $ about 25 ohm, 12 mV at the load current at tt
+* reaches the load. These resistors put it back near the first cut's. Their own
+* noise grows with the value, so a larger one buys LO rejection with noise figure.
+XRop sourcep outp vss sky130_fd_pr__res_high_po w=60 l=0.5 $ about 10 ohm
+XRon sourcen outn vss sky130_fd_pr__res_high_po w=60 l=0.5 $ about 10 ohm
 .ends okemix_buf
