@@ -65,3 +65,74 @@ The figures in this section come from hand runs at tt on the extracted cells of 
 2. That version put P1dB at -6.35 dBm and IIP3 at +2.7 dBm, against -2.61 and +7.11 dBm. A replica pair with an ideal tail and a driven source compressed 0.81 dB at 0.1 V and 1.46 dB at 0.134 V, close to the equations' 0.86 and 1.6 dB, so the pair was right and the input network was wrong. The mixer at rest with its pair conductance corrected gave 0.304 at RFA a volt of EMF, the transistors 0.287, and the T-network with each pair as its switching admittance 0.287. The model now uses that network, with each pair's admittance from a replica quad in the LO run, which gave -2.70 dBm and +7.32 dBm.
 
 The quasi-static mean of g1 + g2 agrees with the replica's input conductance within 0.6 mS at tt. The quad at rest does not stand in for it, because a run of the mixer at rest with that conductance added does not give the switching pad voltage. We did not trace why.
+
+## Noise figure attempts: buffer
+
+The buffer (spice/okemix_buf.spice) puts a source follower on each IF node with a sink below it. It is not drawn, so it could change freely, while the sinks' gate net NB comes from the drawn okemix_bias, which was left alone. At commit 2634ef4 the IF side gave 42% of the linear-mode output noise at tt and 51% at ff_hot, and the buffer gave 72% of the IF side at tt. Of that, the two sinks (nfet_01v8 221/0.5 at gm/ID 12) gave 40% and the two lvt followers (80/0.25) 32%. The tank resistors gave most of the rest. We tried quieter sinks first and then more follower transconductance, each on top of the last change that was kept.
+
+Every bench figure below is from one run per bench and corner, `signoff sim signoff/okemix.toml BENCH --corner CORNER --samples 0 --at frf=2.6e9` (buf_ac, tank_loaded_ac and quad_tail without `--at`), after `make foundry`, so the four drawn cells are the foundry-true ones and the buffer is its schematic. p1db was run at ss_cold alone, which had the lowest reading before, and power_lin is read at tt. The IF-side split is taken from model_if_lin/model_noise.txt of the model bench. The crossings were checked with `signoff sim bench/crossings.toml buf_ac --corner CORNER --samples 0`. Figures called hand runs come from a copy of bench/buf_ac.spice with a .noise at the load and an AC line at the LO, run with ngspice on the kit's corner models and not committed. The mismatch samples, the band edges, the leak bench and the rest of `make crossings` were not run.
+
+| Column | Buffer | Tree |
+|:--|:--|:--|
+| Before | as at 2634ef4 | 2634ef4 |
+| 1 | lvt sinks 120/1 on NB | 35f4cbf |
+| 2a | 1 with followers 240/0.25 | 35f4cbf with the followers changed, not committed |
+| 2b | 2a with 25 ohm in series with each output | 902c326 (tank_loaded_ac on cc3094d, the same circuit) |
+| 2c | 1 with followers 120/0.25 and 10 ohm in series | b7c2f65 |
+
+| Figure | Limit | Corner | Before | 1 | 2a | 2b | 2c |
+|:--|:--|:--|--:|--:|--:|--:|--:|
+| nf_ssb_lin_db (dB) | stretch, at most 18 | tt | 18.71 | 18.35 | 17.82 | 18.07 | 18.19 |
+| | | ss_cold | 18.10 | 17.79 | 17.38 | 17.61 | 17.67 |
+| | | ff_hot | 20.05 | 19.60 | 18.87 | 19.16 | 19.35 |
+| nf_ssb_gain_db (dB) | stretch, at most 18 | tt | 17.25 | 17.11 | 16.94 | 17.02 | 17.06 |
+| | | ss_cold | 16.92 | 16.80 | 16.68 | 16.75 | 16.76 |
+| | | ff_hot | 18.19 | 18.00 | 17.72 | 17.82 | 17.90 |
+| buffer_gain (dB) | at least -2.5 | tt | -2.11 | -2.07 | -1.59 | -2.05 | -2.01 |
+| | | ss_cold | -2.29 | -2.37 | -1.73 | -2.26 | -2.24 |
+| | | ff_hot | -2.02 | -1.99 | -1.53 | -1.93 | -1.92 |
+| | | ss_hot crossing | -2.48 | **-2.61** | | -2.43 | -2.44 |
+| buffer_gm (mS) | at least 13 | tt | 16.10 | 16.12 | 26.35 | 26.23 | 19.81 |
+| | | ss_cold | 15.73 | 15.86 | 25.83 | 25.73 | 19.47 |
+| | | ff_hot | 16.02 | 15.80 | 25.83 | 25.71 | 19.44 |
+| buffer_gm_gds | at least 10 | tt | 42.9 | 42.8 | 47.5 | 47.6 | 45.3 |
+| | | ss_cold | 50.0 | 49.8 | 55.4 | 55.4 | 52.7 |
+| | | ff_hot | 31.2 | 31.4 | 33.6 | 33.6 | 32.7 |
+| cg_lin (dB) | at least 0 | tt | 5.72 | 5.75 | 6.26 | 5.79 | 5.82 |
+| | | ss_cold | 6.89 | 6.78 | 7.44 | 6.89 | 6.93 |
+| | | ff_hot | 4.13 | 4.16 | 4.66 | 4.25 | 4.24 |
+| gain_step, cg_step (dB) | at least 4 (5 with margin) | tt | 6.04 | 6.04 | 6.07 | 6.06 | 6.05 |
+| | | ss_cold | 5.61 | 5.61 | 5.54 | 5.52 | 5.59 |
+| | | ff_hot | 5.73 | 5.73 | 5.81 | 5.80 | 5.75 |
+| model_agree (dB) | at most 1 | tt | 0.16 | 0.16 | 0.16 | 0.15 | 0.16 |
+| | | ss_cold | 0.32 | 0.32 | 0.32 | 0.32 | 0.32 |
+| | | ff_hot | 0.22 | 0.22 | 0.22 | 0.22 | 0.22 |
+| function, if_dominance_db (dB) | at least 10 | tt | 22.48 | 22.38 | 19.94 | 23.06 | 22.39 |
+| | | ss_cold | 26.21 | 26.03 | 23.58 | 27.01 | 26.20 |
+| | | ff_hot | 18.60 | 18.61 | 16.18 | 18.94 | 18.46 |
+| tank_gain_q_loaded | at most 3 | tt | 2.436 | 2.436 | 2.475 | 2.474 | 2.446 |
+| | | ss_cold | 2.974 | 2.973 | 3.021 | **3.018** | 2.986 |
+| | | ff_hot | 1.955 | 1.955 | 1.987 | 1.987 | 1.964 |
+| p1db_lin (dBm) | at least -15 | ss_cold | -2.815 | -3.132 | -2.771 | -2.764 | -2.962 |
+| pair_current (mA) | at least 0.2 | ss_cold | 0.612 | | | 0.609 | 0.571 |
+| power_lin (mW) | at most 12 | tt | 9.29 | 9.30 | 9.51 | 9.48 | 9.38 |
+| IF side of the linear-mode noise | | tt | 42% | 37% | 28% | 32% | 34% |
+
+The ss_hot crossing of the first column is the Run 3 figure of doc/crossings.md, whose buffer is the one at 2634ef4. ss_lowrc_hot reads the same as ss_hot for columns 1 and 2c within 0.06 dB. We kept 2c.
+
+### Attempt 1: quieter sinks
+
+- **Resistor sinks.** A res_high_po of w 5.73 and l 4.45 (about 325 ohm, 1.24 mA at the 0.40 V output at tt) in place of each sink, on 2634ef4 and not committed, gave buffer_gain of -3.16, -3.46 and -3.06 dB at tt, ss_cold and ff_hot, and buffer_gm of 13.48 mS at ss_cold. The resistor loads the output beside the board's 1 kohm, and its current follows the output DC. In a hand run the buffer drew 2.20 mA at ss_cold and 4.63 mA at ff_hot against 3.28 mA at tt. Not kept, and only buf_ac was run.
+- **Standard sinks in strong inversion with a reference of their own.** The diode of such a branch has to be fed from VDD, which takes a pfet mirror. The pfet_01v8 tables need VSG of 1.0 to 1.2 V at ss_cold for gm/ID 10 to 12, so at 1.08 V nothing is left for the NB-gated device under the pfet. A hand run with nfet_01v8 sinks of 100/1 at gm/ID 6 and a 150 uA branch showed it: at ss_cold that device sat at VDS 0.03 V, the branch carried 47 uA and each sink 0.32 mA. Not run on the benches.
+- **lvt sinks on NB (column 1).** An nfet_01v8_lvt of L 1 at the NB voltage (0.73 to 0.79 V over the corners) sits at gm/ID 6.2 to 6.9, and the tables give it 10.4 to 11.2 uA/um against 5.9 to 6.1 uA/um for the standard reference. That ratio moves by 7% over the three corners, so the sinks (120/1, nf 12) need no branch of their own. Their share of the IF side fell from 40% to 26% at tt. The cost is headroom, because at ss_cold VDSAT is 0.21 V against a VDS of 0.27 V. At the three corners every row held, cg_lin fell 0.11 dB at ss_cold and p1db 0.32 dB. At the ss_hot and ss_lowrc_hot crossings buffer_gain read -2.61 dB, because the lvt sinks carry 12% less than the standard ones there, so attempt 1 alone is not a design to keep.
+
+### Attempt 2: follower transconductance
+
+- **Wider followers, 2a.** At 240/0.25, nf 24 (gm/ID 15 at tt, 7.1 uA/um) and the same current, the linear-mode noise figure fell 0.4 to 0.7 dB below attempt 1 and the sources sat 70 mV higher, which gave the sinks their headroom back. The function figure fell 2.4 dB at every corner. The largest other tone at the load is the LO at 2.226 GHz, and at the LO the board load behind its bond wire is about 20 ohm and capacitive, so the follower's output resistance decides how much LO on the IF nodes reaches it. In a hand run the LO transfer from the IF nodes to the load rose from -6.7 to -3.4 dB, and the IF transfer from -2.07 to -1.59 dB. The wider input also took tank_gain_q_loaded at ss_cold to 3.02.
+- **Output resistors, 2b.** A res_high_po of w 23 and l 0.5 (about 25 ohm) between each follower and its output put the function figure back above its value before. Their own noise is about a sixth of the IF side at tt, so 2b kept about half of the noise figure gain of 2a. The loaded Q at ss_cold stayed at 3.02, which misses the row, so 2b is not kept.
+- **More current.** In hand runs on attempt 1, sinks of 150 and 180 um (0.3 and 0.6 mA more a side) lowered the buffer's noise at the IF nodes only from 2.38 to 2.35 and 2.33 nV/sqrt(Hz), and 180 um took buffer_gain at ss_cold to -2.52 dB, because the follower's VGS rises and its source falls toward the sinks. Not run on the benches.
+- **Kept, 2c.** Followers of 120/0.25, nf 12 (gm/ID 12 at tt) add about 26 fF to each IF node instead of about 100 fF, and with about 10 ohm in series (res_high_po w 60, l 0.5) the LO at the load stays where attempt 1 had it. The loaded Q at ss_cold rises from 2.974 to 2.986, the gain step at ss_cold moves by 0.02 dB, and buffer_gain at the ss_hot crossing is -2.44 dB. Against the design before the attempts, the linear-mode noise figure is 0.53, 0.43 and 0.69 dB lower, cg_lin rises up to 0.11 dB, the function figure falls at most 0.14 dB, p1db at ss_cold falls 0.15 dB and power_lin rises 0.09 mW. quad_tail at the three corners and noise_inj at tt were run on cc3094d (the circuit of 2b) and on b7c2f65, and every row held. noise_inj moved by at most 0.01 dB, and pair_current at ss_cold read 0.571 mA on b7c2f65 against 0.612 mA before.
+
+### Where it stands
+
+The stretch nf_ssb row (at most 18 dB, the worse of the two modes) is met at ss_cold (17.67 dB) and missed at tt (18.19 dB) and ff_hot (19.35 dB). The gain mode alone is within 18 dB at every corner. The switches now give 58% of the linear-mode output noise at tt and 52% at ff_hot. Within the IF side at tt the followers give 36%, the tank resistors 34%, the sinks 19% and the output resistors 6%. Any more follower width costs loaded Q at ss_cold (about 0.013 for each 40 um) and LO at the load, and the output resistors pay back only part of it in noise. Note that the model scales every IF-side source by the switching IF impedance over the one at rest (1.04 at tt on 2634ef4), which suits the tank resistors but not the buffer's own devices, so the buffer's share is read about 0.4 dB high.
