@@ -2,12 +2,26 @@
 .subckt okemix_buf ifp ifn outp outn nb vdd vss
 * FOLLOWERS
 * L 0.25 rather than 0.15 because at L 0.15 gm/gds falls to 8.5 at ff_hot (VDS 0.6).
-XMfp vdd ifp outp vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ gm/ID 9, ff_hot, L 0.25: 20.95 uA/um, gm/gds 34
-XMfn vdd ifn outn vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ gm/ID 9, ff_hot, L 0.25: 20.95 uA/um, gm/gds 34
+* The width is one and a half times the first cut's. The extra gm makes up for
+* the lvt sinks' low current at the ss_hot crossing. Width must not grow much
+* further, because each 40 um adds about 26 fF to the IF node and about 0.013 to
+* the loaded gain-mode Q at ss_cold, which has an aim of 3.
+XMfp vdd ifp sourcep vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.25 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ gm/ID 12, tt, L 0.25: 12.9 uA/um, gm/gds 45
+XMfn vdd ifn sourcen vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.25 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ gm/ID 12, tt, L 0.25: 12.9 uA/um, gm/gds 45
 
 * SINKS
-* 26 reference fingers sink about 1.24 mA at tt, and the load takes 0.4 mA more.
-* 22 fingers left the follower at 13.0 mS and -2.52 dB at ss, 1.08 V and 70 C.
-XMsp outp nb vss vss sky130_fd_pr__nfet_01v8 w=221 l=0.5 nf=26 ad=32.05 as=34.51 pd=228.5 ps=246.1 $ gm/ID 12, tt, L 0.5: 5.9 uA/um
-XMsn outn nb vss vss sky130_fd_pr__nfet_01v8 w=221 l=0.5 nf=26 ad=32.05 as=34.51 pd=228.5 ps=246.1 $ gm/ID 12, tt, L 0.5: 5.9 uA/um
+* The lvt device on NB sits at gm/ID 6.6, in strong inversion, so its channel
+* noise is about half that of a standard sink at gm/ID 12 for the same current.
+* Its current is within 5% of the standard sinks' at the three corners, and 12%
+* low at the ss_hot crossing.
+XMsp sourcep nb vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ gm/ID 6.6 at VGS 0.76, tt, L 1: 10.7 uA/um
+XMsn sourcen nb vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ gm/ID 6.6 at VGS 0.76, tt, L 1: 10.7 uA/um
+
+* OUTPUT RESISTORS
+* At the LO the board load behind its bond wire is about 20 ohm and capacitive,
+* so the follower's output resistance sets how much of the LO on the IF nodes
+* reaches the load. These resistors put it back near the first cut's. Their own
+* noise grows with the value, so a larger one buys LO rejection with noise figure.
+XRop sourcep outp vss sky130_fd_pr__res_high_po w=60 l=0.5 $ about 10 ohm
+XRon sourcen outn vss sky130_fd_pr__res_high_po w=60 l=0.5 $ about 10 ohm
 .ends okemix_buf
