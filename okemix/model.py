@@ -403,9 +403,22 @@ def grouped(elements):
 RF_SIDE = ("xdut.xquad.", "xdut.xtnet.", "xboard.xrf.", "xdut.xbias.", "xdut.rw_t", "rda", "rdb")
 
 
+# The buffer's own devices and the load drive the output from the followers'
+# sources, so their noise at the load does not follow the IF node's impedance.
+OUTPUT_SIDE = ("xdut.xbuf.", "xboard.xload.")
+
+
 def if_side(noise):
-    return sum(value for name, value in noise.items()
-               if not any(part in name for part in RF_SIDE))
+    """IF-side noise at the load, split into (at the IF nodes, at the output)."""
+    nodes = output = 0.0
+    for name, value in noise.items():
+        if any(part in name for part in RF_SIDE):
+            continue
+        if any(part in name for part in OUTPUT_SIDE):
+            output += value
+        else:
+            nodes += value
+    return nodes, output
 
 
 # RUNS
@@ -663,9 +676,10 @@ def noise_budget(bands, conversion, density, if_node_mode, if_rest):
     switching = np.mean([switch_noise(conversion["conductance"], cycle_density, bands[band]["y_net"])
                          for band in ("rf", "image")])
     budget["switches"] = switching * transfer ** 2
-    if_noise, z_rest = if_rest
-    # the IF-side sources see the switching quad's IF impedance, not the one at rest
-    budget["if_side"] = if_noise * (if_node_mode["z_switching"] / z_rest) ** 2
+    (at_nodes, at_output), z_rest = if_rest
+    # S = S_nodes (Z_switching / Z_rest)^2 + S_output: the sources at the IF nodes
+    # see the switching quad's IF impedance, not the one at rest
+    budget["if_side"] = at_nodes * (if_node_mode["z_switching"] / z_rest) ** 2 + at_output
     return budget
 
 

@@ -197,7 +197,18 @@ def test_element_noise_sums_squares_without_parts(cases):
     values = model.read_noise(cases / "model_noise.txt")
     noise = model.element_noise(values)
     assert set(noise) == {"onoise_r.xdut.xtank.x1", "onoise.m.xdut.xquad.x0.msky130_fd_pr__nfet_01v8"}
-    assert model.if_side(noise) == pytest.approx(9e-18)
+    nodes, output = model.if_side(noise)
+    assert nodes == pytest.approx(9e-18)
+    assert output == 0
+
+
+def test_buffer_and_load_noise_is_kept_apart_from_the_if_nodes():
+    noise = {"onoise_r.xdut.xtank.x14.x0.rbody": 2e-18, "onoise_r.xboard.xif.rifp": 1e-18,
+             "onoise.m.xdut.xbuf.xmsp.msky130_fd_pr__nfet_01v8_lvt": 4e-18,
+             "onoise_r.xboard.xload.rlp": 5e-19, "onoise.m.xdut.xquad.x0.msky130_fd_pr__nfet_01v8": 7e-18}
+    nodes, output = model.if_side(noise)
+    assert nodes == pytest.approx(3e-18)
+    assert output == pytest.approx(4.5e-18)
 
 
 # BLOCK DATA

@@ -33,7 +33,7 @@ The switches are taken at each LO phase. A switch's channel noise i flows from i
 
     (i_p - i_n) = s i + u^T (Y_net + G)^-1 e_node i
 
-where Y_net is the network's 2 by 2 admittance without the pairs, G holds each node's switch conductance at that phase, u = (-(g_A1 - g_A2), g_B1 - g_B2) steers the node voltages to the IF as the pairs do, and s is +1 for a switch on IFP. The density is averaged over the cycle and taken white over the bands the LO folds in, with Y_net at fRF and at the image averaged. The IF-side sources come from the mixer at rest in each mode, scaled to the IF node's impedance with the quad switching.
+where Y_net is the network's 2 by 2 admittance without the pairs, G holds each node's switch conductance at that phase, u = (-(g_A1 - g_A2), g_B1 - g_B2) steers the node voltages to the IF as the pairs do, and s is +1 for a switch on IFP. The density is averaged over the cycle and taken white over the bands the LO folds in, with Y_net at fRF and at the image averaged. The IF-side sources come from the mixer at rest in each mode. Those at the IF nodes (the tank, the IF coils and pads) are scaled to the IF node's impedance with the quad switching. The buffer's own devices and the load drive the output from the followers' sources, so their noise at the load is taken as it is at rest.
 
 ## Results
 
