@@ -770,7 +770,8 @@ def document(run, limits, sheet):
         "## Noise",
         "The noise figure is an SSB estimate from .noise and AC runs of the blocks, through the model at each "
         "corner (model bench). Every RF-side source reaches the IF through both pairs, as the signal does, and "
-        "the IF side is taken at rest and scaled to the IF node with the quad switching. The shares of the "
+        "the IF side is taken at rest, its sources at the IF nodes scaled to the IF node's impedance with the quad "
+        "switching. The shares of the "
         f"output noise at the load at tt and 2.6 GHz (model bench, {name}):",
         table(["Source", "Linear mode (%)", "Gain mode (%)"], sheet["budget"], [":--", "--:", "--:"]),
         "## Figure of merit",

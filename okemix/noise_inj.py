@@ -11,6 +11,7 @@ over the source's, which is what the noise figure rests on. Design review R17.
 import argparse
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from okemix import model
@@ -34,23 +35,32 @@ def main(argv=None):
     try:
         workdir, header, netlist, frf = command_environment()
         runs = model.Runs(Path.cwd(), workdir, header, netlist)
-        lo, _, _, conversion, bands, weight = model.input_side(runs, frf)
+
+        # The four injection runs need nothing from the model, so they run beside
+        # its block runs, to keep the bench well inside its time-out in CI.
+        cases = {(path, band): {"finj": f"{frequency:.6e}", **currents}
+                 for band, frequency in (("rf", frf), ("image", frf - 2 * model.FIF))
+                 for path, currents in (("tail", {"iinj": "100u", "isrc": "0"}),
+                                        ("source", {"iinj": "0", "isrc": "100u"}))}
+        with ThreadPoolExecutor(max_workers=len(cases)) as pool:
+            futures = {case: pool.submit(runs.deck, "noise_inj", params, f"_{case[0]}_{case[1]}")
+                       for case, params in cases.items()}
+            lo, _, _, conversion, bands, weight = model.input_side(runs, frf)
+            folders = {case: future.result()[0] for case, future in futures.items()}
         predicted = model.tail_transfers(lo, conversion, bands, weight)
         predicted.update(model.source_transfers(lo, conversion, bands, weight))
+
         figures = {}
         measured = {}
-        for band, frequency in (("rf", frf), ("image", frf - 2 * model.FIF)):
-            for path, currents in (("tail", {"iinj": "100u", "isrc": "0"}),
-                                   ("source", {"iinj": "0", "isrc": "100u"})):
-                folder, _ = runs.deck("noise_inj", {"finj": f"{frequency:.6e}", **currents},
-                                      tag=f"_{path}_{band}")
-                data = read_wrdata(folder / "noise_inj.txt", ["time", "v(outp)", "v(outn)"])
-                for mode, value in transistor_transfers(data).items():
-                    key = f"{path}_{band}_{mode}"
-                    measured[key] = value
-                    figures[f"inj_{key}_transistor_ohm"] = value
-                    figures[f"inj_{key}_model_ohm"] = predicted[f"{key}_ohm"]
-                    figures[f"inj_{key}_err_db"] = abs(20 * math.log10(predicted[f"{key}_ohm"] / value))
+        for (path, band), folder in folders.items():
+            data = read_wrdata(folder / "noise_inj.txt", ["time", "v(outp)", "v(outn)"])
+            for mode, value in transistor_transfers(data).items():
+                key = f"{path}_{band}_{mode}"
+                measured[key] = value
+                figures[f"inj_{key}_transistor_ohm"] = value
+                figures[f"inj_{key}_model_ohm"] = predicted[f"{key}_ohm"]
+                figures[f"inj_{key}_err_db"] = abs(20 * math.log10(predicted[f"{key}_ohm"] / value))
+
         # the tail's transfer over the source's, model against transistors
         for band in ("rf", "image"):
             for mode in model.MODES:

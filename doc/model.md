@@ -37,23 +37,28 @@ where Y_net is the network's 2 by 2 admittance without the pairs, G holds each n
 
 ## Results
 
-From the model bench in the `.ci/run` of commit b161a38 on a clean clone (four cells extracted, buffer schematic), whose figures are the same as those of the `signoff sim` runs made while the model was built. The whole-mixer gain is conv's cg_lin_db at 2.6 GHz.
+From the model bench in the `.ci/run` of commit ed4bdda on a clean clone (four cells extracted, buffer schematic). The whole-mixer gains are conv's cg_lin_db and cg_gain_db at 2.6 GHz, as the model bench runs conv.
 
 | Figure | tt | ss_cold | ff_hot |
 |:--|--:|--:|--:|
-| Model linear-mode gain (dB) | 5.89 | 7.74 | 3.58 |
-| Transistors (dB) | 5.69 | 7.36 | 3.77 |
-| Gain error, model_agree at most 1 (dB) | 0.19 | 0.38 | 0.19 |
-| eta | 0.684 | 0.680 | 0.685 |
-| Conversion transconductance, equations (mS) | 24.9 | 25.9 | 22.6 |
-| The same from the replica quads (mS) | 24.8 | 25.3 | 23.4 |
-| IF node a side with the quad switching (ohm) | 109 | 131 | 91 |
-| Pair input conductance, switching replica (mS) | 21.1 | 20.8 | 20.9 |
-| The LO-cycle mean of g1 + g2 from the DC curves (mS) | 21.7 | 22.1 | 20.2 |
-| IIP3 at -20 dBm a tone (dBm) | 7.32 | 7.76 | 7.06 |
-| SSB noise figure estimate (dB) | 18.3 | 17.9 | 19.5 |
+| Model linear-mode gain (dB) | 5.97 | 7.25 | 4.02 |
+| Transistors (dB) | 5.82 | 6.93 | 4.24 |
+| Gain error, model_agree at most 1 (dB) | 0.16 | 0.32 | 0.22 |
+| Model gain-mode gain (dB) | 12.16 | 12.93 | 9.90 |
+| Transistors (dB) | 11.87 | 12.52 | 9.99 |
+| Gain-mode error, model_agree_gain at most 1 (dB) | 0.29 | 0.41 | 0.09 |
+| eta | 0.687 | 0.682 | 0.687 |
+| Conversion transconductance, equations (mS) | 25.0 | 25.9 | 22.6 |
+| The same from the replica quads (mS) | 24.9 | 25.3 | 23.4 |
+| IF node a side with the quad switching, linear mode (ohm) | 104 | 119 | 89 |
+| Pair input conductance, switching replica (mS) | 21.1 | 20.8 | 20.8 |
+| IIP3 at -20 dBm a tone (dBm) | 7.58 | 7.78 | 7.47 |
+| SSB noise figure estimate, linear mode (dB) | 18.11 | 17.62 | 19.25 |
+| SSB noise figure estimate, gain mode (dB) | 17.00 | 16.73 | 17.82 |
+| Switches' share of the linear-mode output noise | 59% | 62% | 53% |
+| IF side's share of the linear-mode output noise | 33% | 29% | 41% |
 
-The stretch IIP3 of at least -3 dBm is met at every corner. The stretch noise figure of at most 18 dB is missed at tt and ff_hot, where the switches give 58% and 48% of the output noise and the IF side 40% and 50%. It stays in signoff/pending. No change to the circuit was tried for it.
+The stretch IIP3 of at least -3 dBm is met at every corner. The stretch noise figure of at most 18 dB (nf_ssb_db, the worse mode) is met at ss_cold and missed at tt and ff_hot in the linear mode, and the gain mode is within it at every corner. The row stays in signoff/pending after the three attempts below.
 
 ### Noise paths against the transistors
 
@@ -238,4 +243,6 @@ Not run on any trial: the band edges, the input loop and coil rows, the mismatch
 
 ### Where it stands
 
-The stretch nf_ssb row (at most 18 dB, the worse of the two modes) is met at ss_cold (17.67 dB) and missed at tt (18.19 dB) and ff_hot (19.35 dB). The gain mode alone is within 18 dB at every corner. The switches now give 58% of the linear-mode output noise at tt and 52% at ff_hot. Within the IF side at tt the followers give 36%, the tank resistors 34%, the sinks 19% and the output resistors 6%. Any more follower width costs loaded Q at ss_cold (about 0.013 for each 40 um) and LO at the load, and the output resistors pay back only part of it in noise. Note that the model scales every IF-side source by the switching IF impedance over the one at rest (1.04 at tt on 2634ef4), which suits the tank resistors but not the buffer's own devices, so the buffer's share is read about 0.4 dB high.
+On ed4bdda, with the model taking the buffer's and the load's noise at the output (unscaled by the IF impedance), the clean-clone CI reads nf_ssb_lin_db 18.11, 17.62 and 19.25 dB at tt, ss_cold and ff_hot, and nf_ssb_gain_db 17.00, 16.73 and 17.82 dB. The row is met at ss_cold and missed at tt and ff_hot, so it stays in signoff/pending with 19.25 dB as its best figure. The gain mode alone is within 18 dB at every corner.
+
+The switches set the floor. At ff_hot their noise alone against the source's signal-band noise is about 45 times, 16.5 dB, in both modes, because the pairs are both the input termination and the commutating switches, and a pair's channel noise reaches the IF for most of the cycle against the low impedance the match presents. 18 dB allows 63 such units in all, so at ff_hot in the linear mode everything beside the switches would have to fit in about 18, where the IF side alone gives 34.5 and the tails, coils, match and image about 4 more. The IF gain cannot grow, because the loaded-Q row at ss_cold holds the gain mode and the gain step then holds the linear mode (attempt 3), and more follower width costs that same Q (attempt 2). What is left are the switches themselves (a larger LO swing at the gates, which the LO leakage rows resist, or more tail current with a rescaled T-network and match), which is a redesign of the input and not a step within this issue.

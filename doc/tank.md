@@ -19,12 +19,15 @@ The on resistances come from a DC hand run of the linear switch and of the first
 
 ## Buffer
 
-Each IF node drives an nfet_01v8_lvt source follower (80/0.25, nf 8) with its body at VSS. At L 0.15 the gm/ID table gives a gm/gds of only 8.5 at ff_hot (VDS 0.6 V, gm/ID 9), so L is 0.25, where the same table point gives 34 at 20.95 uA/um. Each sink is 22 fingers of the bias cell's 8.5/0.5 reference (5.9 uA/um at tt), and sinks about 1.05 mA at tt. The load takes 0.4 mA more, for about 1.5 mA a side.
+Each IF node drives an nfet_01v8_lvt source follower with its body at VSS, and each follower's source goes to its output pin through about 10 ohm of res_high_po. At L 0.15 the gm/ID table gives a gm/gds of only 8.5 at ff_hot (VDS 0.6 V, gm/ID 9), so L is 0.25. The sinks are nfet_01v8_lvt of L 1 with their gates on NB, the tails' gate net. At the NB voltage they sit at gm/ID 6.2 to 6.9, in strong inversion, against 12 for a standard device, so they carry the same current with about half the channel noise. The load takes 0.4 mA more than the sink, for about 1.6 mA a side at tt.
 
 | Device | Size | Reason |
 |:--|:--|:--|
-| XMfp, XMfn | nfet_01v8_lvt 80/0.25, nf 8 | gm/ID 9, ff_hot, L 0.25: 20.95 uA/um, gm/gds 34 |
-| XMsp, XMsn | nfet_01v8 187/0.5, nf 22 | gm/ID 12, tt, L 0.5: 5.9 uA/um, 22 reference fingers |
+| XMfp, XMfn | nfet_01v8_lvt 120/0.25, nf 12 | gm/ID 12, tt, L 0.25: 12.9 uA/um, gm/gds 45. Wider adds IF node capacitance (about 26 fF and 0.013 of loaded gain-mode Q at ss_cold for each 40 um) |
+| XMsp, XMsn | nfet_01v8_lvt 120/1, nf 12 | gm/ID 6.6 at VGS 0.76 V, tt, L 1: 10.7 uA/um, within 5% of the standard sinks' current at the three corners and 12% low at the ss_hot crossing |
+| XRop, XRon | res_high_po 60/0.5 | about 10 ohm, which keeps the LO at the load where it was with the first cut's narrower followers |
+
+The noise-figure attempts that led to these sizes are in doc/model.md, section Noise figure attempts.
 
 ## Benches
 
