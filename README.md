@@ -123,7 +123,7 @@ Every command makes the Python virtual environment (.venv, from requirements.txt
 | conv | whole mixer, -30 dBm, linear then gain mode, 190 ns, post script okemix/conv.py | cg_lin_db, cg_gain_db, cg_step_db, s11_db, if_dominance_db, balun errors, p_lin_mw, if_offset_lin_mv | 769 s for 15 runs (3 frequencies, each with the nominal loop and coils, 2 loop and 2 coil settings) |
 | p1db | command bench okemix/p1db.py, one 94 ns transient a level, 7 levels for a smooth curve, linear mode | p1db_dbm | 249 s (01daa15) |
 | model | command bench okemix/model.py: block runs (LO run with replica quads and MODE raised at 84 ns, switch curves and noise, input network with its .noise at fRF and the image, IF node and noise in each mode), then conv | cg_model_db, cg_transistor_db, cg_err_db, cg_err_gain_db, iip3_dbm, p1db_model_dbm, nf_ssb_db, nf_ssb_lin_db, nf_ssb_gain_db, each noise group's share and the model's own parts | 204 s at tt (0a075b9) |
-| noise_inj | command bench okemix/noise_inj.py: the model's block runs, and four 190 ns transients, run beside the block runs, with a current at tail A's drain or the RF port at fRF or the image, at tt only | transfers of model and transistors, their errors and the tail-over-source ratio errors | 413 s at tt, 140 s of wall with the four transients side by side (this commit's parent tree) |
+| noise_inj | command bench okemix/noise_inj.py: the model's block runs, and four 190 ns transients, run beside the block runs, with a current at tail A's drain or the RF port at fRF or the image, at tt only | transfers of model and transistors, their errors and the tail-over-source ratio errors | 413 s at tt, 140 s of wall with the four transients side by side (c6db764) |
 | leak | LO only, RF source at rest, 74 ns, post script okemix/leak.py | lo_leak_dbm (fLO bin), lo2_leak_dbm (2fLO, information) | 376 s for 16 mismatch samples |
 | quad_tail | whole mixer at -15 dBm with ammeters at the quad source pins, and a second bias cell swept for the sink knee | pair_min_ma, tail currents, sink headroom over the knee | 70 s |
 | tank_ac | okemix_tank with its IF pads and coils, AC in each mode | per-side impedance, resonance, Q, step | 3.6 s |
