@@ -133,7 +133,7 @@ Every command makes the Python virtual environment (.venv, from requirements.txt
 | bias_dc | okemix_bias alone, tail drains at 0.3 V (signoff/okemix_bias.toml) | tail_a_ma, tail_b_ma, tail_mismatch_pct | 3.4 s |
 | quad_dc | okemix_quad alone, 2.2 mA a pair, gates at VDD (signoff/okemix_quad.toml) | sa_v, sb_v, quad_split_pct | 2.6 s |
 
-CPU times are user plus system time of `signoff sim signoff/okemix.toml BENCH --corner ss_cold --samples 0` with the four cells extracted, one ngspice thread a run (leak with its 16 samples). conv, p1db, leak and quad_tail were measured on commit bbb9542 on the foundry-true view, with the RF pad's ESD diode models, conv at reltol 1e-3 and the other three at 1e-4, three runs at a time on a shared machine, where leak at ss_cold with the same deck read 443 s in an earlier run. The others were measured before the tank capacitors went from 46.5 to 45.5 um, except the model's, which was measured on the model's commit (40c8ca5). The extracted cells hold every finger as a device, so a conv transient takes about ten times its schematic time. The whole of CI (`.ci/run` on a clean clone with an empty HOME: `make mixer`, then pytest and `signoff run` on the six configurations) took 19 min 25 s of wall time and 128 min of CPU on 8 cores on commit 2243f32, and 40 min 1 s and 233 min of CPU on ed4bdda, past its 20 minutes. The noise work added the noise_inj bench, its planted fault (which runs the bench again), the model's gain-mode window and second IF run, and about 15% on every whole-mixer transient with the new buffer (a conv run at tt took 79.7 s against 69.4 s on the buffer before it, side by side). Most of the rest is the host: the benches that did not change ran about 1.7 to 1.9 times slower a run than on 2243f32 (leak 48 s a sample against 28 s, conv 106 s against 56 s). doc/failures.md keeps the note.
+CPU times are user plus system time of `signoff sim signoff/okemix.toml BENCH --corner ss_cold --samples 0` with the four cells extracted, one ngspice thread a run (leak with its 16 samples). conv, p1db, leak and quad_tail were measured on commit bbb9542 on the foundry-true view, with the RF pad's ESD diode models, conv at reltol 1e-3 and the other three at 1e-4, three runs at a time on a shared machine, where leak at ss_cold with the same deck read 443 s in an earlier run. The others were measured before the tank capacitors went from 46.5 to 45.5 um, except the model's, which was measured on the model's commit (40c8ca5). The extracted cells hold every finger as a device, so a conv transient takes about ten times its schematic time. The whole of CI (`.ci/run` on a clean clone with an empty HOME: `make mixer`, then pytest and `signoff run` on the six configurations) took 19 min 25 s of wall time and 128 min of CPU on 8 cores on commit 2243f32, and 40 min 1 s and 233 min of CPU on ed4bdda, past its 20 minutes. On 6ec16ad, with noise_inj's injection runs side by side (147 s for the bench) and the same circuit, it took 29 min 27 s of wall, read from the start of the run and the last write of its log, and passed again with the same figures. The noise work added the noise_inj bench, its planted fault (which runs the bench again), the model's gain-mode window and second IF run, and about 15% on every whole-mixer transient with the new buffer (a conv run at tt took 79.7 s against 69.4 s on the buffer before it, side by side). Most of the rest is the host: the benches that did not change ran about 1.7 to 1.9 times slower a run than on 2243f32 (leak 48 s a sample against 28 s, conv 106 s against 56 s). doc/failures.md keeps the note.
 
 ## Layout of the repository
 
