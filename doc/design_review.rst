@@ -284,7 +284,10 @@ MIM (doc/layout.md). A finding whose test belongs to a later part says so.
        the foundry-true view. The mixer's configuration now runs beside the
        drawn cells' and the crossing's (`make signoff`). The leak rows at
        ss_cold and ff_hot are in the README's CPU table. Turn-on and MODE
-       settling are the power-down part's.
+       settling are the power-down part's. The noise part put p1db at 7
+       levels instead of 12 and runs noise_inj's four transients side by
+       side, but its bench, fault and longer model runs leave CI at
+       29 min 27 s on 6ec16ad, past the 20 minutes (doc/failures.md).
      - The README's CPU table and the timed clean-clone `.ci/run`.
    * - R24
      - Centring between Magic's view and foundry values leaves silicon at

@@ -81,3 +81,4 @@ p1db no longer slows down at 1e-4, so it is back at 1e-4. leak is back at 1e-4 t
 - **CI past 20 minutes again with the coil rows.** balun_phase_coil adds 18 conv runs (three band points, two coil settings, three corners), and the clean-clone `.ci/run` of 2243f32 took 19 min 25 s, that of aeb0792 24 min 31 s with every step about 30% slower on the shared machine. No trim is made yet. The nearest is to hold balun_phase_coil at the band edges alone, where the phase error peaks (2.69 GHz at ss_cold, 2.5 GHz at ff_hot), which saves six conv runs.
 - **p1db past its 10 minutes in CI.** The clean-clone CI of 0c7ccf8 on the landing machine ran p1db past its 10-minute time-out at all three corners, so the spec check failed with no value (1533 s for the whole CI). The search took 12 levels at tt (the reference, 3 dB steps from -18 dBm, then four bisections to 0.2 dB), 410 s on the 2243f32 clone and 572 s on the slower aeb0792 clone. It now steps 6 dB and closes the bracket with two probes 0.2 dB apart around the level where ln(drop) reaches ln(1 dB), so a smooth curve costs 7 levels. On 01daa15 it read -2.281 dBm at tt and -2.815 dBm at ss_cold (`signoff sim signoff/okemix.toml p1db --corner tt` and `--corner ss_cold --samples 0`), as the 12-level search did, in 249 s of CPU at ss_cold against 336 s. The first cut looped for ever when the two probes landed 0.2 dB apart plus one rounding error, and a pytest case on the gains of the 2243f32 run now holds that.
 - **CI at 40 minutes after the noise work.** The clean-clone `.ci/run` of ed4bdda passed (SIGNOFF PASS on every configuration) in 40 min 1 s of wall and 233 min of CPU, against 19 min 25 s and 128 min on 2243f32. Per run, the benches that did not change took 1.7 to 1.9 times as long as on 2243f32 (leak 48 s a sample against 28 s, conv 106 s against 56 s, summed over the run folders), so most of the rise is the host. A conv run alone at tt took 79.7 s with the new buffer and 69.4 s with the buffer before it, side by side on a quiet machine, so the buffer adds about 15% a transient. The noise_inj bench took 554 s at tt, its fault 565 s in the faults check, and p1db up to 449 s a corner, so the command benches now run with a 20-minute time-out instead of 10, and noise_inj runs its four injection transients beside the model's block runs. The clean-clone CI of 6ec16ad, with those two changes, passed in 29 min 27 s of wall (noise_inj 147 s, p1db at most 373 s a corner, model at most 355 s), still past the 20-minute bar, and no row or coverage was cut for it.
+- **Buffer noise attempts that missed rows.** lvt sinks on NB alone carried 12% less than the standard sinks at the ss_hot crossing, where buffer_gain read -2.61 dB against -2.5, and followers three times wider loaded the IF nodes so that the gain-mode loaded Q at ss_cold read 3.02 against 3, and let 2.4 dB more LO reach the load. The kept buffer has followers 1.5 times wider with about 10 ohm in series at each output (doc/model.md, Noise figure attempts, runs on b7c2f65).

@@ -62,7 +62,7 @@ The stretch IIP3 of at least -3 dBm is met at every corner. The stretch noise fi
 
 ### Noise paths against the transistors
 
-bench/noise_inj.spice drives 100 uA at fRF, then at the image, into tail A's drain, and then into the RF port, where beside the source's 50 ohm it stands for an EMF of 5 mV. Each run reads the IF line at the load in both modes over the conv bench's windows. The model gives the same transfers from its input network and conversion coefficients (tail_transfers and source_transfers). The tail's transfer over the source's is what the noise figure rests on, so it is held too. The own rows ask for 1 dB at tt. From `signoff sim signoff/okemix.toml noise_inj --corner tt` on 1cf1269:
+bench/noise_inj.spice drives 100 uA at fRF, then at the image, into tail A's drain, and then into the RF port, where beside the source's 50 ohm it stands for an EMF of 5 mV. Each run reads the IF line at the load in both modes over the conv bench's windows. The model gives the same transfers from its input network and conversion coefficients (tail_transfers and source_transfers). The tail's transfer over the source's is what the noise figure rests on, so it is held too. The own rows ask for 1 dB at tt. From `signoff sim signoff/okemix.toml noise_inj --corner tt` on 1cf1269 (four cells extracted on the foundry-true view, the buffer of that commit from its schematic). The clean-clone CI of 6ec16ad, on the new buffer, met all twelve rows again.
 
 | Transfer to the IF line (ohm) | Model | Transistors | Error (dB) |
 |:--|--:|--:|--:|
