@@ -50,18 +50,31 @@ def window_samples(time, value, start, stop, points=POINTS):
     return grid, np.interp(grid, time, value)
 
 
-def tone(time, value, freq, start, stop):
-    """Complex amplitude (peak) of one tone over a flat-top window."""
+def windowed(time, value, start, stop):
+    """Uniform samples of one window less their flat-top mean, and the window.
+
+    A node's DC is often a hundred times its RF tone (0.4 V under 5 mV at the
+    source nodes). The flat-top's far sidelobes, about 90 dB down, let that
+    DC into a tone 69 bins away (2.6 GHz over 10 IF cycles): the balun phase
+    at tt swung by 0.15 degree as the window's start moved by a third of a
+    nanosecond. Taking the weighted mean out first removes it, and moves no
+    tone away from DC.
+    """
     grid, samples = window_samples(time, value, start, stop)
     weights = flattop(len(grid), sym=False)
+    return grid, samples - np.sum(weights * samples) / np.sum(weights), weights
+
+
+def tone(time, value, freq, start, stop):
+    """Complex amplitude (peak) of one tone over a flat-top window."""
+    grid, samples, weights = windowed(time, value, start, stop)
     phasor = np.exp(-2j * np.pi * freq * (grid - start))
     return 2 * np.sum(weights * samples * phasor) / np.sum(weights)
 
 
 def spectrum(time, value, start, stop):
-    """Peak amplitude spectrum over a flat-top window: (frequencies, amplitudes)."""
-    grid, samples = window_samples(time, value, start, stop)
-    weights = flattop(len(grid), sym=False)
+    """Peak amplitude spectrum over a flat-top window, DC left out: (frequencies, amplitudes)."""
+    grid, samples, weights = windowed(time, value, start, stop)
     amps = 2 * np.abs(np.fft.rfft(weights * samples)) / np.sum(weights)
     freqs = np.fft.rfftfreq(len(grid), (stop - start) / len(grid))
     return freqs, amps

@@ -67,3 +67,17 @@ def test_window_outside_the_run_fails():
 def test_read_wrdata_refuses_bad_input(cases, name, message):
     with pytest.raises(MeasureError, match=message):
         read_wrdata(cases / name, ["time", "v(port)", "v(xboard.xrf.emf)"])
+
+
+def test_tone_phase_does_not_follow_the_window_start_under_a_large_dc():
+    # 5 mV at 2.6 GHz on 0.4 V, as at the source nodes, over 10 IF cycles:
+    # the DC is 69.5 bins away and must not reach the tone through the sidelobes
+    time = grid()
+    frf = 2.6e9
+    wave = 0.4 + 0.005 * np.cos(2 * np.pi * frf * time + 0.7)
+    phases = []
+    for start in np.arange(30e-9, 31e-9, 0.125e-9):
+        value = tone(time, wave, frf, start, start + 10 / 374e6)
+        phases.append(np.degrees(np.angle(value)) - np.degrees(2 * np.pi * frf * start % (2 * np.pi)))
+    spread = np.ptp(np.unwrap(np.radians(phases)))
+    assert np.degrees(spread) < 0.01
