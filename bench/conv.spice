@@ -7,15 +7,18 @@ OKEMIX conversion, linear then gain mode
 .param lo_amp = 0.2
 .param mode0 = 0
 .param mode1 = 1
-.param tmode = 96n
+.param tmode = 57n
 .param lt_scale = 1
 
 Vdd vdd 0 {vdd}
 Xboard vdd vdd_die vss_die rfa lop lon ib mode ifp ifn outp_die outn_die port outp outn okemix_board
 Xdut vdd_die vss_die ib mode lop lon rfa ifp ifn outp_die outn_die okemix lt_scale={lt_scale}
 
-* Windows of 20 IF cycles (53.5 ns): linear 40 to 93.5 ns, gain 135 to 188.5 ns.
-.tran 10p 190n 0 10p
+* Windows of 10 IF cycles (26.7 ns): linear 30 to 56.7 ns, gain 77 to 103.7 ns.
+* The bias settles with about 30 ns (the tails' gates behind the NB filter), so
+* the linear window starts 30 ns in; the gain mode dips for 15 to 20 ns after the
+* MODE edge at ss_cold, so its window starts 20 ns after it.
+.tran 10p 104n 0 10p
 .save v(port) v(xboard.xrf.emf) v(rfa) v(xdut.rfb) v(vss_die) v(outp) v(outn) v(vdd) i(vdd)
 * RF bond wire current for the pad impedance, named as ngspice flattens it
 .save i(l.xboard.xrf.lrf)

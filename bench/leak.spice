@@ -14,8 +14,8 @@ Vdd vdd 0 {vdd}
 Xboard vdd vdd_die vss_die rfa lop lon ib mode ifp ifn outp_die outn_die port outp outn okemix_board
 Xdut vdd_die vss_die ib mode lop lon rfa ifp ifn outp_die outn_die okemix
 
-* One window of 20 IF cycles (53.5 ns) from 20 ns.
-.tran 10p 74n 0 10p
+* One window of 10 IF cycles (26.7 ns) from 20 ns.
+.tran 10p 47n 0 10p
 .save v(port) v(xboard.xrf.emf)
 .options reltol=1e-4
 

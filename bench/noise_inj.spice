@@ -7,7 +7,7 @@ OKEMIX injection: a small current at tail A's drain or at the RF port, linear th
 .param lo_amp = 0.2
 .param mode0 = 0
 .param mode1 = 1
-.param tmode = 96n
+.param tmode = 57n
 
 * INJECTION
 * iinj into the drain of tail A (xdut.sa_t, 0.2 ohm from RFA) at finj: fRF or
@@ -26,9 +26,9 @@ Vdd vdd 0 {vdd}
 Xboard vdd vdd_die vss_die rfa lop lon ib mode ifp ifn outp_die outn_die port outp outn okemix_board
 Xdut vdd_die vss_die ib mode lop lon rfa ifp ifn outp_die outn_die okemix
 
-* Windows of 20 IF cycles (53.5 ns), as the conv bench: linear 40 to 93.5 ns,
-* gain 135 to 188.5 ns.
-.tran 10p 190n 0 10p
+* Windows of 10 IF cycles (26.7 ns), as the conv bench: linear 30 to 56.7 ns,
+* gain 77 to 103.7 ns.
+.tran 10p 104n 0 10p
 .save v(outp) v(outn)
 * as the conv bench (doc/failures.md)
 .options reltol=1e-3

@@ -13,8 +13,8 @@ Vdd vdd 0 {vdd}
 Xboard vdd vdd_die vss_die rfa lop lon ib mode ifp ifn outp_die outn_die port outp outn okemix_board
 Xdut vdd_die vss_die ib mode lop lon rfa ifp ifn outp_die outn_die okemix
 
-* One window of 20 IF cycles (53.5 ns) from 40 ns, as in conv.
-.tran 10p 94n 0 10p
+* One window of 10 IF cycles (26.7 ns) from 30 ns, as in conv.
+.tran 10p 57n 0 10p
 .save v(xboard.xrf.emf) v(outp) v(outn)
 .options reltol=1e-4
 

@@ -51,9 +51,10 @@ Vknee_a knee knee_a 0
 Vknee_b knee knee_b 0
 
 * RUN
-* Only 60 to 120 ns is kept (about 130 LO cycles). The pair minimum is steady
-* to within 2% from 20 ns on.
-.tran 10p 120n 60n 10p
+* Only 40 to 67 ns is kept, 10 IF cycles (about 60 LO cycles). The bias settles
+* with about 30 ns (the tails' gates behind the NB filter); against 60 to 120 ns
+* the headroom moves by 0.3 mV at most and the pair minimum by 1.7% (doc/failures.md).
+.tran 10p 67n 40n 10p
 .save i(vpair_a) i(vpair_b) i(vtail_a) i(vtail_b) v(tail_a) v(tail_b) v(vss_die)
 + v(knee) i(vknee_a) i(vknee_b)
 .options reltol=1e-4

@@ -37,8 +37,8 @@ MIM (doc/layout.md). A finding whose test belongs to a later part says so.
      - A stepped p1db transient of 1 dB steps and 40 IF cycles a level runs past
        the 30 minute limit of one sign-off run.
      - blocks p1db_lin, wastes CI
-     - One short transient a level (94 ns), run by the p1db command bench, and
-       windows of 20 IF cycles with a flat-top window in every bench. Each bench
+     - One short transient a level (57 ns), run by the p1db command bench, and
+       windows of 10 IF cycles with a flat-top window in every CI bench. Each bench
        sets its minutes. The planted fault aims at a row that runs at tt only.
      - CPU time of each bench in the README. Whole CI timed on a clean clone.
    * - R3

@@ -9,8 +9,8 @@ from okemix.spectrum import MeasureError, db, dominance_db, read_wrdata, tone, w
 from okemix.sparam import s11_db
 
 FIF = 374e6
-WINDOW = 20 / FIF
-WINDOWS = {"lin": 40e-9, "gain": 135e-9}  # window starts, as timed in bench/conv.spice
+WINDOW = 10 / FIF
+WINDOWS = {"lin": 30e-9, "gain": 77e-9}  # window starts, as timed in bench/conv.spice
 COLUMNS = ["time", "v(port)", "v(xboard.xrf.emf)", "v(rfa)", "v(xdut.rfb)", "v(vss_die)",
            "v(outp)", "v(outn)", "v(vdd)", "i(vdd)", "i(l.xboard.xrf.lrf)"]
 SOURCE_OHM = 50.0

@@ -752,7 +752,7 @@ def document(run, limits, sheet):
         "Conversion gain is the differential IF amplitude at the load over the RF pad amplitude. "
         "The RF pad impedance is the die pad voltage against die VSS over the current in the RF bond wire, "
         "with the pad capacitance and the RF pad's ESD diodes included. Supply power and current are means over "
-        "20 IF cycles from VDD, with the 50 uA bias current included.",
+        "10 IF cycles from VDD, with the 50 uA bias current included.",
         isolation_text(sheet["isolation"]),
         table(["Model against transistors at 2.6 GHz (dB)", *CORNERS],
               [[label, *(f"{agreement[corner][key]:.2f}" for corner in CORNERS)] for label, key in (

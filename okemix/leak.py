@@ -6,7 +6,7 @@ from okemix import post
 from okemix.spectrum import dbm_into, read_wrdata, tone
 
 FIF = 374e6
-WINDOW = (20e-9, 20e-9 + 20 / FIF)  # as timed in bench/leak.spice
+WINDOW = (20e-9, 20e-9 + 10 / FIF)  # as timed in bench/leak.spice
 COLUMNS = ["time", "v(port)", "v(xboard.xrf.emf)"]
 SOURCE_OHM = 50.0
 

@@ -9,7 +9,7 @@ from okemix.kit import command_environment, run_ngspice, signoff_deck
 from okemix.spectrum import MeasureError, db, read_wrdata, tone
 
 FIF = 374e6
-WINDOW = (40e-9, 40e-9 + 20 / FIF)  # as timed in bench/p1db.spice
+WINDOW = (30e-9, 30e-9 + 10 / FIF)  # as timed in bench/p1db.spice
 COLUMNS = ["time", "v(xboard.xrf.emf)", "v(outp)", "v(outn)"]
 
 REFERENCE_DBM = -30.0

@@ -7,8 +7,8 @@ from okemix import conv
 FRF = 2.6e9
 FIF = 374e6
 STEP = 10e-12
-STOP = 190e-9
-TMODE = 96e-9
+STOP = 104e-9
+TMODE = 57e-9
 
 
 def by_mode(time, linear, gain):
