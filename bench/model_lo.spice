@@ -5,9 +5,10 @@ OKEMIX model, LO only, the quad in circuit
 .param frf = 2.6e9
 .param prf = -240
 .param lo_amp = 0.2
+* MODE is held from the start: okemix/model.py runs the deck once a mode.
 .param mode0 = 0
-.param mode1 = 1
-.param tmode = 84n
+.param mode1 = 0
+.param tmode = 1
 
 Vdd vdd 0 {vdd}
 Xboard vdd vdd_die vss_die rfa lop lon ib mode ifp ifn outp_die outn_die port outp outn okemix_board
@@ -45,11 +46,10 @@ Vtone_b_n copy_n tone_b_n 0
 Iif ifn ifp dc 0 sin(0 {iif} {fif} 30n)
 
 * The source nodes settle in a few ns and the gates stay at VDD on average,
-* so the LO cycle is read from the 10 cycles before 30 ns, and the IF node
-* over 20 IF cycles from 30 ns in the linear mode. MODE rises at 84 ns, and
-* the gain mode's IF node is read over 20 IF cycles from 123 ns, 39 ns after
-* the edge as in the conv bench.
-.tran 10p 177n 0 10p
+* so the LO cycle is read from the 10 cycles before 30 ns, the replicas over
+* 10 IF cycles from 30 ns, and the IF node over 10 IF cycles from 33 ns, once
+* the IF current has rung in.
+.tran 10p 60n 0 10p
 .save v(xdut.xquad.gp) v(xdut.xquad.gn) v(rfa) v(xdut.rfb) v(ifp) v(ifn) v(vss_die) v(vdd_die)
 + v(outp) v(outn) i(vrest_p) i(vrest_n) i(vtone_a) i(vtone_a_p) i(vtone_a_n) i(vtone_b)
 + i(vtone_b_p) i(vtone_b_n)

@@ -12,6 +12,7 @@ import argparse
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -449,7 +450,8 @@ LO_NAMES = ["time", "v(xdut.xquad.gp)", "v(xdut.xquad.gn)", "v(rfa)", "v(xdut.rf
 AC_NAMES = ["v(rfa)", "v(rfb)", "v(vss_die)", "v(xrf.emf)", "l.xrf.lrf#branch"]
 MODES = ("lin", "gain")
 INJECTION_START = 30e-9   # as bench/model_lo.spice
-IF_WINDOWS = {"lin": INJECTION_START, "gain": 123e-9}  # MODE rises at 84 ns in bench/model_lo.spice
+WINDOW_CYCLES = 10        # IF cycles a window, as bench/model_lo.spice
+IF_START = 33e-9          # the IF node's window, 3 ns after the IF current starts
 INJECTION_AMPS = 20e-6
 PROBE_SIEMENS = 1e-3      # as bench/model_ac.spice
 REPLICA_VOLTS = 1e-3      # as bench/model_lo.spice
@@ -459,8 +461,8 @@ SMALL_VOLTS = 1e-3        # RF amplitude for the small-signal input admittance
 # LO RUN
 
 # T = |V_load| / |i_p - i_n| and Z_if = |V_if| / |i_p - i_n|; the run drives i_p - i_n = -2 I
-def if_node(data, start):
-    window = (start, start + 20 / FIF)
+def if_node(data, start=IF_START, cycles=WINDOW_CYCLES):
+    window = (start, start + cycles / FIF)
     node = tone(data["time"], data["v(ifp)"] - data["v(ifn)"], FIF, *window)
     load = tone(data["time"], data["v(outp)"] - data["v(outn)"], FIF, *window)
     return {"transfer": abs(load) / (2 * INJECTION_AMPS), "z_switching": abs(node) / (2 * INJECTION_AMPS),
@@ -470,7 +472,7 @@ def if_node(data, start):
 # Y_pair = I_tone / V_tone at fRF, and g_replica = |I_IF| / V_tone, against the quad at rest
 def replica_pairs(data, frf):
     time = data["time"]
-    window = (INJECTION_START, INJECTION_START + 20 / FIF)
+    window = (INJECTION_START, INJECTION_START + WINDOW_CYCLES / FIF)
     tone_phasor = REPLICA_VOLTS * np.exp(1j * (2 * np.pi * frf * window[0] - np.pi / 2))
     rest = data["i(vrest_p)"] - data["i(vrest_n)"]
     admittance, current = [], []
@@ -483,12 +485,20 @@ def replica_pairs(data, frf):
 
 
 def lo_block(runs, frf):
-    """The quad's LO cycle, the IF node it loads in each mode, and each pair's RF admittance."""
-    folder, _ = runs.deck("model_lo")
-    data = read_wrdata(folder / "model_lo.txt", LO_NAMES)
-    admittance, replica = replica_pairs(data, frf)
-    return {"cycle": lo_cycle(data, frf - FIF, INJECTION_START),
-            "if": {mode: if_node(data, start) for mode, start in IF_WINDOWS.items()},
+    """The quad's LO cycle, the IF node it loads in each mode, and each pair's RF admittance.
+
+    One LO run a mode, side by side, MODE held from the start: the linear one
+    gives the LO cycle and the replicas too.
+    """
+    with ThreadPoolExecutor(max_workers=len(MODES)) as pool:
+        futures = {mode: pool.submit(runs.deck, "model_lo", {"mode0": level, "mode1": level},
+                                     "" if mode == "lin" else f"_{mode}")
+                   for mode, level in zip(MODES, ("0", "1"))}
+        data = {mode: read_wrdata(future.result()[0] / "model_lo.txt", LO_NAMES)
+                for mode, future in futures.items()}
+    admittance, replica = replica_pairs(data["lin"], frf)
+    return {"cycle": lo_cycle(data["lin"], frf - FIF, INJECTION_START),
+            "if": {mode: if_node(data[mode]) for mode in MODES},
             "admittance": admittance, "replica": replica}
 
 
@@ -735,7 +745,11 @@ def input_side(runs, frf):
 
 
 def model(runs, frf):
-    lo, switch, density, conversion, bands, weight = input_side(runs, frf)
+    # the IF runs of the mixer at rest need nothing from the others, so they run first, beside them
+    with ThreadPoolExecutor(max_workers=len(MODES)) as pool:
+        rest = {mode: pool.submit(if_block, runs, mode) for mode in MODES}
+        lo, switch, density, conversion, bands, weight = input_side(runs, frf)
+        if_rest = {mode: future.result() for mode, future in rest.items()}
     cycle = lo["cycle"]
     rf = bands["rf"]
 
@@ -757,7 +771,7 @@ def model(runs, frf):
     figures.update(large)
 
     for mode in MODES:
-        budget = noise_budget(bands, conversion, density, lo["if"][mode], if_block(runs, mode))
+        budget = noise_budget(bands, conversion, density, lo["if"][mode], if_rest[mode])
         figures.update(noise_figures(budget, mode))
     figures["nf_ssb_db"] = max(figures["nf_ssb_lin_db"], figures["nf_ssb_gain_db"])
     figures["cg_model_db"] = figures["cg_model_lin_db"]
@@ -783,8 +797,12 @@ def main(argv=None):
     try:
         workdir, header, netlist, frf = command_environment()
         runs = Runs(root, workdir, header, netlist)
-        figures, gain_curve, curves = model(runs, frf)
-        figures["cg_transistor_db"], figures["cg_transistor_gain_db"] = transistor_gains(runs, frf)
+        # The whole mixer's conversion needs nothing from the blocks, so it runs
+        # beside them: the bench's wall time is the longer of the two.
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            transistor = pool.submit(transistor_gains, runs, frf)
+            figures, gain_curve, curves = model(runs, frf)
+            figures["cg_transistor_db"], figures["cg_transistor_gain_db"] = transistor.result()
     except (MeasureError, RuntimeError, ValueError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
