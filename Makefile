@@ -75,14 +75,16 @@ coil-sweep: gmid foundry
 	done
 	$(PYTHON) -m okemix.coil_sweep $(addprefix build/signoff/coil_sweep_,$(COIL_SCALES))
 
-# The first figures quickly, at the band centre: the band edges and the
-# mismatch samples are left to make check.
+# The first figures quickly, at the band centre with the nominal loop and coils:
+# the band edges, their variants and the mismatch samples are left to make check.
 mixer: gmid foundry
-	signoff sim signoff/okemix.toml conv --corner tt --samples 0 --at frf=2.6e9
+	signoff sim signoff/okemix.toml conv --corner tt --samples 0 --at frf=2.6e9 --at dloop=0 --at lt_scale=1
 
 # The mixer's configuration takes all eight cores, and the drawn cells and the
 # crossing run beside it on two more, one after another, for their first minutes.
+# Under make check, pytest runs first beside it too.
 SIDE_CONFIGS := $(filter-out signoff/okemix.toml,$(CONFIGS))
+BESIDE :=
 
 signoff: gmid foundry
 	@echo "signoff/pending:"
@@ -90,6 +92,7 @@ signoff: gmid foundry
 	@mkdir -p build/logs
 	@signoff run signoff/okemix.toml -j 8 > build/logs/okemix.log 2>&1 & mixer=$$!; \
 	status=0; \
+	$(BESIDE) \
 	for config in $(SIDE_CONFIGS); do echo "signoff run $$config"; signoff run $$config -j 2 || status=1; done; \
 	wait $$mixer || status=1; \
 	echo "signoff run signoff/okemix.toml"; cat build/logs/okemix.log; \
@@ -102,7 +105,8 @@ raw-view: gmid foundry
 	-signoff run signoff/okemix.toml --only spec -D foundry=build/extracted --out build/signoff/okemix_raw > build/logs/okemix_raw.log 2>&1
 	@tail -1 build/logs/okemix_raw.log
 
-check: test signoff
+check: BESIDE = echo "pytest"; $(PYTHON) -m pytest -q tests || status=1;
+check: venv signoff
 
 # Each block's shortest bench and the whole mixer at the crossings of the
 # ranges, outside CI. doc/crossings.md records the figures.
