@@ -102,8 +102,8 @@ OKEMIX has no logic. MODE is a static pin that drives the tank switches through 
 On a fresh machine with the sky130A kit under PDK_ROOT, ngspice, Magic, netgen, KLayout and signoff on PATH:
 
 ```
-make mixer      # runs the whole mixer at tt and 2.6 GHz (conv, no mismatch samples) and prints its figures
-make check      # runs every test: pytest, then signoff run on each configuration in signoff/
+make mixer      # runs the whole mixer at tt and 2.6 GHz (conv, nominal loop and coils, no mismatch samples) and prints its figures
+make check      # runs every test: signoff run on each configuration in signoff/, with pytest beside it
 make raw-view   # the whole mixer on Magic's raw extraction, MIM term left in, outside CI
 make mim-sweep  # every MIM scaled by -2.4 to +4.8% on the foundry-true view, outside CI
 make coil-sweep # both balun coils scaled by -6 to +6% at ss_cold and ff_hot, outside CI
@@ -120,11 +120,11 @@ Every command makes the Python virtual environment (.venv, from requirements.txt
 
 | Bench | What it runs | Prints | CPU time at ss_cold, extracted |
 |:--|:--|:--|--:|
-| conv | whole mixer, -30 dBm, linear then gain mode, 190 ns, post script okemix/conv.py | cg_lin_db, cg_gain_db, cg_step_db, s11_db, if_dominance_db, balun errors, p_lin_mw, if_offset_lin_mv | 769 s for 15 runs (3 frequencies, each with the nominal loop and coils, 2 loop and 2 coil settings) |
-| p1db | command bench okemix/p1db.py, one 94 ns transient a level, 7 levels for a smooth curve, linear mode | p1db_dbm | 249 s (01daa15) |
-| model | command bench okemix/model.py: block runs (LO run with replica quads and MODE raised at 84 ns, switch curves and noise, input network with its .noise at fRF and the image, IF node and noise in each mode), then conv | cg_model_db, cg_transistor_db, cg_err_db, cg_err_gain_db, iip3_dbm, p1db_model_dbm, nf_ssb_db, nf_ssb_lin_db, nf_ssb_gain_db, each noise group's share and the model's own parts | 204 s at tt (0a075b9) |
-| noise_inj | command bench okemix/noise_inj.py: the model's block runs, and four 190 ns transients, run beside the block runs, with a current at tail A's drain or the RF port at fRF or the image, at tt only | transfers of model and transistors, their errors and the tail-over-source ratio errors | 413 s at tt, 140 s of wall with the four transients side by side (c6db764) |
-| leak | LO only, RF source at rest, 74 ns, post script okemix/leak.py | lo_leak_dbm (fLO bin), lo2_leak_dbm (2fLO, information) | 376 s for 16 mismatch samples |
+| conv | whole mixer, -30 dBm, linear then gain mode, 104 ns, post script okemix/conv.py | cg_lin_db, cg_gain_db, cg_step_db, s11_db, if_dominance_db, balun errors, p_lin_mw, if_offset_lin_mv | 769 s for 15 runs (3 frequencies, each with the nominal loop and coils, 2 loop and 2 coil settings) |
+| p1db | command bench okemix/p1db.py, one 57 ns transient a level, 7 levels for a smooth curve, linear mode | p1db_dbm | 249 s (01daa15) |
+| model | command bench okemix/model.py: block runs (a 60 ns LO run a mode side by side, the linear one with replica quads, switch curves and noise, input network with its .noise at fRF and the image, IF node and noise in each mode), with conv beside them | cg_model_db, cg_transistor_db, cg_err_db, cg_err_gain_db, iip3_dbm, p1db_model_dbm, nf_ssb_db, nf_ssb_lin_db, nf_ssb_gain_db, each noise group's share and the model's own parts | 204 s at tt (0a075b9) |
+| noise_inj | command bench okemix/noise_inj.py: the model's block runs, and four 104 ns transients, run beside the block runs, with a current at tail A's drain or the RF port at fRF or the image, at tt only | transfers of model and transistors, their errors and the tail-over-source ratio errors | 413 s at tt, 140 s of wall with the four transients side by side (c6db764) |
+| leak | LO only, RF source at rest, 47 ns, post script okemix/leak.py | lo_leak_dbm (fLO bin), lo2_leak_dbm (2fLO, information) | 376 s for 16 mismatch samples |
 | quad_tail | whole mixer at -15 dBm with ammeters at the quad source pins, and a second bias cell swept for the sink knee | pair_min_ma, tail currents, sink headroom over the knee | 70 s |
 | tank_ac | okemix_tank with its IF pads and coils, AC in each mode | per-side impedance, resonance, Q, step | 3.6 s |
 | tank_loaded_ac | whole mixer with the LO at rest, AC into the IF nodes in each mode | loaded impedance, gain-mode Q | 8.1 s |
