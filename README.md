@@ -52,29 +52,29 @@ RFA is the quad's source node and the tail drain, so its ESD is the kit's analog
 
 ## Results
 
-The figures come from the `.ci/run` of a clean clone of commit ed4bdda (`signoff run signoff/okemix.toml` inside `make check`, verdict SIGNOFF PASS), on the foundry-true view: okemix_tcap, okemix_bias and okemix_tank as Magic extracts them (capacitance only) less the MIM term that layout/foundry_mim.py takes out, okemix_quad on Magic's own extraction (doc/layout.md, Extraction), and the buffer from its schematic. The worst value over 2.5, 2.6 and 2.69 GHz is given where a row covers the band. Magic's raw view (`make raw-view`) was not rerun on this design, whose buffer changed for the noise figure, and the schematic was not rerun for this table. doc/datasheet.md is generated from the same run, and doc/model.md describes the model.
+The figures come from the `.ci/run` of a clean clone of commit 48dbe7c (`signoff run signoff/okemix.toml` inside `make check`, verdict SIGNOFF PASS), on the foundry-true view: okemix_tcap, okemix_bias and okemix_tank as Magic extracts them (capacitance only) less the MIM term that layout/foundry_mim.py takes out, okemix_quad on Magic's own extraction (doc/layout.md, Extraction), and the buffer from its schematic. The worst value over 2.5, 2.6 and 2.69 GHz is given where a row covers the band. Magic's raw view (`make raw-view`) was not rerun on this design, whose buffer changed for the noise figure, and the schematic was not rerun for this table. doc/datasheet.md is generated from the same run, and doc/model.md describes the model.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |:--|:--|--:|--:|--:|
 | IF tone over the largest other output line (dB) | at least 10 | 22.4 | 26.2 | 18.5 |
-| Linear-mode conversion gain (dB) | at least 0 | 5.81 | 6.89 | 4.15 |
-| Gain step, gain mode over linear (dB) | at least 4 | 6.04 | 5.58 | 5.75 |
-| Input 1 dB compression, linear mode (dBm) | at least -15 | -2.28 | -2.96 | -1.64 |
-| Balun amplitude error (dB) | at most 2 | 0.55 | 0.58 | 0.44 |
-| Balun phase error (deg) | at most 15 | 5.1 | 8.5 | 9.4 |
-| Input S11, both modes (dB) | at most -8 | -19.7 | -18.3 | -14.2 |
-| LO leakage at the RF port, worst of 16 samples (dBm) | at most -45 | -51.1 | -50.5 | -52.1 |
-| Linear-mode supply power (mW) | at most 12 at tt | 9.38 | | |
-| Model gain against transistors (dB) | at most 1 | 0.16 | 0.32 | 0.22 |
-| Input 1 dB compression from the model (dBm) | none | -2.42 | -2.29 | -2.42 |
-| IIP3 from the model (dBm, stretch) | at least -3 | 7.58 | 7.78 | 7.47 |
-| SSB noise figure estimate, worse mode (dB, stretch) | at most 18 | 18.11 | 17.62 | 19.25 |
-| SSB noise figure estimate, linear mode (dB) | none | 18.11 | 17.62 | 19.25 |
-| SSB noise figure estimate, gain mode (dB) | none | 17.00 | 16.73 | 17.82 |
+| Linear-mode conversion gain (dB) | at least 0 | 5.82 | 6.91 | 4.15 |
+| Gain step, gain mode over linear (dB) | at least 4 | 6.03 | 5.57 | 5.73 |
+| Input 1 dB compression, linear mode (dBm) | at least -15 | -2.25 | -2.94 | -1.61 |
+| Balun amplitude error (dB) | at most 2 | 0.56 | 0.58 | 0.43 |
+| Balun phase error (deg) | at most 15 | 5.2 | 8.5 | 9.5 |
+| Input S11, both modes (dB) | at most -8 | -19.8 | -18.3 | -14.2 |
+| LO leakage at the RF port, worst of 16 samples (dBm) | at most -45 | -51.0 | -50.5 | -52.1 |
+| Linear-mode supply power (mW) | at most 12 at tt | 9.41 | | |
+| Model gain against transistors (dB) | at most 1 | 0.15 | 0.31 | 0.23 |
+| Input 1 dB compression from the model (dBm) | none | -2.41 | -2.28 | -2.42 |
+| IIP3 from the model (dBm, stretch) | at least -3 | 7.59 | 7.79 | 7.48 |
+| SSB noise figure estimate, worse mode (dB, stretch) | at most 18 | 18.11 | 17.63 | 19.25 |
+| SSB noise figure estimate, linear mode (dB) | none | 18.11 | 17.63 | 19.25 |
+| SSB noise figure estimate, gain mode (dB) | none | 17.01 | 16.73 | 17.83 |
 
 LO leakage is the worst of 16 fixed-seed mismatch samples at each corner (the specification's row runs at tt, and the own rows lo_leak_ss_cold and lo_leak_ff_hot at the two extremes), and supply power is bounded at tt alone. The noise figure is an estimate from .noise and AC runs through the model, with every RF-side source taken through both pairs (design review R17). The linear mode misses the stretch 18 dB at tt and ff_hot, and signoff/pending keeps the row with the three attempts of doc/model.md. The switches give 59% of the linear-mode output noise at tt and the IF side 33%.
 
-The foundry-true run also holds the project's own rows, all met at every corner: the T-network alone within 0.79 dB and 13.73 degrees with the strap estimates doubled and more and coil coupling of plus and minus 0.05, within 0.69 dB and 12.63 degrees with both coils 3% off, the whole mixer's balun phase within 10.64 degrees with both coils 3% off, S11 within -10.39 dB with the input loop 0.2 nH off, a gain step of at least 5.58 dB (the own row asks for 5), a tail headroom of at least 69 mV over the 8% knee, the gain-mode loaded Q within 3 (2.99 at ss_cold), and the buffer at -2.24 dB or better. Over the 16 samples at tt the IF tone stays at least 18.9 dB over every other output line and the gain step at least 5.97 dB. The noise_inj rows hold the model's transfers from a tail drain and from the RF port within 1 dB of the transistors at tt.
+The foundry-true run also holds the project's own rows, all met at every corner: the T-network alone within 0.79 dB and 13.73 degrees with the strap estimates doubled and more and coil coupling of plus and minus 0.05, within 0.69 dB and 12.63 degrees with both coils 3% off, the whole mixer's balun phase within 10.67 degrees with both coils 3% off, S11 within -10.39 dB with the input loop 0.2 nH off, a gain step of at least 5.57 dB (the own row asks for 5), a tail headroom of at least 69 mV over the 8% knee, the gain-mode loaded Q within 3 (2.99 at ss_cold), and the buffer at -2.24 dB or better. Over the 16 samples at tt the IF tone stays at least 18.9 dB over every other output line and the gain step at least 5.97 dB. The noise_inj rows hold the model's transfers from a tail drain and from the RF port within 1 dB of the transistors at tt.
 
 ## Drawn cells
 
@@ -120,12 +120,12 @@ Every command makes the Python virtual environment (.venv, from requirements.txt
 
 | Bench | What it runs | Prints | CPU time at ss_cold, extracted |
 |:--|:--|:--|--:|
-| conv | whole mixer, -30 dBm, linear then gain mode, 104 ns, post script okemix/conv.py | cg_lin_db, cg_gain_db, cg_step_db, s11_db, if_dominance_db, balun errors, p_lin_mw, if_offset_lin_mv | 769 s for 15 runs (3 frequencies, each with the nominal loop and coils, 2 loop and 2 coil settings) |
-| p1db | command bench okemix/p1db.py, one 57 ns transient a level, 7 levels for a smooth curve, linear mode | p1db_dbm | 249 s (01daa15) |
-| model | command bench okemix/model.py: block runs (a 60 ns LO run a mode side by side, the linear one with replica quads, switch curves and noise, input network with its .noise at fRF and the image, IF node and noise in each mode), with conv beside them | cg_model_db, cg_transistor_db, cg_err_db, cg_err_gain_db, iip3_dbm, p1db_model_dbm, nf_ssb_db, nf_ssb_lin_db, nf_ssb_gain_db, each noise group's share and the model's own parts | 204 s at tt (0a075b9) |
-| noise_inj | command bench okemix/noise_inj.py: the model's block runs, and four 104 ns transients, run beside the block runs, with a current at tail A's drain or the RF port at fRF or the image, at tt only | transfers of model and transistors, their errors and the tail-over-source ratio errors | 413 s at tt, 140 s of wall with the four transients side by side (c6db764) |
-| leak | LO only, RF source at rest, 47 ns, post script okemix/leak.py | lo_leak_dbm (fLO bin), lo2_leak_dbm (2fLO, information) | 376 s for 16 mismatch samples |
-| quad_tail | whole mixer at -15 dBm with ammeters at the quad source pins, and a second bias cell swept for the sink knee | pair_min_ma, tail currents, sink headroom over the knee | 70 s |
+| conv | whole mixer, -30 dBm, linear then gain mode, 104 ns, post script okemix/conv.py | cg_lin_db, cg_gain_db, cg_step_db, s11_db, if_dominance_db, balun errors, p_lin_mw, if_offset_lin_mv | 554 s for 15 runs (3 frequencies, each with the nominal loop and coils, 2 loop and 2 coil settings) |
+| p1db | command bench okemix/p1db.py, one 57 ns transient a level, 7 levels for a smooth curve, linear mode | p1db_dbm | 116 s |
+| model | command bench okemix/model.py: block runs (a 60 ns LO run a mode side by side, the linear one with replica quads, switch curves and noise, input network with its .noise at fRF and the image, IF node and noise in each mode), with conv beside them | cg_model_db, cg_transistor_db, cg_err_db, cg_err_gain_db, iip3_dbm, p1db_model_dbm, nf_ssb_db, nf_ssb_lin_db, nf_ssb_gain_db, each noise group's share and the model's own parts | 142 s, 80 s of wall |
+| noise_inj | command bench okemix/noise_inj.py: the model's block runs, and four 104 ns transients, run beside the block runs, with a current at tail A's drain or the RF port at fRF or the image, at tt only | transfers of model and transistors, their errors and the tail-over-source ratio errors | 295 s at tt, 67 s of wall with the four transients side by side |
+| leak | LO only, RF source at rest, 47 ns, post script okemix/leak.py | lo_leak_dbm (fLO bin), lo2_leak_dbm (2fLO, information) | 294 s for 16 mismatch samples |
+| quad_tail | whole mixer at -15 dBm with ammeters at the quad source pins, and a second bias cell swept for the sink knee | pair_min_ma, tail currents, sink headroom over the knee | 85 s |
 | tank_ac | okemix_tank with its IF pads and coils, AC in each mode | per-side impedance, resonance, Q, step | 3.6 s |
 | tank_loaded_ac | whole mixer with the LO at rest, AC into the IF nodes in each mode | loaded impedance, gain-mode Q | 8.1 s |
 | buf_ac | okemix_buf alone into the output pads and 1 kohm and 2 pF | buf_gain_db, buf_gm_ms, buf_gm_gds | 3.8 s |
@@ -133,7 +133,7 @@ Every command makes the Python virtual environment (.venv, from requirements.txt
 | bias_dc | okemix_bias alone, tail drains at 0.3 V (signoff/okemix_bias.toml) | tail_a_ma, tail_b_ma, tail_mismatch_pct | 3.4 s |
 | quad_dc | okemix_quad alone, 2.2 mA a pair, gates at VDD (signoff/okemix_quad.toml) | sa_v, sb_v, quad_split_pct | 2.6 s |
 
-CPU times are user plus system time of `signoff sim signoff/okemix.toml BENCH --corner ss_cold --samples 0` with the four cells extracted, one ngspice thread a run (leak with its 16 samples). conv, p1db, leak and quad_tail were measured on commit bbb9542 on the foundry-true view, with the RF pad's ESD diode models, conv at reltol 1e-3 and the other three at 1e-4, three runs at a time on a shared machine, where leak at ss_cold with the same deck read 443 s in an earlier run. The others were measured before the tank capacitors went from 46.5 to 45.5 um, except the model's, which was measured on the model's commit (40c8ca5). The extracted cells hold every finger as a device, so a conv transient takes about ten times its schematic time. The whole of CI (`.ci/run` on a clean clone with an empty HOME: `make mixer`, then pytest and `signoff run` on the six configurations) took 19 min 25 s of wall time and 128 min of CPU on 8 cores on commit 2243f32, and 40 min 1 s and 233 min of CPU on ed4bdda, past its 20 minutes. On 6ec16ad, with noise_inj's injection runs side by side (147 s for the bench) and the same circuit, it took 29 min 27 s of wall, read from the start of the run and the last write of its log, and passed again with the same figures. The noise work added the noise_inj bench, its planted fault (which runs the bench again), the model's gain-mode window and second IF run, and about 15% on every whole-mixer transient with the new buffer (a conv run at tt took 79.7 s against 69.4 s on the buffer before it, side by side). Most of the rest is the host: the benches that did not change ran about 1.7 to 1.9 times slower a run than on 2243f32 (leak 48 s a sample against 28 s, conv 106 s against 56 s). doc/failures.md keeps the note.
+CPU times are user plus system time of `signoff sim signoff/okemix.toml BENCH --corner ss_cold --samples 0` with the four cells extracted, one ngspice thread a run (leak with its 16 samples, noise_inj at tt, its only corner). conv, p1db, model, noise_inj, leak and quad_tail were measured on commit 48dbe7c on the foundry-true view, conv and leak with `-j 3` (three runs at a time; with eight at a time the same 16 leak samples took 528 s, the runs slowing each other), the command benches and quad_tail alone on a quiet machine. The others were measured before the tank capacitors went from 46.5 to 45.5 um. The extracted cells hold every finger as a device, so a conv transient takes about ten times its schematic time. The whole of CI (`.ci/run` on a clean clone with an empty HOME: `make mixer`, then `signoff run` on the six configurations with pytest beside it) took 15 min 27 s of wall time and 99.5 min of CPU on 8 cores on commit 48dbe7c, against 25 min 37 s for a clean clone of 8cc3c8a on this machine and 29 min (1740 s) for its landing CI. The benches now read windows of 10 IF cycles, timed on the bias and MODE settling, in place of 20-cycle windows after 40 ns of settling, and the model runs its LO runs side by side; every row, corner, sample and fault is run as before. doc/failures.md keeps the note, with the change of every figure.
 
 ## Layout of the repository
 

@@ -6,7 +6,7 @@ okemix/model.py is a chain of equations whose parameters come from short block r
 
 | Deck | What it runs | What the model takes from it |
 |:--|:--|:--|
-| bench/model_lo.spice | whole mixer, LO only, 131 ns, with three replica quads on buffered copies of the quad's node voltages and a 20 uA IF current into the IF nodes from 30 ns, MODE raised at 84 ns | gate and source waveforms over one LO cycle, the IF node impedance and the load voltage a unit of IF current with the quad switching in each mode (20 IF cycles from 30 ns and 10 from 104 ns), and each pair's RF input admittance while it switches |
+| bench/model_lo.spice | whole mixer, LO only, 60 ns, run once a mode side by side with MODE held from the start, with three replica quads on buffered copies of the quad's node voltages and a 20 uA IF current into the IF nodes from 30 ns | gate and source waveforms over one LO cycle, the IF node impedance and the load voltage a unit of IF current with the quad switching in each mode (10 IF cycles from 33 ns), and each pair's RF input admittance while it switches (10 IF cycles from 30 ns, linear run) |
 | bench/model_switch.spice | okemix_quad with all four switches at one bias, DC sweep of gate and source voltage, then .noise of the drain current along the gate swing | DC curves of one switch, channel noise |
 | bench/model_ac.spice | board, package, T-network and bias cell, with each pair as its switching admittance, AC at the RF and the image with a 1 mS probe at RFA and then at RFB, and .noise at w = v(RFA) - k v(RFB) in each band | pad transfer, balun ratio, the 2 by 2 impedance of the two source nodes, and the noise of every RF-side element as the pairs convert it |
 | bench/model_if.spice | whole mixer at rest in each mode, AC and .noise at the IF | IF node impedance at rest and the noise of every element on the IF side |
