@@ -24,33 +24,75 @@ Rsn srcn ifn {rside}
 Xdut ifp ifn outp outn nb vbuf 0 okemix_buf
 Xload outp outn loadp loadn 0 okemix_board_load
 
+* TEST CURRENTS AT THE OUTPUTS
+Itp 0 outp dc 0 ac 0
+Itn 0 outn dc 0 ac 0
+
 .save v(ifp) v(ifn) v(outp) v(outn) v(loadp) v(loadn) i(vbuf)
-+ @m.xdut.xmfp.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xmfp.msky130_fd_pr__nfet_01v8_lvt[gds]
-+ @m.xdut.xmfp.msky130_fd_pr__nfet_01v8_lvt[gmbs] @m.xdut.xmfn.msky130_fd_pr__nfet_01v8_lvt[gm]
++ v(xdut.sourcep) v(xdut.sourcen)
 
 .control
 set num_threads=1
 
 * OPERATING POINT
 op
-let gm_p = @m.xdut.xmfp.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gm_n = @m.xdut.xmfn.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gds_p = @m.xdut.xmfp.msky130_fd_pr__nfet_01v8_lvt[gds]
-let gmbs_p = @m.xdut.xmfp.msky130_fd_pr__nfet_01v8_lvt[gmbs]
-let buf_gm_ms = 1e3 * min(gm_p, gm_n)
-let buf_gm_gds = gm_p / gds_p
-let buf_gmb_gm = gmbs_p / gm_p
 let buf_side_ma = -1e3 * i(vbuf) / 2
 let buf_out_v = v(outp)
 let buf_vds_v = v(ifp) - v(outp)
-echo "buf_gm_ms = $&buf_gm_ms"
-echo "buf_gm_gds = $&buf_gm_gds"
-echo "buf_gmb_gm = $&buf_gmb_gm"
 echo "buf_side_ma = $&buf_side_ma"
 echo "buf_out_v = $&buf_out_v"
 echo "buf_vds_v = $&buf_vds_v"
 
+* FOLLOWER SMALL-SIGNAL TERMS FROM ITS TERMINALS
+* Extraction renumbers the devices, so gm and gds come from drives at 1 kHz,
+* where no capacitance counts. The drain current id = gm vg + gds vd - G vs,
+* with G = gm + gmbs + gds: a current into one output gives G, then that side's
+* gate gives gm, and both drains together give gds. i(vbuf) carries only the
+* followers' drain currents.
+alter @vsp[acmag] = 0
+alter @vsn[acmag] = 0
+
+alter @itp[acmag] = 1e-3
+ac lin 1 1e3 1e3
+let total = real(i(vbuf)) / real(v(xdut.sourcep))
+set total_p = "$&total"
+alter @itp[acmag] = 0
+alter @vsp[acmag] = 1
+ac lin 1 1e3 1e3
+let gm = (-real(i(vbuf)) + $total_p * real(v(xdut.sourcep))) / real(v(ifp))
+set gm_p = "$&gm"
+alter @vsp[acmag] = 0
+
+alter @itn[acmag] = 1e-3
+ac lin 1 1e3 1e3
+let total = real(i(vbuf)) / real(v(xdut.sourcen))
+set total_n = "$&total"
+alter @itn[acmag] = 0
+alter @vsn[acmag] = 1
+ac lin 1 1e3 1e3
+let gm = (-real(i(vbuf)) + $total_n * real(v(xdut.sourcen))) / real(v(ifn))
+set gm_n = "$&gm"
+alter @vsn[acmag] = 0
+
+alter @vbuf[acmag] = 1
+ac lin 1 1e3 1e3
+let gds = -real(i(vbuf)) / 2 + $total_p * real(v(xdut.sourcep))
+set gds_p = "$&gds"
+alter @vbuf[acmag] = 0
+
+let buf_gm_ms = 1e3 * $gm_p
+if $gm_n < $gm_p
+  let buf_gm_ms = 1e3 * $gm_n
+end
+let buf_gm_gds = $gm_p / $gds_p
+let buf_gmb_gm = ($total_p - $gm_p - $gds_p) / $gm_p
+echo "buf_gm_ms = $&buf_gm_ms"
+echo "buf_gm_gds = $&buf_gm_gds"
+echo "buf_gmb_gm = $&buf_gmb_gm"
+
 * GAIN AT THE IF
+alter @vsp[acmag] = 0.5
+alter @vsn[acmag] = 0.5
 ac lin 1 374e6 374e6
 let gain = (v(loadp) - v(loadn)) / (v(ifp) - v(ifn))
 let buf_gain_db = db(gain)
