@@ -183,8 +183,8 @@ MIM (doc/layout.md). A finding whose test belongs to a later part says so.
      - quad_tail holds a second okemix_bias, fed like the first, whose tail
        drains are swept in the same run. The knee is where a sink falls 8%
        below its saturation line (fitted from 0.4 to 0.6 V), 9 to 19 mV above
-       the model's vdsat at the three corners. buf_ac still reads the
-       follower's gm and gds by name, because the buffer stays schematic.
+       the model's vdsat at the three corners. buf_ac reads the followers'
+       gm and gds from drives of their terminals at 1 kHz, not by name.
      - quad_tail on the extracted bias cell at every corner (own rows
        tail_headroom_a and tail_headroom_b): at least 65 mV at ss_cold in
        `make check` of commit d7bd910.

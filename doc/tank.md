@@ -33,7 +33,7 @@ The noise-figure attempts that led to these sizes are in doc/model.md, section N
 
 bench/tank_ac.spice runs okemix_tank with okemix_board_ifcoils and a differential AC current between the IF nodes. Half the differential voltage is the per-side impedance. MODE comes from okemix_board_mode through 1 kohm, held low for the first run and high for the second (alterparam and reset). The resonance is the zero-phase frequency and the loaded Q is that frequency over the 3 dB bandwidth of the impedance. The bench holds the tank alone, so its Q and impedance do not include the quad.
 
-bench/buf_ac.spice runs okemix_buf alone. Each gate is driven from a source at VDD behind 125 ohm (the linear-mode per-side impedance), into okemix_board_load. NB comes from an okemix_bias instance fed by okemix_board_bias, with its tail outputs held at VDD/2. The gain is the differential output over the differential IF node voltage at 374 MHz. The gm and gds come from the operating point of the follower device, so the bench needs the schematic device names. The buffer has its own supply, which gives the current per side including the load.
+bench/buf_ac.spice runs okemix_buf alone. Each gate is driven from a source at VDD behind 125 ohm (the linear-mode per-side impedance), into okemix_board_load. NB comes from an okemix_bias instance fed by okemix_board_bias, with its tail outputs held at VDD/2. The gain is the differential output over the differential IF node voltage at 374 MHz. The gm and gds come from the followers' terminals, so the bench reads no device name and runs on an extracted buffer too. At 1 kHz, where no capacitance counts, a test current into one output gives gm + gmbs + gds from the source node's voltage, that side's gate drive then gives gm, and both drains driven together give gds. These are the followers' terminal values, which include the model's source and drain resistance: at tt, ss_cold and ff_hot they read gm 1.2% under the device's own gm (19.57 against 19.81 mS at tt) and gm/gds the same as the device's to five digits (`signoff sim signoff/okemix.toml buf_ac --corner tt,ss_cold,ff_hot` on the schematic buffer, against the device names in the CI of 48dbe7c). The buffer has its own supply, which gives the current per side including the load.
 
 ## Results
 
