@@ -22,6 +22,31 @@ XMsn sourcen nb vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 nf=12 ad=17.4 as=2
 * so the follower's output resistance sets how much of the LO on the IF nodes
 * reaches the load. These resistors put it back near the first cut's. Their own
 * noise grows with the value, so a larger one buys LO rejection with noise figure.
-XRop sourcep outp vss sky130_fd_pr__res_high_po w=60 l=0.5 $ about 10 ohm
-XRon sourcen outn vss sky130_fd_pr__res_high_po w=60 l=0.5 $ about 10 ohm
+* Twelve strips of the widest kit width at 0.79 um give 9.79 ohm a side at tt,
+* as the former single body of 60 by 0.5 um did (9.79 ohm). Magic's DRC needs a
+* body of 0.51 um at least, where ten strips would give 10.16 ohm.
+XRop1 sourcep outp vss sky130_fd_pr__res_high_po w=5.73 l=0.79 $ 117.5 ohm a strip, 12 in parallel
+XRop2 sourcep outp vss sky130_fd_pr__res_high_po w=5.73 l=0.79
+XRop3 sourcep outp vss sky130_fd_pr__res_high_po w=5.73 l=0.79
+XRop4 sourcep outp vss sky130_fd_pr__res_high_po w=5.73 l=0.79
+XRop5 sourcep outp vss sky130_fd_pr__res_high_po w=5.73 l=0.79
+XRop6 sourcep outp vss sky130_fd_pr__res_high_po w=5.73 l=0.79
+XRop7 sourcep outp vss sky130_fd_pr__res_high_po w=5.73 l=0.79
+XRop8 sourcep outp vss sky130_fd_pr__res_high_po w=5.73 l=0.79
+XRop9 sourcep outp vss sky130_fd_pr__res_high_po w=5.73 l=0.79
+XRop10 sourcep outp vss sky130_fd_pr__res_high_po w=5.73 l=0.79
+XRop11 sourcep outp vss sky130_fd_pr__res_high_po w=5.73 l=0.79
+XRop12 sourcep outp vss sky130_fd_pr__res_high_po w=5.73 l=0.79
+XRon1 sourcen outn vss sky130_fd_pr__res_high_po w=5.73 l=0.79 $ 117.5 ohm a strip, 12 in parallel
+XRon2 sourcen outn vss sky130_fd_pr__res_high_po w=5.73 l=0.79
+XRon3 sourcen outn vss sky130_fd_pr__res_high_po w=5.73 l=0.79
+XRon4 sourcen outn vss sky130_fd_pr__res_high_po w=5.73 l=0.79
+XRon5 sourcen outn vss sky130_fd_pr__res_high_po w=5.73 l=0.79
+XRon6 sourcen outn vss sky130_fd_pr__res_high_po w=5.73 l=0.79
+XRon7 sourcen outn vss sky130_fd_pr__res_high_po w=5.73 l=0.79
+XRon8 sourcen outn vss sky130_fd_pr__res_high_po w=5.73 l=0.79
+XRon9 sourcen outn vss sky130_fd_pr__res_high_po w=5.73 l=0.79
+XRon10 sourcen outn vss sky130_fd_pr__res_high_po w=5.73 l=0.79
+XRon11 sourcen outn vss sky130_fd_pr__res_high_po w=5.73 l=0.79
+XRon12 sourcen outn vss sky130_fd_pr__res_high_po w=5.73 l=0.79
 .ends okemix_buf
