@@ -25,6 +25,7 @@ LAYER = {
     "via3": (70, 44),
     "met4": (71, 20),
     "rpm": (86, 20),
+    "lvtn": (125, 44),
     "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
@@ -89,12 +90,17 @@ def via_stack(cell, x0, y0, x1, y1, bottom="li1", top="met4"):
     return (snap(x0), snap(y0), snap(x1), snap(y1))
 
 
-def label(cell, text, layer, rect):
-    """Port label at the centre of a rectangle of metal, with a pin shape over it."""
+def label(cell, text, layer, rect, pin=True):
+    """Port label at the centre of a rectangle of metal, with a pin shape over it.
+
+    With pin=False the label is plain text, which names an inner net for probes
+    without making it a port.
+    """
     layer_number = LAYER[layer][0]
-    box(cell, layer, *rect, datatype=PIN)
+    if pin:
+        box(cell, layer, *rect, datatype=PIN)
     centre = ((rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2)
-    cell.add(gdstk.Label(text, centre, layer=layer_number, texttype=PIN))
+    cell.add(gdstk.Label(text, centre, layer=layer_number, texttype=PIN if pin else TEXT))
 
 
 def tap(cell, kind, x0, y0, x1, y1):
@@ -811,11 +817,202 @@ def okemix_tank(top):
     label(top, "vss", "met1", bottom_strip)
 
 
+# OKEMIX BUF
+BUF_FINGER = 10.0
+BUF_L_FOLLOWER, BUF_L_SINK = 0.25, 1.0
+
+# Finger pairs around a shared source (followers) or drain (sinks), from the
+# left, between one dummy at each end. Read from the right, the row is the same
+# with p and n exchanged, and both sides have their centroid on the axis.
+BUF_PAIRS = "pnpnnnpppnpn"
+
+# FLOORPLAN (um)
+BUF_Y_SINK, BUF_Y_FOLLOWER = 0.0, 12.5    # diffusion bottoms
+BUF_BAND_GAP = 0.40                       # met3.3d, for bands over 3 um
+BUF_RING = 0.41
+BUF_RING_GAP = 1.00                       # sink diffusion end to the side of the ptap ring
+BUF_VSS_Y = (-3.0, -0.89)                 # bottom ptap strip under the vss strap
+BUF_MID_Y = (11.2, 11.61)                 # ptap strip between the rows
+BUF_TOP_Y = (23.6, 24.01)
+BUF_VDD_Y = (24.5, 27.0)                  # vdd strap
+BUF_RISER = 5.0                           # |x| of the vdd riser over the followers
+BUF_IF_X = (8.5, 9.5)                     # |x| of the ifp and ifn risers
+BUF_IF_STACK = (22.5, 23.5)
+BUF_NB_X = (-19.5, -18.9)
+BUF_RES_W, BUF_RES_L = 5.73, 0.79
+BUF_RES_ROWS = 6                          # two columns of strips on each side
+BUF_RES_GAP = 0.6                         # strip to strip; poly.9 wants 0.48
+BUF_RES_INNER = -20.0                     # x of the inner heads' edge, P side
+BUF_RES_Y = -6.69                         # the block centred on the rows
+BUF_HEAD = 2.08                           # as in res_high_po
+
+
+def check_pairs(pairs=BUF_PAIRS):
+    swapped = pairs.translate(str.maketrans("pn", "np"))
+    assert pairs[::-1] == swapped, "the row is not mirror-symmetric"
+    centre = (len(pairs) - 1) / 2
+    places = [i for i, side in enumerate(pairs) if side == "p"]
+    assert len(places) * 2 == len(pairs) and sum(places) / len(places) == centre, "p is off centre"
+
+
+def buf_stripe_nets(common):
+    """Net of each stripe from the left: common beside every pair, "p" or "n" inside it."""
+    nets = [common, common]
+    for side in BUF_PAIRS:
+        nets += [side, common]
+    return nets + [common]
+
+
+def buf_row(cell, l, y, gates):
+    nf = len(gates)
+    length = 2 * END + nf * l + (nf - 1) * SD
+    x = snap(-length / 2)
+    row = mos(cell, "n", nf * BUF_FINGER, l, nf, gates=gates, x=x, y=y, with_tap=False)
+    box(cell, "lvtn", x - 0.25, y - 0.25, -x + 0.25, y + BUF_FINGER + 0.25)
+
+    # DUMMY GATES ONTO THE OUTER STRIPES
+    # The outer stripes are on vdd in the followers and on vss in the sinks, so
+    # each dummy has gate, source and drain on one net and LVS drops it.
+    for pad, stripe in zip(row["dummy"], (row["sd"][0], row["sd"][-1])):
+        box(cell, "met1", stripe[0], stripe[3] - 0.2, stripe[2], pad[3])
+        box(cell, "met1", min(stripe[0], pad[0]), pad[1], max(stripe[2], pad[2]), pad[3])
+    return row
+
+
+def buf_bands(cell, row, nets, order):
+    """met2 and met3 straps across the row, one for each net of order from the top.
+
+    "p" leaves to the left and "n" to the right on met3, as far as the inner
+    heads of their resistors. Returns the met3 of each band.
+    """
+    sd = row["sd"]
+    bottom, ceiling = sd[0][1], sd[0][3]
+    count = len(order)
+    band = int((ceiling - bottom - (count - 1) * BUF_BAND_GAP) / count / GRID + 1e-6) * GRID
+    bands = {}
+    for j, net in enumerate(order):
+        y1 = snap(ceiling - j * (band + BUF_BAND_GAP))
+        y0 = snap(y1 - band)
+        stripes = [stripe for stripe, name in zip(sd, nets) if name == net]
+        metal2 = strap(cell, stripes, y0, y1)
+        via_row(cell, "via2", metal2[0], metal2[2], y0, y1)
+        end = {"p": BUF_RES_INNER - 1.0, "n": 1.0 - BUF_RES_INNER}.get(net, metal2[0])
+        bands[net] = box(cell, "met3", min(metal2[0], end), y0, max(metal2[2], end), y1)
+    return bands
+
+
+def buf_resistors(cell):
+    """The P side's twelve output strips: sourcep heads outermost and innermost, outp heads in the middle.
+
+    Returns the outp met4 and the inner sourcep stack.
+    """
+    pitch = BUF_RES_W + BUF_RES_GAP
+    span = 4 * BUF_HEAD + 2 * BUF_RES_L + BUF_RES_GAP
+    x0 = BUF_RES_INNER - span
+    top = BUF_RES_Y + BUF_RES_ROWS * pitch - BUF_RES_GAP
+    for row in range(BUF_RES_ROWS):
+        y = BUF_RES_Y + row * pitch
+        res_high_po(cell, BUF_RES_W, BUF_RES_L, x=x0 + BUF_HEAD, y=y)
+        res_high_po(cell, BUF_RES_W, BUF_RES_L, x=BUF_RES_INNER - BUF_HEAD - BUF_RES_L, y=y)
+
+    # One RPM, PSDM and NPC over the block, so that the gaps between strips
+    # leave no implant slivers.
+    for layer, margin in (("rpm", 0.2), ("psdm", 0.11), ("npc", 0.095)):
+        box(cell, layer, x0 - margin, BUF_RES_Y - margin, BUF_RES_INNER + margin, top + margin)
+
+    # HEADS
+    # The two sourcep columns meet on met3 over the lowest row, where the outp
+    # heads stay on met1 and join the others along the middle.
+    via_stack(cell, x0, BUF_RES_Y, x0 + 2.16, top, "met1", "met3")
+    via_stack(cell, BUF_RES_INNER - 2.16, BUF_RES_Y, BUF_RES_INNER, top, "met1", "met3")
+    # The inner met3 runs 0.9 um past the heads, over the nb channel. At 2.16 um
+    # its short neck between the joining row and the N side's sink band fails met3.3c.
+    inner = box(cell, "met3", BUF_RES_INNER - 2.16, BUF_RES_Y, BUF_RES_INNER + 0.9, top)
+    middle = (x0 + 2 * BUF_HEAD + BUF_RES_L - 2.16, x0 + 2 * BUF_HEAD + BUF_RES_L + BUF_RES_GAP + 2.16)
+    box(cell, "met1", middle[0], BUF_RES_Y, middle[1], top)
+    via_stack(cell, middle[0], BUF_RES_Y + pitch, middle[1], top, "met1", "met4")
+    box(cell, "met3", x0, BUF_RES_Y, BUF_RES_INNER, BUF_RES_Y + BUF_RES_W)
+    plate = box(cell, "met4", x0, BUF_RES_Y + pitch, BUF_RES_INNER, top)
+    return plate, inner
+
+
+def okemix_buf(cell):
+    check_pairs()
+
+    # ROWS
+    follower_gates = "d" + "".join("tt" if side == "p" else "bb" for side in BUF_PAIRS) + "d"
+    follower = buf_row(cell, BUF_L_FOLLOWER, BUF_Y_FOLLOWER, follower_gates)
+    sink = buf_row(cell, BUF_L_SINK, BUF_Y_SINK, "d" + "t" * 2 * len(BUF_PAIRS) + "d")
+    vdd_band = buf_bands(cell, follower, buf_stripe_nets("vdd"), ("vdd", "p", "n"))["vdd"]
+    buf_bands(cell, sink, buf_stripe_nets("vss"), ("p", "n"))
+
+    # SINK SOURCES TO THE TAP
+    for stripe, net in zip(sink["sd"], buf_stripe_nets("vss")):
+        if net == "vss":
+            box(cell, "met1", stripe[0], BUF_VSS_Y[1] - 0.1, stripe[2], stripe[1] + 0.2)
+
+    # PTAP RING
+    inner = snap(sink["sd"][0][0] - 0.02 - BUF_RING_GAP)
+    outer = inner - BUF_RING
+    for y0, y1 in (BUF_VSS_Y, BUF_MID_Y, BUF_TOP_Y):
+        tap(cell, "p", outer, y0, -outer, y1)
+    for x0, x1 in ((outer, inner), (-inner, -outer)):
+        for y0, y1 in ((BUF_VSS_Y[1], BUF_MID_Y[0]), (BUF_MID_Y[1], BUF_TOP_Y[0])):
+            tap(cell, "p", x0, y0, x1, y1)
+        # Carry li1 and met1 of the sides into the strips, to leave no notch at the corners.
+        for layer in ("li1", "met1"):
+            box(cell, layer, x0 + 0.04, BUF_VSS_Y[0] + 0.04, x1 - 0.04, BUF_TOP_Y[1] - 0.04)
+
+    # VSS AND VDD STRAPS
+    vss = via_stack(cell, outer + 0.04, BUF_VSS_Y[0] + 0.04, -outer - 0.04, BUF_VSS_Y[1] - 0.04, "met1", "met3")
+    box(cell, "met3", -BUF_RISER, vdd_band[1], BUF_RISER, BUF_VDD_Y[1])
+    vdd = box(cell, "met3", outer, BUF_VDD_Y[0], -outer, BUF_VDD_Y[1])
+
+    # IFP AND IFN
+    # Each gate bar leaves from its outer end on met2 and rises on met4 beside
+    # the vdd riser. The ifn riser starts on met2 below the followers.
+    ports = {}
+    for net, bar, sign in (("ifp", follower["top"], -1), ("ifn", follower["bottom"], 1)):
+        end = bar[0] if sign < 0 else bar[2] - 0.62
+        cuts(cell, "via1", end + 0.085, bar[1] + 0.07, end + 0.62 - 0.085, bar[3] - 0.07, 0.15, 0.17)
+        x0, x1 = sorted(sign * x for x in BUF_IF_X)
+        box(cell, "met2", min(x0, end), bar[1], max(x1, end + 0.62), bar[3])
+        box(cell, "met2", x0, bar[1], x1, BUF_IF_STACK[1])
+        via_stack(cell, x0, BUF_IF_STACK[0], x1, BUF_IF_STACK[1], "met2", "met4")
+        box(cell, "met4", x0, BUF_IF_STACK[0], x1, BUF_VDD_Y[1])
+        ports[net] = (x0, BUF_VDD_Y[1] - 1.0, x1, BUF_VDD_Y[1])
+
+    # NB
+    bar = sink["top"]
+    cuts(cell, "via1", bar[0] + 0.085, bar[1] + 0.07, bar[0] + 0.62 - 0.085, bar[3] - 0.07, 0.15, 0.17)
+    box(cell, "met2", BUF_NB_X[0], bar[1], bar[0] + 0.62, bar[3])
+    box(cell, "met2", BUF_NB_X[0], BUF_RES_Y, BUF_NB_X[1], bar[3])
+
+    # OUTPUT RESISTORS
+    left = gdstk.Cell("okemix_buf_side")
+    plate, source = buf_resistors(left)
+    for polygon in left.polygons:
+        cell.add(polygon.copy())
+        cell.add(polygon.copy().mirror((0, 0), (0, 1)))
+
+    # PORTS
+    label(cell, "ifp", "met4", ports["ifp"])
+    label(cell, "ifn", "met4", ports["ifn"])
+    label(cell, "outp", "met4", plate)
+    label(cell, "outn", "met4", (-plate[2], plate[1], -plate[0], plate[3]))
+    label(cell, "nb", "met2", (BUF_NB_X[0], BUF_RES_Y, BUF_NB_X[1], BUF_RES_Y + 1.0))
+    label(cell, "vdd", "met3", vdd)
+    label(cell, "vss", "met3", vss)
+    label(cell, "sourcep", "met3", source, pin=False)
+    label(cell, "sourcen", "met3", (-source[2], source[1], -source[0], source[3]), pin=False)
+
+
 CELLS = {
     "okemix_tcap": okemix_tcap,
     "okemix_bias": okemix_bias,
     "okemix_quad": okemix_quad,
     "okemix_tank": okemix_tank,
+    "okemix_buf": okemix_buf,
 }
 
 
