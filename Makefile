@@ -18,10 +18,13 @@ build/gmid/nfet_01v8_tt.csv: okemix/gmid.py okemix/kit.py .venv/installed
 	$(PYTHON) -m okemix.gmid --out build/gmid
 
 # DRAWN CELLS
+# The buffer has no MIM for layout/foundry_mim.py to correct, so it is drawn
+# here and checked by its own configuration but stays out of DRAWN.
 DRAWN := okemix_tcap okemix_bias okemix_quad okemix_tank
 
 gds: venv
 	$(PYTHON) layout/okemix_layout.py $(DRAWN)
+	$(PYTHON) layout/okemix_layout.py okemix_buf
 
 # FOUNDRY-TRUE NETLISTS
 # Magic's extraction of each drawn cell less the met4 over met3 term under
@@ -41,7 +44,7 @@ devices: venv
 
 # The PNG files in doc/img are committed; this remakes them from the GDS.
 images: gds
-	$${PYTHON_EXE:-python3} layout/render.py $(DRAWN)
+	$${PYTHON_EXE:-python3} layout/render.py $(DRAWN) okemix_buf
 
 test: venv
 	$(PYTHON) -m pytest -q tests
