@@ -1,6 +1,6 @@
 # Layout of the core
 
-The five drawn cells come from one gdstk script, layout/okemix_layout.py, which holds a few device functions and one placement function a cell. `make gds` writes build/gds/CELL.gds, and every configuration that simulates a drawn cell runs Magic's extraction of that GDS (capacitance only). okemix_buf is drawn and signed off by its own configuration, but the mixer's configurations still simulate it from its schematic, because its extracted fingers would add about 30% to every whole-mixer transient (Design failures, the drawn buffer and CI time). The top level is not drawn. The balun coils are not drawn either, because the kit has no inductor device, and they stay lumped in okemix_tnet.
+The five drawn cells come from one gdstk script, layout/okemix_layout.py, which holds a few device functions and one placement function a cell. `make gds` writes build/gds/CELL.gds, and every configuration that simulates a drawn cell runs Magic's extraction of that GDS (capacitance only). okemix_buf is drawn and signed off by its own configuration, but the mixer's configurations still simulate it from its schematic, because its extracted fingers would add about 30% to every whole-mixer transient (Design failures, the drawn buffer past the CI bar). The top level is not drawn. The balun coils are not drawn either, because the kit has no inductor device, and they stay lumped in okemix_tnet.
 
 ## Floorplan
 
