@@ -665,7 +665,8 @@ def not_covered(raw):
     return [
         "There is no top-level layout. The four core cells are drawn one by one, and the space between them "
         "is not placed.",
-        "The output buffer is not drawn and is simulated from its schematic in every run.",
+        "The output buffer is drawn and passes its own configuration, but the mixer's runs simulate it from its "
+        "schematic.",
         "The two balun coils stay lumped at Q 10 and are not drawn, because the kit has no inductor device. "
         "The IF coils are off-chip at Q 20.",
         "Magic extracts capacitance only. The straps that carry RF current into a low impedance are estimated from "
@@ -800,7 +801,8 @@ def document(run, limits, sheet):
               [[cell, f"{width:.1f} x {height:.1f}", f"{width * height:.0f}"]
                for cell, (width, height, _) in areas.items()]
               + [["Sum of the four cells", "", f"{total:.0f}"]], [":--", "--:", "--:"]),
-        "The output buffer, the balun coils and the top-level wiring are not drawn, so the area of the macro is "
+        "The balun coils and the top-level wiring are not drawn, and the buffer is not among the cells the run "
+        "extracted, so the area of the macro is "
         "not given.",
         "## Not covered",
         "\n".join(f"- {item}" for item in not_covered(raw)),
