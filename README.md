@@ -134,7 +134,7 @@ Every command makes the Python virtual environment (.venv, from requirements.txt
 | bias_dc | okemix_bias alone, tail drains at 0.3 V (signoff/okemix_bias.toml) | tail_a_ma, tail_b_ma, tail_mismatch_pct | 3.4 s |
 | quad_dc | okemix_quad alone, 2.2 mA a pair, gates at VDD (signoff/okemix_quad.toml) | sa_v, sb_v, quad_split_pct | 2.6 s |
 
-CPU times are user plus system time of `signoff sim signoff/okemix.toml BENCH --corner ss_cold --samples 0` with the four cells extracted, one ngspice thread a run (leak with its 16 samples, noise_inj at tt, its only corner). conv, p1db, model, noise_inj, leak and quad_tail were measured on commit 48dbe7c on the foundry-true view, conv and leak with `-j 3` (three runs at a time; with eight at a time the same 16 leak samples took 528 s, the runs slowing each other), the command benches and quad_tail alone on a quiet machine. The others were measured before the tank capacitors went from 46.5 to 45.5 um. The extracted cells hold every finger as a device, so a conv transient takes about ten times its schematic time. The whole of CI (`.ci/run` on a clean clone with an empty HOME: `make mixer`, then `signoff run` on the six configurations with pytest beside it) took 15 min 27 s of wall time and 99.5 min of CPU on 8 cores on commit 48dbe7c, against 25 min 37 s for a clean clone of 8cc3c8a on this machine and 29 min (1740 s) for its landing CI. The benches now read windows of 10 IF cycles, timed on the bias and MODE settling, in place of 20-cycle windows after 40 ns of settling, and the model runs its LO runs side by side; every row, corner, sample and fault is run as before. doc/failures.md keeps the note, with the change of every figure.
+CPU times are user plus system time of `signoff sim signoff/okemix.toml BENCH --corner ss_cold --samples 0` with the four cells extracted, one ngspice thread a run (leak with its 16 samples, noise_inj at tt, its only corner). conv, p1db, model, noise_inj, leak and quad_tail were measured on commit 48dbe7c on the foundry-true view, conv and leak with `-j 3` (three runs at a time; with eight at a time the same 16 leak samples took 528 s, the runs slowing each other), the command benches and quad_tail alone on a quiet machine. The others were measured before the tank capacitors went from 46.5 to 45.5 um. The extracted cells hold every finger as a device, so a conv transient takes about ten times its schematic time. The whole of CI (`.ci/run` on a clean clone with an empty HOME: `make mixer`, then `signoff run` on the six configurations with pytest beside it) took 15 min 27 s of wall time and 99.5 min of CPU on 8 cores on commit 48dbe7c, against 25 min 37 s for a clean clone of 8cc3c8a on this machine and 29 min (1740 s) for its landing CI. With the drawn buffer's own configuration added, the clean-clone `.ci/run` of 5bab2d2 took 15 min 42 s and 98 min of CPU. The benches now read windows of 10 IF cycles, timed on the bias and MODE settling, in place of 20-cycle windows after 40 ns of settling, and the model runs its LO runs side by side; every row, corner, sample and fault is run as before. doc/failures.md keeps the note, with the change of every figure.
 
 ## Layout of the repository
 
