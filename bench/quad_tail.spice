@@ -53,7 +53,7 @@ Vknee_b knee knee_b 0
 * RUN
 * Only 40 to 67 ns is kept, 10 IF cycles (about 60 LO cycles). The bias settles
 * with about 30 ns (the tails' gates behind the NB filter); against 60 to 120 ns
-* the headroom moves by 0.3 mV at most and the pair minimum by 1.7% (doc/failures.md).
+* the headroom moves by 0.4 mV at most and the pair minimum by 1.7% (doc/failures.md).
 .tran 10p 67n 40n 10p
 .save i(vpair_a) i(vpair_b) i(vtail_a) i(vtail_b) v(tail_a) v(tail_b) v(vss_die)
 + v(knee) i(vknee_a) i(vknee_b)

@@ -187,7 +187,11 @@ MIM (doc/layout.md). A finding whose test belongs to a later part says so.
        gm and gds from drives of their terminals at 1 kHz, not by name.
      - quad_tail on the extracted bias cell at every corner (own rows
        tail_headroom_a and tail_headroom_b): at least 65 mV at ss_cold in
-       `make check` of commit d7bd910.
+       `make check` of commit d7bd910. buf_ac at tt, ss_cold and ff_hot on
+       the schematic buffer (9720914): gm/gds equal to the device's to five
+       digits, gm 1.2% under it. On the drawn buffer in
+       signoff/okemix_buf.toml (9c8de77): gm at least 19.21 mS, gain at
+       least -2.262 dB.
    * - R16
      - Magic counts the met4 over met3 overlap under every MIM as wiring, so
        each MIM extracted about 4.8% high and CT, CB, CA and the tank were

@@ -129,7 +129,7 @@ Every command makes the Python virtual environment (.venv, from requirements.txt
 | quad_tail | whole mixer at -15 dBm with ammeters at the quad source pins, and a second bias cell swept for the sink knee | pair_min_ma, tail currents, sink headroom over the knee | 85 s |
 | tank_ac | okemix_tank with its IF pads and coils, AC in each mode | per-side impedance, resonance, Q, step | 3.6 s |
 | tank_loaded_ac | whole mixer with the LO at rest, AC into the IF nodes in each mode | loaded impedance, gain-mode Q | 8.1 s |
-| buf_ac | okemix_buf alone into the output pads and 1 kohm and 2 pF, gm and gds from terminal drives at 1 kHz | buf_gain_db, buf_gm_ms, buf_gm_gds | 3.8 s |
+| buf_ac | okemix_buf alone into the output pads and 1 kohm and 2 pF, gm and gds from terminal drives at 1 kHz | buf_gain_db, buf_gm_ms, buf_gm_gds | 3.7 s (9c8de77) |
 | balun_ac | T-network with the board, its package and the source-node loads, AC | tnet_amp_err_db, tnet_phase_err_deg, tnet_s11_db | 5.4 s for 8 cases (commit 2243f32) |
 | bias_dc | okemix_bias alone, tail drains at 0.3 V (signoff/okemix_bias.toml) | tail_a_ma, tail_b_ma, tail_mismatch_pct | 3.4 s |
 | quad_dc | okemix_quad alone, 2.2 mA a pair, gates at VDD (signoff/okemix_quad.toml) | sa_v, sb_v, quad_split_pct | 2.6 s |
