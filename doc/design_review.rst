@@ -290,8 +290,13 @@ MIM (doc/layout.md). A finding whose test belongs to a later part says so.
        ss_cold and ff_hot are in the README's CPU table. Turn-on and MODE
        settling are the power-down part's. The noise part put p1db at 7
        levels instead of 12 and runs noise_inj's four transients side by
-       side, but its bench, fault and longer model runs leave CI at
-       29 min 27 s on 6ec16ad, past the 20 minutes (doc/failures.md).
+       side, but its bench, fault and longer model runs left CI at
+       29 min 27 s on 6ec16ad. Windows of 10 IF cycles timed on the bias and
+       MODE settling, the model's LO runs side by side and pytest beside the
+       signoff run brought it to 15 min 27 s on 48dbe7c, and 15 min 42 s on
+       5bab2d2 with the drawn buffer's own configuration. The mixer on the
+       extracted buffer took 26 min 26 s (b113ced), so it keeps the buffer's
+       schematic for now (doc/failures.md).
      - The README's CPU table and the timed clean-clone `.ci/run`.
    * - R24
      - Centring between Magic's view and foundry values leaves silicon at
