@@ -28,7 +28,7 @@ MODES = ("lin", "gain")
 BAND = (2.5e9, 2.6e9, 2.69e9)
 CENTRE = 2.6e9
 LEAK_SAMPLES = 16
-DRAWN = ("okemix_tcap", "okemix_bias", "okemix_quad", "okemix_tank")
+DRAWN = ("okemix_tcap", "okemix_bias", "okemix_quad", "okemix_tank", "okemix_buf")
 LO_SIDE_DBM = -10.0
 SPURIOUS_DBM = -47.0  # receiver spurious emission above 1 GHz, in 1 MHz
 CURVES_HEADER = ["pin_dbm", "cg_db", "fund_dbm", "im3_dbm"]
@@ -46,6 +46,9 @@ MAGIC_BY_DESIGN = {
                    "foundry-true quad (Layout of the core, section Extraction, gives the figures and the run that "
                    "made them)",
 }
+# Drawn cells with no MIM, whose Magic extraction is already their foundry-true view
+NO_MIM = ("okemix_buf",)
+NUMBERS = {4: "four", 5: "five", 6: "six"}
 IMAGES = {"band": "datasheet_gain_band.png", "model": "datasheet_model_tt.png"}
 
 
@@ -180,9 +183,9 @@ class Run:
     def source(self, bench, name):
         """extraction or schematic, from the netlist column and the cells the run simulated.
 
-        The column reads schematic as soon as one cell of the bench has no layout, which the
-        buffer never has, so for that word the run's cells.spice tells whether the drawn
-        cells came from their layout (included as a netlist, or extracted).
+        The column reads schematic as soon as one cell of the bench has no layout, so for
+        that word the run's cells.spice tells whether the drawn cells came from their layout
+        (included as a netlist, or extracted).
         """
         rows = self.rows.get(bench, set())
         words = {netlist for row, folder, netlist in self.values if folder == name and row in rows}
@@ -261,7 +264,7 @@ def check_view(run, netlists, view):
         if cell not in netlists:
             raise DatasheetError(f"{run.folder}/report.json: the run read no extracted netlist of {cell}")
         key, found, _ = netlists[cell]
-        meant = "Magic raw" if cell in MAGIC_BY_DESIGN else view
+        meant = "Magic raw" if cell in MAGIC_BY_DESIGN or cell in NO_MIM else view
         if found != meant:
             raise DatasheetError(f"{run.folder}: {cell} was simulated from {key}, the {found} view, "
                                  f"and this run must hold it on the {meant} view")
@@ -539,7 +542,8 @@ def names(items):
     return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
 
 
-FOUNDRY_TRUE = [cell for cell in DRAWN if cell not in MAGIC_BY_DESIGN]
+FOUNDRY_TRUE = [cell for cell in DRAWN if cell not in MAGIC_BY_DESIGN and cell not in NO_MIM]
+ON_MAGIC = [cell for cell in DRAWN if cell in MAGIC_BY_DESIGN or cell in NO_MIM]
 
 
 def view_text():
@@ -549,7 +553,11 @@ def view_text():
     for cell, effect in MAGIC_BY_DESIGN.items():
         text += (f", and {cell} on Magic's extraction itself, made by the run from the cell's GDS. That is by "
                  f"design: {effect}")
-    return text + "."
+    text += "."
+    if NO_MIM:
+        text += (f" {names(NO_MIM)} holds no MIM, so Magic's extraction of it, made by the run from its GDS, "
+                 "is its foundry-true view.")
+    return text
 
 
 def area_text(areas, netlists):
@@ -663,10 +671,8 @@ def not_covered(raw):
     mim += (" Magic's raw view, with the term left in, is given beside the signed-off figures." if raw else
             " Magic's raw view is not given in this file.")
     return [
-        "There is no top-level layout. The four core cells are drawn one by one, and the space between them "
+        f"There is no top-level layout. The {NUMBERS[len(DRAWN)]} core cells are drawn one by one, and the space between them "
         "is not placed.",
-        "The output buffer is drawn and passes its own configuration, but the mixer's runs simulate it from its "
-        "schematic.",
         "The two balun coils stay lumped at Q 10 and are not drawn, because the kit has no inductor device. "
         "The IF coils are off-chip at Q 20.",
         "Magic extracts capacitance only. The straps that carry RF current into a low impedance are estimated from "
@@ -705,8 +711,8 @@ def raw_section(raw, rows, with_model):
             "Magic extracts them, with the met4 over met3 term under every MIM left in as wiring. Silicon has the "
             "foundry value, so the foundry-true figures are the ones signed off, and the raw figures show how far "
             "Magic's view of the same layout lies from them.")
-    text += (f" {names(MAGIC_BY_DESIGN)} is on Magic's extraction in both runs, so the two views differ by the MIMs "
-             f"of {names(FOUNDRY_TRUE)} alone.")
+    text += (f" {names(ON_MAGIC)} {'is' if len(ON_MAGIC) == 1 else 'are'} on Magic's extraction in both runs, "
+             f"so the two views differ by the MIMs of {names(FOUNDRY_TRUE)} alone.")
     if not with_model:
         text += " The raw run holds no model bench, so the model lines are not given."
     header = ["Figure"] + [f"{corner} {view}" for corner in CORNERS for view in ("foundry-true", "Magic raw")]
@@ -747,8 +753,7 @@ def document(run, limits, sheet):
         table(["Figure", "Limit", *CORNERS, "Source"], sheet["performance"],
               [":--", ":--", "--:", "--:", "--:", ":--"]),
         f"The source is foundry-true where the run simulated the drawn cells on the foundry-true view. {view_text()} "
-        "The buffer is simulated "
-        "from its schematic, and the source is schematic where the run simulated every cell from its schematic. "
+        "The source is schematic where the run simulated every cell from its schematic. "
         "Model figures come from the behavioural model at the same corner. "
         "Conversion gain is the differential IF amplitude at the load over the RF pad amplitude. "
         "The RF pad impedance is the die pad voltage against die VSS over the current in the RF bond wire, "
@@ -800,9 +805,8 @@ def document(run, limits, sheet):
         table(["Cell", "Size (um)", "Area (um2)"],
               [[cell, f"{width:.1f} x {height:.1f}", f"{width * height:.0f}"]
                for cell, (width, height, _) in areas.items()]
-              + [["Sum of the four cells", "", f"{total:.0f}"]], [":--", "--:", "--:"]),
-        "The balun coils and the top-level wiring are not drawn, and the buffer is not among the cells the run "
-        "extracted, so the area of the macro is "
+              + [[f"Sum of the {NUMBERS[len(DRAWN)]} cells", "", f"{total:.0f}"]], [":--", "--:", "--:"]),
+        "The balun coils and the top-level wiring are not drawn, so the area of the macro is "
         "not given.",
         "## Not covered",
         "\n".join(f"- {item}" for item in not_covered(raw)),

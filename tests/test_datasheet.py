@@ -38,11 +38,13 @@ def write_netlist(path, cell, view, devices="X0 a b sky130_fd_pr__cap_mim_m3_1 l
 
 def write_report(run, root, view, quad="layout"):
     """report.json as a run on that view lists it: the bias and the tank by GDS and netlist, the tcap by
-    netlist, and the quad by GDS alone, extracted by the run (quad="netlist": by netlist, as before R28)."""
-    layout = ["okemix_bias", "okemix_tank"] + ["okemix_quad"] * (quad == "layout")
+    netlist, and the quad and the buffer by GDS alone, extracted by the run (quad="netlist": the quad by
+    netlist, as before R28)."""
+    by_run = ["okemix_buf"] + ["okemix_quad"] * (quad == "layout")
+    layout = ["okemix_bias", "okemix_tank", *by_run]
     inputs = {f"build/gds/{cell}.gds": digest(root / "build" / "gds" / f"{cell}.gds") for cell in layout}
     for cell in datasheet.DRAWN:
-        if cell != "okemix_quad" or quad == "netlist":
+        if cell not in by_run:
             inputs[f"build/{view}/{cell}.spice"] = digest(root / "build" / view / f"{cell}.spice")
     inputs["spice/okemix_tcap.spice"] = digest(root / "spice" / "okemix_tcap.spice")
     report = {"version": "test", "verdict": "OPEN", "inputs": inputs,
@@ -150,14 +152,16 @@ def test_full_run_writes_the_datasheet_and_plots(tree):
     assert ("| 2fLO line at the RF port, worst of 16 samples (dBm) | none | -24.1 | -24.1 | -24.1 "
             "| foundry-true |") in text
     assert "tt only" not in text
-    assert "| Sum of the four cells |  | 800 |" in text
-    assert "The GDS of okemix_bias, okemix_quad and okemix_tank is among the run's inputs" in text
+    assert "| Sum of the five cells |  | 1000 |" in text
+    assert "The GDS of okemix_bias, okemix_quad, okemix_tank and okemix_buf is among the run's inputs" in text
     assert "okemix_tcap came into the run as a netlist from build/foundry" in text
     assert ("That view is okemix_tcap, okemix_bias and okemix_tank as Magic extracts them (capacitance only) less "
             "the met4 over met3 term") in text
     assert ("and okemix_quad on Magic's extraction itself, made by the run from the cell's GDS. That is by design: "
             "Magic reads its two LO coupling MIMs about 4.8% high") in text
     assert "okemix_quad keeps Magic's count of its MIMs." in text
+    assert ("okemix_buf holds no MIM, so Magic's extraction of it, made by the run from its GDS, is its "
+            "foundry-true view.") in text
     assert "RFA has no ESD" not in text and "at tt alone" not in text
     assert "Magic's raw view is not given in this file." in text
     assert "## Magic's raw extraction" not in text
@@ -349,8 +353,8 @@ def test_raw_run_is_set_beside_the_signed_off_figures(tree):
     assert f"`signoff run signoff/okemix.toml --only spec -D foundry=build/extracted --out {raw}`" in section
     assert "Silicon has the foundry value" in section
     assert "Magic's raw view, with the term left in, is given beside the signed-off figures." in text
-    assert ("okemix_quad is on Magic's extraction in both runs, so the two views differ by the MIMs of okemix_tcap, "
-            "okemix_bias and okemix_tank alone.") in section
+    assert ("okemix_quad and okemix_buf are on Magic's extraction in both runs, so the two views differ by the MIMs "
+            "of okemix_tcap, okemix_bias and okemix_tank alone.") in section
 
 
 def test_raw_run_without_the_model_bench_leaves_the_model_lines_out(tree):

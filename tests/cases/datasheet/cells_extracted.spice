@@ -17,6 +17,8 @@ Cw0 gp lop 7.9e-14
 .subckt okemix_tank ifp ifn mode vdd vss
 .ends okemix_tank
 
-* okemix_buf
+* okemix_buf, extracted by Magic
 .subckt okemix_buf ifp ifn outp outn nb vdd vss
+X0 vdd ifp sourcep vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25
+Cw0 sourcep vss 2.1e-14
 .ends okemix_buf
