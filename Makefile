@@ -18,9 +18,11 @@ build/gmid/nfet_01v8_tt.csv: okemix/gmid.py okemix/kit.py .venv/installed
 	$(PYTHON) -m okemix.gmid --out build/gmid
 
 # DRAWN CELLS
-# The buffer has no MIM for layout/foundry_mim.py to correct, so it is drawn
-# here and checked by its own configuration but stays out of DRAWN.
+# DRAWN hold MIMs for layout/foundry_mim.py to correct. The buffer has none, so
+# it is drawn and extracted on its own line, and Magic's view of it is its
+# foundry-true view.
 DRAWN := okemix_tcap okemix_bias okemix_quad okemix_tank
+MERGED := okemix_bias okemix_quad okemix_tank okemix_buf
 
 gds: venv
 	$(PYTHON) layout/okemix_layout.py $(DRAWN)
@@ -28,14 +30,18 @@ gds: venv
 
 # FOUNDRY-TRUE NETLISTS
 # Magic's extraction of each drawn cell less the met4 over met3 term under
-# every MIM, measured on lone units of three sizes. Never committed.
+# every MIM, measured on lone units of three sizes. Then the identical parallel
+# fingers of each transistor merged into one instance, in build/foundry/merged
+# and build/extracted/merged, which the configurations simulate. Never committed.
 MIM_UNITS := dev_mim_20 dev_mim_30 dev_mim_50p8
 
 foundry: gds
 	$(PYTHON) layout/devices/device_cells.py $(MIM_UNITS)
 	signoff extract layout/devices/devices.toml $(MIM_UNITS)
-	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	for cell in $(DRAWN) okemix_buf; do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 	$(PYTHON) layout/foundry_mim.py --units build/extracted --cells build/extracted --out build/foundry $(DRAWN)
+	$(PYTHON) layout/merge_fingers.py --cells build/foundry --out build/foundry/merged okemix_bias okemix_tank
+	$(PYTHON) layout/merge_fingers.py --cells build/extracted --out build/extracted/merged $(MERGED)
 
 # Each device function of the layout script alone, outside CI
 devices: venv
@@ -58,6 +64,8 @@ mim-sweep: gmid foundry
 	@for scale in $(MIM_SCALES); do \
 	    $(PYTHON) layout/foundry_mim.py --units build/extracted --cells build/extracted \
 	        --out build/mim_sweep/$$scale --mim-scale $$scale $(DRAWN) > /dev/null || exit 1; \
+	    $(PYTHON) layout/merge_fingers.py --cells build/mim_sweep/$$scale --out build/mim_sweep/$$scale/merged \
+	        okemix_bias okemix_tank > /dev/null || exit 1; \
 	    signoff sim signoff/okemix.toml balun_ac tank_ac --corner ss_cold,tt,ff_hot -D foundry=build/mim_sweep/$$scale \
 	        --out build/signoff/mim_sweep_$$scale > build/mim_sweep/$$scale.log 2>&1 \
 	        || echo "scale $$scale: a row missed or the run failed (build/mim_sweep/$$scale.log)"; \
