@@ -10,7 +10,7 @@ Vhold hold 0 0.3
 
 * BIAS
 Xib vdd ib okemix_board_bias
-Xdut ib nb ta tb 0 okemix_bias
+Xdut ib nb ta tb 0 pdb vdd 0 okemix_bias
 
 * TAIL AMMETERS
 Vta hold ta 0

@@ -109,8 +109,9 @@ Xpadn lon lon_b vss okemix_board_pad
 .ends okemix_board_lo
 
 * BIAS CURRENT FROM VDD
-.subckt okemix_board_bias vdd ib
-Ib vdd ib dc 50u
+* ib_on 0 turns the source off, for the power-down rows (design review R22).
+.subckt okemix_board_bias vdd ib ib_on=1
+Ib vdd ib dc {50u * ib_on}
 Rib vdd ib 1meg
 .ends okemix_board_bias
 
@@ -119,6 +120,13 @@ Rib vdd ib 1meg
 Vmode drive 0 pulse({mode0 * vdd} {mode1 * vdd} {tmode} 1n 1n 1 2)
 Rmode drive mode 1k
 .ends okemix_board_mode
+
+* PD THROUGH 1 KOHM, 1 NS EDGES
+* Low (running) unless a bench passes pd0, pd1 and tpd to the board.
+.subckt okemix_board_pd pd pd0=0 pd1=0 tpd=1
+Vpd drive 0 pulse({pd0 * vdd} {pd1 * vdd} {tpd} 1n 1n 1 2)
+Rpd drive pd 1k
+.ends okemix_board_pd
 
 * IF COILS, Q 20 AT 374 MHZ, BEHIND THE IF PADS
 .subckt okemix_board_ifcoils ifp ifn vdd vss
@@ -142,12 +150,14 @@ Cln loadn 0 2p
 
 * WHOLE BOARD AROUND ONE OKEMIX
 * Die pins on the left of the RF port, board nets on its right.
-.subckt okemix_board vdd vdd_die vss_die rfa lop lon ib mode ifp ifn outp outn port loadp loadn
+.subckt okemix_board vdd vdd_die vss_die rfa lop lon ib mode pd ifp ifn outp outn port loadp loadn
++ ib_on=1 pd0=0 pd1=0 tpd=1
 Xrf port rfa vdd_die vss_die okemix_board_rf
 Xsupply vdd vdd_die vss_die okemix_board_supply
 Xlo lop lon vss_die okemix_board_lo
-Xbias vdd ib okemix_board_bias
+Xbias vdd ib okemix_board_bias ib_on={ib_on}
 Xmode mode okemix_board_mode
+Xpd pd okemix_board_pd pd0={pd0} pd1={pd1} tpd={tpd}
 Xif ifp ifn vdd vss_die okemix_board_ifcoils
 Xload outp outn loadp loadn vss_die okemix_board_load
 .ends okemix_board

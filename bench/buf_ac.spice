@@ -13,7 +13,7 @@ Vtail tail 0 {vdd / 2}
 
 * BIAS
 Xib vdd ib okemix_board_bias
-Xbias ib nb tail tail 0 okemix_bias
+Xbias ib nb tail tail 0 pdb vdd 0 okemix_bias
 
 * IF DRIVE BEHIND THE TANK IMPEDANCE
 Vsp srcp 0 dc {vdd} ac 0.5
@@ -21,7 +21,10 @@ Vsn srcn 0 dc {vdd} ac 0.5 180
 Rsp srcp ifp {rside}
 Rsn srcn ifn {rside}
 
-Xdut ifp ifn outp outn nb vbuf 0 okemix_buf
+* PD low. It follows the buffer supply in the drain drive below, so that
+* the power-down header keeps its gate-source voltage and stays a resistor.
+Vpd pdin 0 dc 0 ac 0
+Xdut ifp ifn outp outn nb pdin vbuf 0 okemix_buf
 Xload outp outn loadp loadn 0 okemix_board_load
 
 * TEST CURRENTS AT THE OUTPUTS
@@ -75,10 +78,12 @@ set gm_n = "$&gm"
 alter @vsn[acmag] = 0
 
 alter @vbuf[acmag] = 1
+alter @vpd[acmag] = 1
 ac lin 1 1e3 1e3
 let gds = -real(i(vbuf)) / 2 + $total_p * real(v(xdut.sourcep))
 set gds_p = "$&gds"
 alter @vbuf[acmag] = 0
+alter @vpd[acmag] = 0
 
 let buf_gm_ms = 1e3 * $gm_p
 if $gm_n < $gm_p

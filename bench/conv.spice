@@ -11,8 +11,8 @@ OKEMIX conversion, linear then gain mode
 .param lt_scale = 1
 
 Vdd vdd 0 {vdd}
-Xboard vdd vdd_die vss_die rfa lop lon ib mode ifp ifn outp_die outn_die port outp outn okemix_board
-Xdut vdd_die vss_die ib mode lop lon rfa ifp ifn outp_die outn_die okemix lt_scale={lt_scale}
+Xboard vdd vdd_die vss_die rfa lop lon ib mode pd ifp ifn outp_die outn_die port outp outn okemix_board
+Xdut vdd_die vss_die ib mode pd lop lon rfa ifp ifn outp_die outn_die okemix lt_scale={lt_scale}
 
 * Windows of 10 IF cycles (26.7 ns): linear 30 to 56.7 ns, gain 77 to 103.7 ns.
 * The bias settles with about 30 ns (the tails' gates behind the NB filter), so

@@ -11,8 +11,8 @@ OKEMIX LO leakage at the RF port, RF source at rest
 .param tmode = 1
 
 Vdd vdd 0 {vdd}
-Xboard vdd vdd_die vss_die rfa lop lon ib mode ifp ifn outp_die outn_die port outp outn okemix_board
-Xdut vdd_die vss_die ib mode lop lon rfa ifp ifn outp_die outn_die okemix
+Xboard vdd vdd_die vss_die rfa lop lon ib mode pd ifp ifn outp_die outn_die port outp outn okemix_board
+Xdut vdd_die vss_die ib mode pd lop lon rfa ifp ifn outp_die outn_die okemix
 
 * One window of 10 IF cycles (26.7 ns) from 20 ns.
 .tran 10p 47n 0 10p

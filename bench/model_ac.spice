@@ -51,7 +51,7 @@ Xrf port rfa vdd_die vss_die okemix_board_rf
 Xsupply vdd vdd_die vss_die okemix_board_supply
 Xib vdd ib okemix_board_bias
 Xtnet rfa rfb vss_die okemix_tnet
-Xbias ib nb sa_t sb_t vss_die okemix_bias
+Xbias ib nb sa_t sb_t vss_die pdb vdd_die vss_die okemix_bias
 Rw_ta sa_t rfa 0.2
 Rw_tb sb_t rfb 0.2
 

@@ -11,8 +11,8 @@ OKEMIX model, IF node and its noise with the mixer at rest
 .csparam fif_run = {fif}
 
 Vdd vdd 0 {vdd}
-Xboard vdd vdd_die vss_die rfa lop lon ib mode ifp ifn outp_die outn_die port outp outn okemix_board
-Xdut vdd_die vss_die ib mode lop lon rfa ifp ifn outp_die outn_die okemix
+Xboard vdd vdd_die vss_die rfa lop lon ib mode pd ifp ifn outp_die outn_die port outp outn okemix_board
+Xdut vdd_die vss_die ib mode pd lop lon rfa ifp ifn outp_die outn_die okemix
 Idrv ifn ifp dc 0 ac 1
 
 .control

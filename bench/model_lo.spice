@@ -11,8 +11,8 @@ OKEMIX model, LO only, the quad in circuit
 .param tmode = 1
 
 Vdd vdd 0 {vdd}
-Xboard vdd vdd_die vss_die rfa lop lon ib mode ifp ifn outp_die outn_die port outp outn okemix_board
-Xdut vdd_die vss_die ib mode lop lon rfa ifp ifn outp_die outn_die okemix
+Xboard vdd vdd_die vss_die rfa lop lon ib mode pd ifp ifn outp_die outn_die port outp outn okemix_board
+Xdut vdd_die vss_die ib mode pd lop lon rfa ifp ifn outp_die outn_die okemix
 
 * REPLICA QUADS
 * Three copies of the quad run on buffered copies of the quad's node voltages,

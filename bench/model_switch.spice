@@ -17,7 +17,7 @@ Vdp ifp 0 {vdrain}
 Vdn ifn 0 {vdrain}
 Rlop lop 0 50
 Rlon lon 0 50
-Xquad lop lon src src ifp ifn gate 0 okemix_quad
+Xquad lop lon src src ifp ifn gate gate 0 okemix_quad
 
 * drain current as a voltage for .noise
 Hsense sense 0 Vdp 1

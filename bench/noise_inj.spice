@@ -23,8 +23,8 @@ Iinj vss_die xdut.sa_t dc 0 sin(0 {iinj} {finj})
 Isrc 0 port dc 0 sin(0 {isrc} {finj})
 
 Vdd vdd 0 {vdd}
-Xboard vdd vdd_die vss_die rfa lop lon ib mode ifp ifn outp_die outn_die port outp outn okemix_board
-Xdut vdd_die vss_die ib mode lop lon rfa ifp ifn outp_die outn_die okemix
+Xboard vdd vdd_die vss_die rfa lop lon ib mode pd ifp ifn outp_die outn_die port outp outn okemix_board
+Xdut vdd_die vss_die ib mode pd lop lon rfa ifp ifn outp_die outn_die okemix
 
 * Windows of 10 IF cycles (26.7 ns), as the conv bench: linear 30 to 56.7 ns,
 * gain 77 to 103.7 ns.

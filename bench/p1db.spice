@@ -10,8 +10,8 @@ OKEMIX input compression, linear mode, one RF level
 .param tmode = 1
 
 Vdd vdd 0 {vdd}
-Xboard vdd vdd_die vss_die rfa lop lon ib mode ifp ifn outp_die outn_die port outp outn okemix_board
-Xdut vdd_die vss_die ib mode lop lon rfa ifp ifn outp_die outn_die okemix
+Xboard vdd vdd_die vss_die rfa lop lon ib mode pd ifp ifn outp_die outn_die port outp outn okemix_board
+Xdut vdd_die vss_die ib mode pd lop lon rfa ifp ifn outp_die outn_die okemix
 
 * One window of 10 IF cycles (26.7 ns) from 30 ns, as in conv.
 .tran 10p 57n 0 10p

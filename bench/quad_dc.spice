@@ -18,7 +18,7 @@ Isb sb 0 2.2m
 Vifp vdd ifp 0
 Vifn vdd ifn 0
 
-Xdut lop lon sa sb ifp ifn vdd 0 okemix_quad
+Xdut lop lon sa sb ifp ifn vdd vdd 0 okemix_quad
 
 .control
 set num_threads=1

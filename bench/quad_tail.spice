@@ -10,17 +10,17 @@ OKEMIX quad pair and tail currents at -15 dBm, linear mode
 .param tmode = 1u
 
 Vdd vdd 0 {vdd}
-Xboard vdd vdd_die vss_die rfa lop lon ib mode ifp ifn outp outn port loadp loadn okemix_board
+Xboard vdd vdd_die vss_die rfa lop lon ib mode pd ifp ifn outp outn port loadp loadn okemix_board
 
 * MIXER FROM THE LEAF CELLS
 * This is the okemix netlist opened up, so that 0 V ammeters can sit between
 * each quad source pin and its source node and at each tail drain. It must be
 * kept in step with spice/okemix.spice when the top level changes.
 Xtnet rfa rfb vss_die okemix_tnet
-Xbias ib nb tail_a tail_b vss_die okemix_bias
-Xquad lop_w lon_w quad_a quad_b ifp ifn vdd_die vss_die okemix_quad
+Xbias ib nb tail_a tail_b pd pdb vdd_die vss_die okemix_bias
+Xquad lop_w lon_w quad_a quad_b ifp ifn pdb vdd_die vss_die okemix_quad
 Xtank ifp ifn mode vdd_die vss_die okemix_tank
-Xbuf ifp ifn outp outn nb vdd_die vss_die okemix_buf
+Xbuf ifp ifn outp outn nb pd vdd_die vss_die okemix_buf
 
 Vpair_a quad_a rfa 0
 Vpair_b quad_b rfb 0
@@ -38,13 +38,14 @@ Cw_ifn ifn vss_die 40f
 Cw_outp outp vss_die 30f
 Cw_outn outn vss_die 30f
 Cw_nb nb vss_die 20f
+Cw_pdb pdb vss_die 10f
 
 * KNEE OF THE TAIL SINKS
 * A second okemix_bias, fed like the first, with both tail drains on one swept
 * source. Its knee stands in for the sinks' saturation voltage, so the headroom
 * needs no device names and works on the extracted cell too.
 Xib_knee vdd ib_knee okemix_board_bias
-Xbias_knee ib_knee nb_knee knee_a knee_b vss_die okemix_bias
+Xbias_knee ib_knee nb_knee knee_a knee_b pd pdb_knee vdd_die vss_die okemix_bias
 Cw_nb_knee nb_knee vss_die 20f
 Vknee knee vss_die dc 0.5
 Vknee_a knee knee_a 0

@@ -10,8 +10,8 @@ OKEMIX switch channel noise as seeded random currents, linear mode, RF at rest
 .param tmode = 1
 
 Vdd vdd 0 {vdd}
-Xboard vdd vdd_die vss_die rfa lop lon ib mode ifp ifn outp_die outn_die port outp outn okemix_board
-Xdut vdd_die vss_die ib mode lop lon rfa ifp ifn outp_die outn_die okemix
+Xboard vdd vdd_die vss_die rfa lop lon ib mode pd ifp ifn outp_die outn_die port outp outn okemix_board
+Xdut vdd_die vss_die ib mode pd lop lon rfa ifp ifn outp_die outn_die okemix
 
 * UNIT WHITE NOISE
 * trrandom holds each Gaussian draw for ts, so its one-sided density is

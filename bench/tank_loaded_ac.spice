@@ -13,8 +13,8 @@ OKEMIX IF node impedance in circuit, LO at rest, linear then gain mode
 * its DC operating point. That is not the switching quad, so the figures are
 * the loaded node with the quad at rest.
 Vdd vdd 0 {vdd}
-Xboard vdd vdd_die vss_die rfa lop lon ib mode ifp ifn outp_die outn_die port outp outn okemix_board
-Xdut vdd_die vss_die ib mode lop lon rfa ifp ifn outp_die outn_die okemix
+Xboard vdd vdd_die vss_die rfa lop lon ib mode pd ifp ifn outp_die outn_die port outp outn okemix_board
+Xdut vdd_die vss_die ib mode pd lop lon rfa ifp ifn outp_die outn_die okemix
 Idrv ifn ifp dc 0 ac 1
 
 .ac lin 501 200e6 700e6

@@ -46,13 +46,13 @@ Cw_rfm rfm vss 30f
 Cw_rfb rfb vss 60f
 .ends okemix_tnet
 
-.subckt okemix vdd vss ib mode lop lon rfa ifp ifn outp outn lt_scale=1
+.subckt okemix vdd vss ib mode pd lop lon rfa ifp ifn outp outn lt_scale=1
 * blocks
 Xtnet rfa rfb vss okemix_tnet lt_scale={lt_scale}
-Xbias ib nb sa_t sb_t vss okemix_bias
-Xquad lop_w lon_w rfa rfb ifp ifn vdd vss okemix_quad
+Xbias ib nb sa_t sb_t pd pdb vdd vss okemix_bias
+Xquad lop_w lon_w rfa rfb ifp ifn pdb vdd vss okemix_quad
 Xtank ifp ifn mode vdd vss okemix_tank
-Xbuf ifp ifn outp outn nb vdd vss okemix_buf
+Xbuf ifp ifn outp outn nb pd vdd vss okemix_buf
 
 * WIRE ESTIMATES
 Rw_ta sa_t rfa 0.2                         $ tail drains to the source nodes
@@ -66,4 +66,5 @@ Cw_ifn ifn vss 40f
 Cw_outp outp vss 30f
 Cw_outn outn vss 30f
 Cw_nb nb vss 20f
+Cw_pdb pdb vss 10f
 .ends okemix

@@ -1,7 +1,9 @@
 * okemix_bias
-.subckt okemix_bias ib nb ta tb vss
+.subckt okemix_bias ib nb ta tb pd pdb vdd vss
 * reference
-XMref ib ib vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 nf=1 ad=2.47 as=2.47 pd=17.6 ps=17.6    $ gm/ID 12, tt, L 0.5: 5.9 uA/um
+* Its source sits on the power-down switch XMsr, whose drop raises the tails by
+* about its drop times gm/ID.
+XMref ib ib sref vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 nf=1 ad=2.47 as=2.47 pd=17.6 ps=17.6    $ gm/ID 12, tt, L 0.5: 5.9 uA/um
 
 * TAILS
 * 46 reference fingers each, 2.2 mA at tt. The tail has to carry the RF current and
@@ -12,6 +14,30 @@ XMtb tb nb vss vss sky130_fd_pr__nfet_01v8 w=391 l=0.5 nf=46 ad=56.69 as=59.16 p
 
 * NB filter
 * Keeps RF on one tail drain off the other tail through the shared gate
-XRnb ib nb vss sky130_fd_pr__res_high_po w=1.41 l=20 $ about 4.7 kohm, carries no DC
+XRnb nbi nb vss sky130_fd_pr__res_high_po w=1.41 l=20 $ about 4.7 kohm, carries no DC
 XCnb nb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, about 40 MHz corner with XRnb, far below the RF
+
+* POWER-DOWN
+* PD high cuts every current path and holds every node (design review R22, R25).
+* The inverter is the MODE inverter's size: PD is static.
+XMpi pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static
+XMni pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet width for a mid-rail threshold
+* IB to VDD, so the board's IB source sees no voltage and the 1 Mohm across it no current
+XMcl ib pdb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8 $ about 15 mV at 50 uA
+* The reference opened at its source, where the switch has the whole VDD on its
+* gate. At its drain the switch's gate would stand only about 0.4 V above its
+* source at ss_cold, and its drop would raise the tails by 6%.
+XMsr sref pdb vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=15.95 pd=102.9 ps=113.19 $ about 0.4 mV at 50 uA: tails 0.5% up
+* The reference's source to VDD, so that it does not creep up through the reference
+* in subthreshold, which would draw about 2 nA a microsecond on for the first microseconds
+XMur sref pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds only the switch's leakage
+* The NB filter opened, a transmission gate at the filter's input. It carries no
+* DC, and its on resistance adds to XRnb's 4.7 kohm.
+XMsn ib pdb nbi vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak near 0.7 V at ss_cold, the pfet carries it there
+XMsp ib pd nbi vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ VSG 0.7 V when on; not lvt, which leaks 1.3 uA at ff_hot
+* NB to VSS: the tails and the buffer sinks off
+XMnb nb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges about 6 pF in a few ns
+* The source nodes to VDD, so that no switch sees VGS or VDS (R25)
+XMua ta pdb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=7.25 pd=42.9 ps=53.6 $ with XMub charges the 20 pF of the source nodes with about 6 ns, so that the supply current is flat by 0.2 us
+XMub tb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=7.25 pd=42.9 ps=53.6 $ equal to XMua, for the balun
 .ends okemix_bias

@@ -1,13 +1,20 @@
 * okemix_buf
-.subckt okemix_buf ifp ifn outp outn nb vdd vss
+.subckt okemix_buf ifp ifn outp outn nb pd vdd vss
 * FOLLOWERS
 * L 0.25 rather than 0.15 because at L 0.15 gm/gds falls to 8.5 at ff_hot (VDS 0.6).
 * The width is one and a half times the first cut's. The extra gm makes up for
 * the lvt sinks' low current at the ss_hot crossing. Width must not grow much
 * further, because each 40 um adds about 26 fF to the IF node and about 0.013 to
 * the loaded gain-mode Q at ss_cold, which has an aim of 3.
-XMfp vdd ifp sourcep vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.25 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ gm/ID 12, tt, L 0.25: 12.9 uA/um, gm/gds 45
-XMfn vdd ifn sourcen vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.25 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ gm/ID 12, tt, L 0.25: 12.9 uA/um, gm/gds 45
+XMfp vdf ifp sourcep vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.25 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ gm/ID 12, tt, L 0.25: 12.9 uA/um, gm/gds 45
+XMfn vdf ifn sourcen vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.25 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ gm/ID 12, tt, L 0.25: 12.9 uA/um, gm/gds 45
+
+* POWER-DOWN HEADER
+* The followers' gates are the IF nodes, which the off-chip coils hold at VDD, and
+* their outputs drive the 1 kohm loads, so the drain path is cut in power-down
+* (design review R21). One header for both followers on the cell's axis: the
+* differential signal currents cancel in it.
+XMh vdf pd vdd vdd sky130_fd_pr__pfet_01v8 w=1200 l=0.18 nf=120 ad=174 as=175.45 pd=1234.8 ps=1247.3 $ about 60 mV at 3.1 mA, ss_cold; L 0.18 leaks a thousandth of L 0.15 at ff_hot
 
 * SINKS
 * The lvt device on NB sits at gm/ID 6.6, in strong inversion, so its channel
