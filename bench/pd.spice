@@ -22,7 +22,9 @@ Xboard vdd vdd_die vss_die rfa lop lon ib mode pd ifp ifn outp_die outn_die port
 Xdut vdd_die vss_die ib mode pd lop lon rfa ifp ifn outp_die outn_die okemix
 
 * The board supply feeds the die, the IB source and, through the die, the loads.
-* The die pin current is the sum of the two VDD bond wires.
+* The die pin current is the sum of the two VDD bond wires. Gear integration,
+* because the trapezoidal rule rings at tens of pA in the held nodes, which is
+* a tenth of the current at tt.
 .tran 1n 2.2u 0 2n
 .save i(vdd) i(l.xboard.xsupply.lv1) i(l.xboard.xsupply.lv2) v(ib) v(rfa) v(xdut.nb)
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9 method=gear
@@ -32,30 +34,41 @@ set num_threads=1
 run
 let i_board = -i(vdd)
 let i_pin = i(l.xboard.xsupply.lv1) + i(l.xboard.xsupply.lv2)
-meas tran i_run_ma find i_board at=90n
-meas tran i_pd_0u2 find i_board at=300n
-meas tran i_pd_0u5 find i_board at=600n
-meas tran i_pd_1u find i_board at=1.1u
-meas tran i_pd_2u find i_board at=2.1u
-meas tran i_pin_2u find i_pin at=2.1u
-meas tran v_ib_2u find v(ib) at=2.1u
-meas tran v_rfa_2u find v(rfa) at=2.1u
-meas tran v_nb_2u find v(xdut.nb) at=2.1u
-meas tran i_max avg i_board from=300n to=2.1u
-let pd_ua = 1e6 * max(abs(i_pd_0u2), max(abs(i_pd_0u5), max(abs(i_pd_1u), abs(i_pd_2u))))
-let pd_lo = 1e6 * min(abs(i_pd_0u2), min(abs(i_pd_0u5), min(abs(i_pd_1u), abs(i_pd_2u))))
-let pd_spread_pct = 100 * (pd_ua - pd_lo) / abs(1e6 * i_pd_2u)
-let run_ma = 1e3 * i_run_ma
+meas tran board_run_a find i_board at=90n
+meas tran board_0u2_a find i_board at=300n
+meas tran board_0u5_a find i_board at=600n
+meas tran board_1u_a find i_board at=1.1u
+meas tran board_2u_a find i_board at=2.1u
+meas tran pin_2u_a find i_pin at=2.1u
+meas tran ib_2u_v find v(ib) at=2.1u
+meas tran rfa_2u_v find v(rfa) at=2.1u
+meas tran nb_2u_v find v(xdut.nb) at=2.1u
+
+* FIGURES
+* The largest of the four readings, and their spread against the last
+let readings = vector(4)
+let readings[0] = board_0u2_a
+let readings[1] = board_0u5_a
+let readings[2] = board_1u_a
+let readings[3] = board_2u_a
+let pd_ua = 1e6 * vecmax(abs(readings))
+let pd_flat_pct = 100 * (vecmax(readings) - vecmin(readings)) / abs(board_2u_a)
+let run_ma = 1e3 * board_run_a
+let pd_0u2_ua = 1e6 * board_0u2_a
+let pd_0u5_ua = 1e6 * board_0u5_a
+let pd_1u_ua = 1e6 * board_1u_a
+let pd_2u_ua = 1e6 * board_2u_a
+let pd_pin_ua = 1e6 * pin_2u_a
 echo "run_ma = $&run_ma"
-echo "pd_0u2_ua = $&i_pd_0u2"
-echo "pd_0u5_ua = $&i_pd_0u5"
-echo "pd_1u_ua = $&i_pd_1u"
-echo "pd_2u_ua = $&i_pd_2u"
-echo "pd_pin_2u = $&i_pin_2u"
-echo "v_ib = $&v_ib_2u"
-echo "v_rfa = $&v_rfa_2u"
-echo "v_nb = $&v_nb_2u"
+echo "pd_0u2_ua = $&pd_0u2_ua"
+echo "pd_0u5_ua = $&pd_0u5_ua"
+echo "pd_1u_ua = $&pd_1u_ua"
+echo "pd_2u_ua = $&pd_2u_ua"
+echo "pd_pin_ua = $&pd_pin_ua"
+echo "pd_ib_v = $&ib_2u_v"
+echo "pd_rfa_v = $&rfa_2u_v"
+echo "pd_nb_v = $&nb_2u_v"
 echo "pd_ua = $&pd_ua"
-echo "pd_spread_pct = $&pd_spread_pct"
+echo "pd_flat_pct = $&pd_flat_pct"
 .endc
 .end
