@@ -85,3 +85,4 @@ p1db no longer slows down at 1e-4, so it is back at 1e-4. leak is back at 1e-4 t
 - **CI at 29 minutes on the landing machine.** The landing CI of 8cc3c8a passed in 1740 s, and a full `signoff run signoff/okemix.toml -j 8` of it in this checkout took 26 min 40 s of wall and 152 min of CPU: the spec check 1170 s with all eight slots busy to its end, then the faults check 428 s, whose three copies run with two jobs each, so cb_one_unit ran the model at two corners and then the third. Each transient spent about half its length settling: conv 40 ns before the linear window and 39 ns after the MODE edge. A probe run of conv at tt saving every node showed why: NB moves 1.6 mV over the first 80 ns, with about 30 ns, as the tails' gates behind the NB filter take up the LO rectified at the tail drains, and the supply current falls 1% with it. With windows of 10 IF cycles the balun phase swung by 0.15 degree as the window's start moved by a third of a nanosecond: the source nodes' 0.4 V of DC reached the RF tone through the flat-top's far sidelobes. The tone and the spectrum now take the window's weighted mean out first (a pytest case holds it), and 10-cycle windows then read the phase within 0.01 degree of 20-cycle ones. The benches now run conv and noise_inj for 104 ns (linear window from 30 ns, gain window from 20 ns after the MODE edge, because the gain mode dips for 15 to 20 ns after the edge at ss_cold: a window 8 ns after it read the gain step 0.08 dB low there), leak for 47 ns, p1db 57 ns a level, quad_tail from 40 to 67 ns, and the model's LO run as two 60 ns runs side by side, one a mode, with the model's own conv and IF runs beside its blocks. `make mixer` runs the nominal conv alone, and `make check` runs pytest beside the mixer's signoff run. Every row, corner, sample and fault runs as before. Against the run of 8cc3c8a, the clean-clone CI of 48dbe7c moved no row by more than: 0.015 dB in the gains, gain step and IF dominance, 0.06 dB in S11 (the loop rows) and 0.035 dB in the locked S11, 0.08 degree in the balun phase and 0.011 dB in its amplitude, 0.03 dB in P1dB, 0.026 mW in the supply power, 0.07 dB in a leakage sample above -60 dBm and 0.03 dB in each corner's worst, 0.03 dB in the model rows, 0.012 dB in the injection rows, 0.4 mV in the tail headroom and 1.7% in the pair minimum (0.56 mA against 0.2). That CI passed (SIGNOFF PASS on all six configurations) in 15 min 27 s of wall and 99.5 min of CPU, the spec check 644 s and the faults check 175 s.
 - **Buffer resistors the kit cannot draw.** The schematic's single res_high_po of 60 by 0.5 um has no kit width, and Magic's DRC counts a body 0.16 um shorter than drawn, so a 0.5 um body fails the 0.35 um minimum (P+poly.1a). Each side is now twelve strips of 5.73 by 0.79 um, 9.79 ohm at tt as before (an op point of the resistors alone), and buf_ac moved by 0.002 dB. layout/foundry_mim.py stops on a cell with no MIM, so `make gds` draws the buffer on its own line outside DRAWN.
 - **The drawn buffer past the CI bar.** okemix_buf is drawn (32a0ea7) and its own configuration ends SIGNOFF PASS: zero DRC errors in Magic and KLayout, LVS with 28 devices and 7 ports matched, and buffer_gain_drawn at -2.035, -2.262 and -1.939 dB at tt, ss_cold and ff_hot. With the mixer's configurations on the extracted buffer as well (branch buf-drawn, b113ced), the clean-clone `.ci/run` passed on all seven configurations but took 26 min 26 s of wall and 173 min of CPU, against 15 min 27 s and 99.5 min for 48dbe7c. Side by side, four conv runs on each view at once (tt and ss_cold at both band edges, `-j 4`), the extracted buffer took 31% more CPU a run (188.8 s against 143.6 s for the four, b113ced against 354d0e1), while the twelve output strips a side on the schematic cost 2% (148.4 s against 145.8 s, 32a0ea7 against 354d0e1), so the rest is the extracted followers and sinks, 48 fingers and their wiring. The CI's conv runs took 1.9 times as long in sum, more than those 31%, and that is not traced yet: the host, or a larger slowdown with the ten or more simulations that CI runs at once, could explain it. The mixer's configurations keep the buffer's schematic until CI can carry it, and buf-drawn holds the configuration and datasheet changes for that step. With the buffer's own configuration alone, the clean-clone `.ci/run` of 5bab2d2 passed on all seven configurations in 15 min 42 s of wall and 98 min of CPU.
+- **The drawn buffer carried into CI by merging fingers.** The cost of the extracted cells was their fingers: Magic writes each as an instance, so the four transistor cells held 263 BSIM4 instances where the schematics hold 15. layout/merge_fingers.py merges identical parallel fingers into one instance with m=N and mult=N, which is exact for ngspice and keeps the kit's mismatch spread (doc/layout.md, Merged fingers). With it a conv run at tt took 12.8 s instead of 31.4 s, and the whole mixer's configuration with all five drawn cells ran in 3 min 50 s of wall and 19 min of CPU on 19d6b2b, so the buffer comes in extracted in every mixer run. The first trial merged by nf instead of m and read up to 0.27% off in drain admittance at 2.5 GHz where drain and source were swapped, and m on the kit's resistor cells does not reach their bodies, so resistors are not merged.

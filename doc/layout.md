@@ -80,9 +80,19 @@ The table gives each MIM net of each drawn cell, from `make foundry` on commit d
 
 signoff/okemix.toml and signoff/okemix_crossings.toml take okemix_bias and okemix_tank through their layout with the `extracted` key, which matches the foundry-true netlist against the layout by LVS and accepts it only if it holds at least half of Magic's wiring. Summed over every wiring capacitor after `make foundry` on commit ea419a5, the tank's holds 425.8 of 817.7 fF (52%) and the bias's 315.2 of 351.2 fF. With the tank on that key, `signoff sim signoff/okemix.toml tank_ac --corner tt` on commit 7cc2361 passes the tank's LVS and reads 377.63 MHz, 7.259 dB and 115.75 ohm, the figures that "IF tank, mode switches and output buffer" gives.
 
-The quad's holds 142.3 of 300.6 fF (ea419a5), and the redrawn tcap's 93.4 of 990.5 fF (`make foundry` on commit 7d55da5), so the key refuses both: with either on it, `signoff sim` of quad_tail at tt on a scratch copy of the configuration (commit 7cc2361, the tcap then at 78.39 of 915.7 fF) stops with "is not an extraction of this cell: it holds 142.3 fF of wiring, under half of the 300.6 fF that Magic finds". The quad comes in through its layout with no `extracted` key, on Magic's raw extraction, so its two LO coupling MIMs read about 4.8% high. That raises the LO at the quad gates by 0.030 dB at tt, 0.024 dB at ss_cold and 0.038 dB at ff_hot, and the linear-mode conversion gain by 0.009, 0.005 and 0.012 dB. These are the model bench at 2.6 GHz on commit 7cc2361 (`signoff sim signoff/okemix.toml model --corner tt,ss_cold,ff_hot --at frf=2.6e9 -j 2`), against the same command on a scratch copy of that configuration with the quad through `netlist = "$foundry/okemix_quad.spice"`. The LO figure is the fundamental of v(xdut.xquad.gp) less v(xdut.xquad.gn) over the ten LO cycles that the model reads before 30 ns, taken from the bench's model_lo.txt with okemix/model.py's lo_cycle by a scratch script (377.0 mV at tt on the foundry-true quad), and the gain is the bench's cg_transistor_db. Only okemix_tcap comes in through the `netlist` key of kind models, which ties it to no layout, and signoff/pending says why in a 'tool:' row. Each cell's own kind analog configuration keeps Magic's raw extraction for its DRC, LVS and one row, and `make raw-view` runs the whole mixer on Magic's raw view once, outside CI, for the datasheet.
+The quad's holds 142.3 of 300.6 fF (ea419a5), and the redrawn tcap's 93.4 of 990.5 fF (`make foundry` on commit 7d55da5), so the key refuses both: with either on it, `signoff sim` of quad_tail at tt on a scratch copy of the configuration (commit 7cc2361, the tcap then at 78.39 of 915.7 fF) stops with "is not an extraction of this cell: it holds 142.3 fF of wiring, under half of the 300.6 fF that Magic finds". The quad comes in on Magic's raw extraction (through its layout and, since the fingers are merged, the `extracted` key on build/extracted/merged/okemix_quad.spice), so its two LO coupling MIMs read about 4.8% high. That raises the LO at the quad gates by 0.030 dB at tt, 0.024 dB at ss_cold and 0.038 dB at ff_hot, and the linear-mode conversion gain by 0.009, 0.005 and 0.012 dB. These are the model bench at 2.6 GHz on commit 7cc2361 (`signoff sim signoff/okemix.toml model --corner tt,ss_cold,ff_hot --at frf=2.6e9 -j 2`), against the same command on a scratch copy of that configuration with the quad through `netlist = "$foundry/okemix_quad.spice"`. The LO figure is the fundamental of v(xdut.xquad.gp) less v(xdut.xquad.gn) over the ten LO cycles that the model reads before 30 ns, taken from the bench's model_lo.txt with okemix/model.py's lo_cycle by a scratch script (377.0 mV at tt on the foundry-true quad), and the gain is the bench's cg_transistor_db. Only okemix_tcap comes in through the `netlist` key of kind models, which ties it to no layout, and signoff/pending says why in a 'tool:' row. Each cell's own kind analog configuration keeps Magic's raw extraction for its DRC, LVS and one row, and `make raw-view` runs the whole mixer on Magic's raw view once, outside CI, for the datasheet.
 
 The wire estimates between cells in spice/okemix.spice and okemix_tnet stay, because no drawn cell holds those wires.
+
+### Merged fingers
+
+Magic writes each finger of a drawn transistor as its own instance, so the four transistor cells extract as 263 fingers (bias 97, tank 82, buffer 52, quad 32), and BSIM4's device evaluation takes most of a whole-mixer transient. layout/merge_fingers.py merges the fingers that have the same model, the same terminals in the same order and the same w, l, ad, as, pd and ps into one instance with m=N and mult=N, and `make foundry` writes the result to build/foundry/merged (bias and tank, foundry-true) and build/extracted/merged (all four, Magic's raw view). ngspice multiplies an instance by m exactly, and the kit's mismatch terms scale as 1/sqrt(l w mult), so a merged group has the mismatch spread of its N fingers drawn independently. The end fingers, whose outer diffusion is larger, and fingers with drain and source swapped stay apart. The resistors are copied as they are, because the kit's resistor cells do not pass m down to their bodies (a trial with m=4 on res_high_po_5p73 read one strip's current). Wiring capacitors are untouched, so each merged netlist holds all of Magic's wiring for the `extracted` key. The four cells then simulate as 44 transistor instances.
+
+The checks behind it, run here on 19d6b2b:
+- Three identical nfet_01v8 fingers against one instance with m=3, each beside a fourth finger with drain and source swapped, read the same DC current and the same drain admittance at 1, 1.6 and 2.5 GHz to seven digits. Four fingers of alternating orientation merged into one nf=4 instance read up to 0.27% apart at 2.5 GHz, which is why the merge uses m.
+- Over 48 fixed seeds with the kit's mismatch on, four fingers and one m=4, mult=4 instance read a current spread of 4.9% and 5.2%, equal within the sampling error of 48 seeds.
+- With the bias, tank and quad merged and the buffer from its schematic, conv at tt with the nominal loop and coils read every figure as the unmerged view to the printed digits, and its run took 12.8 s against 31.4 s.
+- The whole `signoff run signoff/okemix.toml -j 8` with all five drawn cells (the buffer now extracted too) ended SIGNOFF PASS in 3 min 50 s of wall and 19 min of CPU. The rows with mismatch samples draw new samples, because a group now takes one draw, so their worst sample moved: the conv mismatch row by 2.0 dB of IF dominance and the LO leakage rows by 0.4 to 1.0 dB, all towards more margin (against the run of this checkout before the change, with the buffer from its schematic).
 
 ## Device checks
 
