@@ -91,6 +91,9 @@ set drain_b_min = "$&drain_b_min_v"
 * The saturation line is fitted from 0.4 to 0.6 V, so channel-length modulation
 * is not counted as loss. The knee is where the sink falls 8% below that line,
 * which sits 9 to 19 mV above the model's vdsat at the three corners.
+* reset first: from the transient's last state the sweep settled on a false
+* point with die VDD at 0.12 V once the power-down devices were in
+reset
 dc vknee 0 0.8 2m
 let drain = v(knee)
 let sink_a = i(vknee_a)
