@@ -834,10 +834,11 @@ BUF_RING_GAP = 1.00                       # sink diffusion end to the side of th
 BUF_VSS_Y = (-3.0, -0.89)                 # bottom ptap strip under the vss strap
 BUF_MID_Y = (11.2, 11.61)                 # ptap strip between the rows
 BUF_TOP_Y = (23.6, 24.01)
-BUF_VDD_Y = (24.5, 27.0)                  # vdd strap
-BUF_RISER = 5.0                           # |x| of the vdd riser over the followers
+BUF_RISER = 5.0                           # |x| of the vdf riser over the followers
 BUF_IF_X = (8.5, 9.5)                     # |x| of the ifp and ifn risers
 BUF_IF_STACK = (22.5, 23.5)
+BUF_IF_TOP = 27.0
+BUF_PD_X = (-18.5, -17.5)
 BUF_NB_X = (-19.5, -18.9)
 BUF_RES_W, BUF_RES_L = 5.73, 0.79
 BUF_RES_ROWS = 6                          # two columns of strips on each side
@@ -845,6 +846,14 @@ BUF_RES_GAP = 0.6                         # strip to strip; poly.9 wants 0.48
 BUF_RES_INNER = -20.0                     # x of the inner heads' edge, P side
 BUF_RES_Y = -6.69                         # the block centred on the rows
 BUF_HEAD = 2.08                           # as in res_high_po
+
+# HEADER
+BUF_L_HEADER = 0.18
+BUF_HEADER_FINGERS = 60                   # a row, in two rows on one pd bar
+BUF_Y_HEADER = 26.6                       # lower row's diffusion bottom
+BUF_NTAP = 1.0
+BUF_NTAP_GAP = 0.6                        # header diffusion to its well tap
+BUF_VDD_SIDE = (14.45, 16.45)             # |x| of the vdd bars beside the header
 
 
 def check_pairs(pairs=BUF_PAIRS):
@@ -871,7 +880,7 @@ def buf_row(cell, l, y, gates):
     box(cell, "lvtn", x - 0.25, y - 0.25, -x + 0.25, y + BUF_FINGER + 0.25)
 
     # DUMMY GATES ONTO THE OUTER STRIPES
-    # The outer stripes are on vdd in the followers and on vss in the sinks, so
+    # The outer stripes are on vdf in the followers and on vss in the sinks, so
     # each dummy has gate, source and drain on one net and LVS drops it.
     for pad, stripe in zip(row["dummy"], (row["sd"][0], row["sd"][-1])):
         box(cell, "met1", stripe[0], stripe[3] - 0.2, stripe[2], pad[3])
@@ -936,6 +945,44 @@ def buf_resistors(cell):
     return plate, inner
 
 
+def buf_header(cell):
+    """Two rows of header fingers, vdf inside and vdd outside; returns the vdd and vdf met3 and the pd bar."""
+    nf = BUF_HEADER_FINGERS
+    length = 2 * END + nf * BUF_L_HEADER + (nf - 1) * SD
+    x = snap(-length / 2)
+    upper_y = snap(BUF_Y_HEADER + BUF_FINGER + 2 * BAND_GAP + BAND)
+
+    # ROWS
+    # The upper row's bottom bar falls on the lower row's top bar, so the two
+    # rows share one pd bar.
+    lower = mos(cell, "p", nf * BUF_FINGER, BUF_L_HEADER, nf, gates="t" * nf, x=x, y=BUF_Y_HEADER, with_tap=False)
+    upper = mos(cell, "p", nf * BUF_FINGER, BUF_L_HEADER, nf, gates="b" * nf, x=x, y=upper_y, with_tap=False)
+    nets = ["vdd", "vdf"] * nf + ["vdd"]
+    low = buf_bands(cell, lower, nets, ("vdf", "vdd"))
+    high = buf_bands(cell, upper, nets, ("vdd", "vdf"))
+
+    # WELL AND TAPS
+    bottom = (BUF_Y_HEADER - BUF_NTAP_GAP - BUF_NTAP, BUF_Y_HEADER - BUF_NTAP_GAP)
+    top = (upper_y + BUF_FINGER + BUF_NTAP_GAP, upper_y + BUF_FINGER + BUF_NTAP_GAP + BUF_NTAP)
+    for y0, y1 in (bottom, top):
+        ntap = tap(cell, "n", x, y0, -x, y1)
+        via_stack(cell, *ntap, "met1", "met3")
+    box(cell, "nwell", x - 0.18, bottom[0] - 0.18, -x + 0.18, top[1] + 0.18)
+
+    # VDD
+    # The lower row's sources reach the upper strap round both ends of the vdf plate.
+    inner, outer = BUF_VDD_SIDE
+    box(cell, "met3", -outer, bottom[0] + 0.04, outer, low["vdd"][3])
+    vdd = box(cell, "met3", -outer, high["vdd"][1], outer, top[1] - 0.04)
+    for sign in (-1, 1):
+        x0, x1 = sorted((sign * inner, sign * outer))
+        box(cell, "met3", x0, low["vdd"][1], x1, vdd[3])
+
+    # VDF
+    vdf = box(cell, "met3", low["vdf"][0], low["vdf"][1], low["vdf"][2], high["vdf"][3])
+    return vdd, vdf, lower["top"]
+
+
 def okemix_buf(cell):
     check_pairs()
 
@@ -943,7 +990,7 @@ def okemix_buf(cell):
     follower_gates = "d" + "".join("tt" if side == "p" else "bb" for side in BUF_PAIRS) + "d"
     follower = buf_row(cell, BUF_L_FOLLOWER, BUF_Y_FOLLOWER, follower_gates)
     sink = buf_row(cell, BUF_L_SINK, BUF_Y_SINK, "d" + "t" * 2 * len(BUF_PAIRS) + "d")
-    vdd_band = buf_bands(cell, follower, buf_stripe_nets("vdd"), ("vdd", "p", "n"))["vdd"]
+    drain_band = buf_bands(cell, follower, buf_stripe_nets("vdf"), ("vdf", "p", "n"))["vdf"]
     buf_bands(cell, sink, buf_stripe_nets("vss"), ("p", "n"))
 
     # SINK SOURCES TO THE TAP
@@ -962,15 +1009,24 @@ def okemix_buf(cell):
         # Carry li1 and met1 of the sides into the strips, to leave no notch at the corners.
         for layer in ("li1", "met1"):
             box(cell, layer, x0 + 0.04, BUF_VSS_Y[0] + 0.04, x1 - 0.04, BUF_TOP_Y[1] - 0.04)
-
-    # VSS AND VDD STRAPS
     vss = via_stack(cell, outer + 0.04, BUF_VSS_Y[0] + 0.04, -outer - 0.04, BUF_VSS_Y[1] - 0.04, "met1", "met3")
-    box(cell, "met3", -BUF_RISER, vdd_band[1], BUF_RISER, BUF_VDD_Y[1])
-    vdd = box(cell, "met3", outer, BUF_VDD_Y[0], -outer, BUF_VDD_Y[1])
+
+    # HEADER AND VDF RISER
+    # Both followers' drains meet the header on one wide met4 riser on the axis.
+    vdd, vdf, pd_bar = buf_header(cell)
+    box(cell, "met4", -BUF_RISER, drain_band[1], BUF_RISER, vdf[3])
+    via_row(cell, "via3", -BUF_RISER, BUF_RISER, drain_band[1], drain_band[3])
+    via_row(cell, "via3", -BUF_RISER, BUF_RISER, vdf[1], vdf[3])
+
+    # PD
+    cuts(cell, "via1", pd_bar[0] + 0.085, pd_bar[1] + 0.07, pd_bar[0] + 0.62 - 0.085, pd_bar[3] - 0.07, 0.15, 0.17)
+    box(cell, "met2", BUF_PD_X[0], pd_bar[1], pd_bar[0] + 0.62, pd_bar[3])
+    centre = (pd_bar[1] + pd_bar[3]) / 2
+    pd = box(cell, "met2", BUF_PD_X[0], centre - 0.5, BUF_PD_X[1], centre + 0.5)
 
     # IFP AND IFN
     # Each gate bar leaves from its outer end on met2 and rises on met4 beside
-    # the vdd riser. The ifn riser starts on met2 below the followers.
+    # the vdf riser. The ifn riser starts on met2 below the followers.
     ports = {}
     for net, bar, sign in (("ifp", follower["top"], -1), ("ifn", follower["bottom"], 1)):
         end = bar[0] if sign < 0 else bar[2] - 0.62
@@ -979,8 +1035,8 @@ def okemix_buf(cell):
         box(cell, "met2", min(x0, end), bar[1], max(x1, end + 0.62), bar[3])
         box(cell, "met2", x0, bar[1], x1, BUF_IF_STACK[1])
         via_stack(cell, x0, BUF_IF_STACK[0], x1, BUF_IF_STACK[1], "met2", "met4")
-        box(cell, "met4", x0, BUF_IF_STACK[0], x1, BUF_VDD_Y[1])
-        ports[net] = (x0, BUF_VDD_Y[1] - 1.0, x1, BUF_VDD_Y[1])
+        box(cell, "met4", x0, BUF_IF_STACK[0], x1, BUF_IF_TOP)
+        ports[net] = (x0, BUF_IF_TOP - 1.0, x1, BUF_IF_TOP)
 
     # NB
     bar = sink["top"]
@@ -1001,10 +1057,12 @@ def okemix_buf(cell):
     label(cell, "outp", "met4", plate)
     label(cell, "outn", "met4", (-plate[2], plate[1], -plate[0], plate[3]))
     label(cell, "nb", "met2", (BUF_NB_X[0], BUF_RES_Y, BUF_NB_X[1], BUF_RES_Y + 1.0))
+    label(cell, "pd", "met2", pd)
     label(cell, "vdd", "met3", vdd)
     label(cell, "vss", "met3", vss)
     label(cell, "sourcep", "met3", source, pin=False)
     label(cell, "sourcen", "met3", (-source[2], source[1], -source[0], source[3]), pin=False)
+    label(cell, "vdf", "met3", vdf, pin=False)
 
 
 CELLS = {
