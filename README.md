@@ -84,13 +84,13 @@ The foundry-true run also holds the project's own rows, all met at every corner:
 | okemix_bias | 2683 | signoff/okemix_bias.toml | tail current at 0.3 V, bias_dc |
 | okemix_quad | 3468 | signoff/okemix_quad.toml | source node at 2.2 mA a pair, quad_dc |
 | okemix_tank | 8161 | signoff/okemix_tank.toml | impedance step, tank_ac |
-| okemix_buf | 2320 | signoff/okemix_buf.toml | buffer gain, buf_ac |
+| okemix_buf | 3457 | signoff/okemix_buf.toml | buffer gain, buf_ac |
 
 Each configuration is of kind analog, with the three corners of the specification, and its run must end SIGNOFF PASS: zero DRC errors in Magic and the KLayout deck, an LVS match, and the row met on the extracted cell. signoff/okemix_quad.toml also holds the planted layout fault quad_drains_crossed, which its LVS catches.
 
 These configurations simulate Magic's raw extraction, and each row is met there too. Magic reads every MIM about 4.8% high (the met4 over met3 overlap under capm counted as wiring), so signoff/okemix.toml and the crossing configuration simulate the foundry-true view instead: Magic's netlist of a drawn cell less that term, written by layout/foundry_mim.py into build/foundry (`make foundry`). okemix_bias and okemix_tank come in through their layout with the `extracted` key, which matches that netlist against the layout by LVS and takes it because it holds at least half of Magic's wiring (the tank's 425.8 of 817.7 fF). okemix_quad comes in through its layout with no `extracted` key, on Magic's raw extraction, because the key refuses its foundry-true netlist (142.3 of 300.6 fF); Magic's count of its two LO coupling MIMs raises the LO at the gates by 0.02 to 0.04 dB. okemix_tcap alone comes in through the `netlist` key, which ties it to no layout, because the key refuses its foundry-true netlist too (93.4 of 990.5 fF on the build of abf56bd), and signoff/pending keeps that as a 'tool:' row. These figures, the runs that made them and the measured term per net are in "Layout of the core", section Extraction.
 
-The areas are the `area_um2` figures of each cell's DRC and LVS run. The four cells that the mixer simulates extracted take 28368 um2 before the space between them and the balun spirals, and the five 30688 um2. okemix_buf is simulated from its schematic in the mixer's configurations, because its extracted fingers would add about 30% to every whole-mixer transient and CI cannot yet carry that (doc/failures.md). doc/layout.md gives the floorplan, the matching and the strap estimates, and doc/img holds a picture of each cell.
+The areas are the `area_um2` figures of each cell's DRC and LVS run. The four cells that the mixer simulates extracted take 28368 um2 before the space between them and the balun spirals, and the five 31825 um2. okemix_buf is simulated from its schematic in the mixer's configurations, because its extracted fingers would add about 30% to every whole-mixer transient and CI cannot yet carry that (doc/failures.md). doc/layout.md gives the floorplan, the matching and the strap estimates, and doc/img holds a picture of each cell.
 
 ## Sign-off
 
