@@ -32,17 +32,22 @@ Xdut vdd_die vss_die ib mode pd lop lon rfa ifp ifn outp_die outn_die okemix
 .control
 set num_threads=1
 run
+
+* READINGS
+* On the 1 ns grid of linearize, index k is k ns. meas is not used, because
+* its lines are not name = value lines.
+linearize i(vdd) i(l.xboard.xsupply.lv1) i(l.xboard.xsupply.lv2) v(ib) v(rfa) v(xdut.nb)
 let i_board = -i(vdd)
 let i_pin = i(l.xboard.xsupply.lv1) + i(l.xboard.xsupply.lv2)
-meas tran board_run_a find i_board at=90n
-meas tran board_0u2_a find i_board at=300n
-meas tran board_0u5_a find i_board at=600n
-meas tran board_1u_a find i_board at=1.1u
-meas tran board_2u_a find i_board at=2.1u
-meas tran pin_2u_a find i_pin at=2.1u
-meas tran ib_2u_v find v(ib) at=2.1u
-meas tran rfa_2u_v find v(rfa) at=2.1u
-meas tran nb_2u_v find v(xdut.nb) at=2.1u
+let board_run_a = i_board[90]
+let board_0u2_a = i_board[300]
+let board_0u5_a = i_board[600]
+let board_1u_a = i_board[1100]
+let board_2u_a = i_board[2100]
+let pin_2u_a = i_pin[2100]
+let ib_2u_v = v(ib)[2100]
+let rfa_2u_v = v(rfa)[2100]
+let nb_2u_v = v(xdut.nb)[2100]
 
 * FIGURES
 * The largest of the four readings, and their spread against the last
