@@ -225,6 +225,21 @@ def strap(cell, stripes, y0, y1):
     return box(cell, "met2", left, centre - (y1 - y0) / 2, right, centre + (y1 - y0) / 2)
 
 
+def stripe_via(cell, stripe, y0, y1):
+    """via1 on a met1 source or drain stripe between y0 and y1."""
+    middle = (stripe[0] + stripe[2]) / 2
+    cuts(cell, "via1", middle - 0.075, y0 + 0.085, middle + 0.075, y1 - 0.085, 0.15, 0.17)
+
+
+def bar_via(cell, bar):
+    """via1 on a gate bar's met1; a lone pad is widened first, being too narrow for via1."""
+    centre = (bar[1] + bar[3]) / 2
+    middle = (bar[0] + bar[2]) / 2
+    half = max((bar[2] - bar[0]) / 2, 0.175)
+    box(cell, "met1", middle - half, centre - 0.145, middle + half, centre + 0.145)
+    cuts(cell, "via1", middle - half + 0.085, centre - 0.075, middle + half - 0.085, centre + 0.075, 0.15, 0.17)
+
+
 def mim(cell, w, l, x=0.0, y=0.0):
     """sky130_fd_pr__cap_mim_m3_1 with capm from (x, y) to (x + w, y + l).
 
@@ -338,9 +353,21 @@ BIAS_TB_BAR = (-2.5, 2.35)
 BIAS_VSS_LANE = (2.75, 5.75)
 BIAS_TA_BAR = (6.15, 11.0)
 BIAS_GATE_LINE = (8.87, 9.5)  # nb on met1 over the top gate bar and on met2 above it
-BIAS_IB_LINE = (3.8, 4.7)
-BIAS_IB_PAD = (3.75, 4.75)
 BIAS_TAP_Y = (-(BAND_GAP + BAND + TAP_GAP + TAP), -(BAND_GAP + BAND + TAP_GAP))
+
+# power-down row above the tails, gate bars at the bottom
+BIAS_PD_Y = 10.5                  # diffusion bottom
+BIAS_PD_GAP = 2.0                 # diffusion to diffusion
+BIAS_PDB_LINE = (9.7, 10.3)       # met2 over the gate bars
+BIAS_IB_LINE = (11.6, 12.4)       # met3
+BIAS_NBI_LINE = (13.0, 13.6)      # met2
+BIAS_NBI_X = (22.2, 22.7)         # met2 down to the resistor head
+BIAS_HOLD_BAND = (15.0, 17.0)     # XMua and XMub drain straps
+BIAS_HOLD_X = 48.0                # XMua diffusion left edge; XMub is its mirror image
+BIAS_RISER_Y = -2.3               # foot of the ta and tb risers
+BIAS_PD_TAP = (21.0, 22.0)
+BIAS_VSS_RAIL = (22.5, 23.4)      # met3, the cap's bottom plate carried along the top
+BIAS_VDD_RAIL = (21.0, 23.4)      # met4
 
 
 def island_length(nf):
@@ -396,22 +423,40 @@ def dummy_island(cell, x):
 
 
 def reference_island(cell, x):
-    """The reference between a VSS dummy and an IB dummy, both shorted."""
+    """The reference between an SREF dummy and an IB dummy, both shorted."""
     row = mos(cell, "n", 3 * BIAS_W_FINGER, BIAS_L_GATE, 3, gates="dbd", x=x, with_tap=False)
     sd = row["sd"]
-    pad_vss, pad_ib = row["dummy"]
+    pad_sref, pad_ib = row["dummy"]
 
     # DUMMY GATES ONTO THEIR OWN STRIPES
-    box(cell, "met1", sd[0][0], sd[0][3] - 0.2, sd[1][2], pad_vss[3])
+    box(cell, "met1", sd[0][0], sd[0][3] - 0.2, sd[1][2], pad_sref[3])
     box(cell, "met1", sd[2][0], sd[2][3] - 0.2, sd[3][2], pad_ib[3])
 
     # DIODE, DRAIN DOWN TO THE GATE BAR
     bar = row["bottom"]
     box(cell, "met1", bar[0], bar[1], sd[2][2], bar[3])
     box(cell, "met1", sd[2][0], bar[1], sd[2][2], sd[2][1] + 0.2)
+    return row
 
-    # SOURCE SIDE TO THE TAP
-    box(cell, "met1", sd[0][0], BIAS_TAP_Y[1] - 0.1, sd[0][2], sd[0][1] + 0.2)
+
+def pd_device(cell, kind, w, l, nf, x, sources):
+    """Transistor of the power-down row, gate bar below; the stripes listed in sources rise to its own tap.
+
+    A pfet gets one nwell over the device and its tap. Returns mos's terminals.
+    """
+    row = mos(cell, kind, w, l, nf, gates="b" * nf, x=x, y=BIAS_PD_Y, with_tap=False)
+    sd = row["sd"]
+    x0, x1 = sd[0][0] - 0.02, sd[-1][2] + 0.02
+    if kind == "p":
+        ntap = tank_well_tap(cell, x0, x1, *BIAS_PD_TAP)
+        box(cell, "nwell", x0 - 0.18, BIAS_PD_Y - 0.18, x1 + 0.18, BIAS_PD_TAP[1] + 0.18)
+        via_stack(cell, *ntap, "met1", "met4")
+    else:
+        ptap = tap(cell, "p", x0, BIAS_PD_TAP[0], x1, BIAS_PD_TAP[1])
+        stack = via_stack(cell, *ptap, "met1", "met3")
+        box(cell, "met3", stack[0], stack[1], stack[2], BIAS_VSS_RAIL[0] + 0.1)
+    for k in sources:
+        box(cell, "met1", sd[k][0], sd[k][3] - 0.2, sd[k][2], BIAS_PD_TAP[0] + 0.1)
     return row
 
 
@@ -430,6 +475,7 @@ def okemix_bias(cell):
     tail_left, straps_left, sources_left = tail_island(cell, x, mirrored=False)
     x += island_length(BIAS_TAIL_FINGERS) + BIAS_ISLAND_GAP
     reference = reference_island(cell, x)
+    axis = snap(x + island_length(3) / 2)
     x += island_length(3) + BIAS_ISLAND_GAP
     tail_right, straps_right, sources_right = tail_island(cell, x, mirrored=True)
     x += island_length(BIAS_TAIL_FINGERS) + BIAS_ISLAND_GAP
@@ -455,26 +501,11 @@ def okemix_bias(cell):
         via_row(cell, "via2", straps["b"][0], straps["b"][2], *BIAS_TB_BAND)
 
     # VSS
-    sd = reference["sd"]
-    vss_left = strap(cell, sources_left + sd[0:2], *BIAS_VSS_BAND)
+    vss_left = strap(cell, sources_left, *BIAS_VSS_BAND)
     vss_right = strap(cell, sources_right, *BIAS_VSS_BAND)
-    ib_pad = strap(cell, sd[2:4], *BIAS_VSS_BAND)
-    hole = (ib_pad[0] - 0.4, ib_pad[2] + 0.4)
-    box(cell, "met3", cap["top"][2], BIAS_VSS_LANE[0], hole[0], BIAS_VSS_LANE[1])
-    box(cell, "met3", hole[1], BIAS_VSS_LANE[0], row_right, BIAS_VSS_LANE[1])
-    box(cell, "met3", hole[0], BIAS_VSS_LANE[0], hole[1], BIAS_IB_PAD[0] - 0.4)
-    box(cell, "met3", hole[0], BIAS_IB_PAD[1] + 0.4, hole[1], BIAS_VSS_LANE[1])
-    via_row(cell, "via2", vss_left[0], min(vss_left[2], hole[0]), *BIAS_VSS_LANE)
-    via_row(cell, "via2", max(vss_right[0], hole[1]), vss_right[2], *BIAS_VSS_LANE)
-
-    # IB
-    box(cell, "met3", ib_pad[0], BIAS_IB_PAD[0], ib_pad[2], BIAS_IB_PAD[1])
-    via_row(cell, "via2", ib_pad[0], ib_pad[2], *BIAS_IB_PAD)
-    via_row(cell, "via3", ib_pad[0], ib_pad[2], *BIAS_IB_LINE)
-    head_ib = via_stack(cell, *res["b"], "met1", "met4")
-    riser = (head_ib[0] + 0.4, head_ib[0] + 1.3)
-    box(cell, "met4", riser[0], head_ib[1], riser[1], BIAS_IB_LINE[1])
-    box(cell, "met4", riser[0], BIAS_IB_LINE[0], ib_pad[2], BIAS_IB_LINE[1])
+    box(cell, "met3", cap["top"][2], BIAS_VSS_LANE[0], row_right, BIAS_VSS_LANE[1])
+    for metal2 in (vss_left, vss_right):
+        via_row(cell, "via2", metal2[0], metal2[2], *BIAS_VSS_LANE)
 
     # NB
     head_nb = via_stack(cell, *res["a"], "met1", "met4")
@@ -484,11 +515,104 @@ def okemix_bias(cell):
     box(cell, "met4", top[2] - 0.5, gate_stack[1], gate_stack[2], gate_stack[3])
     box(cell, "met2", gate_stack[0], BIAS_GATE_LINE[0], tail_right["top"][2], BIAS_GATE_LINE[1])
 
+    # POWER-DOWN ROW
+    # The source-node pull-ups are mirror images about the reference, as the
+    # tail halves are, so ta and tb see the same devices.
+    pitch = BIAS_PD_GAP
+    x = 25.0
+    nb_pull = pd_device(cell, "n", 1, 0.15, 1, x, [1])
+    x = nb_pull["sd"][-1][2] + pitch
+    inverter_n = pd_device(cell, "n", 1, 0.15, 1, x, [1])
+    x = inverter_n["sd"][-1][2] + pitch
+    inverter_p = pd_device(cell, "p", 2, 0.15, 1, x, [1])
+    x = inverter_p["sd"][-1][2] + pitch
+    gate_p = pd_device(cell, "p", 6, 0.18, 1, x, [])
+    x = gate_p["sd"][-1][2] + pitch
+    gate_n = pd_device(cell, "n", 2, 0.15, 1, x, [])
+    length = gate_n["sd"][-1][2] + 0.02 - x
+    box(cell, "lvtn", x - 0.25, BIAS_PD_Y - 0.25, x + length + 0.25, BIAS_PD_Y + 2 + 0.25)
+    x = gate_n["sd"][-1][2] + pitch
+    clamp = pd_device(cell, "p", 20, 0.15, 2, x, [0, 2])
+    hold_length = 2 * END + 4 * 0.15 + 3 * SD
+    holds = [pd_device(cell, "p", 40, 0.15, 4, x, [0, 2, 4])
+             for x in (BIAS_HOLD_X, snap(2 * axis - BIAS_HOLD_X - hold_length))]
+    x = snap(reference["sd"][0][0] - 0.7 - (2 * END + 10 * 0.15 + 9 * SD))
+    switch = pd_device(cell, "n", 100, 0.15, 10, x, range(0, 11, 2))
+    source_pull = pd_device(cell, "p", 1, 0.15, 1, snap(x - pitch - (2 * END + 0.15)), [0])
+
+    # PD
+    pd = box(cell, "met1", nb_pull["bottom"][0], nb_pull["bottom"][1], gate_p["bottom"][2], nb_pull["bottom"][3])
+
+    # PDB
+    pdb = box(cell, "met2", inverter_n["sd"][0][0], BIAS_PDB_LINE[0], holds[1]["bottom"][2], BIAS_PDB_LINE[1])
+    for device in (gate_n, clamp, *holds, source_pull, switch):
+        bar_via(cell, device["bottom"])
+    for device in (inverter_n, inverter_p):
+        stripe = device["sd"][0]
+        stripe_via(cell, stripe, stripe[1], stripe[1] + 0.4)
+        box(cell, "met2", stripe[0] - 0.02, BIAS_PDB_LINE[1] - 0.1, stripe[2] + 0.02, stripe[1] + 0.4)
+
+    # NB PULL-DOWN
+    stripe = nb_pull["sd"][0]
+    stripe_via(cell, stripe, stripe[1], stripe[1] + 0.4)
+    box(cell, "met2", stripe[0] - 0.02, BIAS_GATE_LINE[1] - 0.1, stripe[2] + 0.02, stripe[1] + 0.4)
+
+    # SREF
+    sd = reference["sd"]
+    riser = box(cell, "met1", sd[0][0], sd[0][3] - 0.2, sd[0][0] + 0.5, BIAS_PD_Y + 0.8)
+    drains = [switch["sd"][k] for k in range(1, 11, 2)]
+    foot = min(s[1] for s in drains)
+    for stripe in drains + [source_pull["sd"][1]]:
+        stripe_via(cell, stripe, foot, foot + 0.5)
+    cuts(cell, "via1", riser[0] + 0.1, foot + 0.085, riser[2] - 0.1, foot + 0.415, 0.15, 0.17)
+    box(cell, "met2", source_pull["sd"][1][0], foot, riser[2], foot + 0.5)
+
+    # IB
+    # The reference drain rises on met1 beside the reference switch and runs
+    # left on met3 to the clamp and the transmission gate.
+    riser = box(cell, "met1", sd[3][2] - 0.5, sd[3][3] - 0.2, sd[3][2], BIAS_IB_LINE[1])
+    via_stack(cell, riser[0], BIAS_IB_LINE[0], riser[2], BIAS_IB_LINE[1], "met1", "met3")
+    ib = box(cell, "met3", gate_p["sd"][1][0] - 0.2, BIAS_IB_LINE[0], riser[2], BIAS_IB_LINE[1])
+    for stripes in ((gate_p["sd"][1], gate_n["sd"][0]), (clamp["sd"][1],)):
+        for stripe in stripes:
+            stripe_via(cell, stripe, BIAS_IB_LINE[0] - 0.3, BIAS_IB_LINE[0] + 0.2)
+        metal2 = box(cell, "met2", stripes[0][0] - 0.2, BIAS_IB_LINE[0] - 0.3, stripes[-1][2] + 0.2, BIAS_IB_LINE[1])
+        via_row(cell, "via2", metal2[0], metal2[2], *BIAS_IB_LINE)
+
+    # NBI
+    # Both outer stripes of the transmission gate join at the foot, and the
+    # pfet's runs on along the top of the inverter to the resistor head.
+    left, right = gate_p["sd"][0], gate_n["sd"][1]
+    foot = max(left[1], right[1])
+    for stripe in (left, right):
+        stripe_via(cell, stripe, foot, foot + 0.45)
+    box(cell, "met2", left[0] - 0.02, foot, right[2] + 0.02, foot + 0.45)
+    stripe_via(cell, left, *BIAS_NBI_LINE)
+    box(cell, "met2", BIAS_NBI_X[0], BIAS_NBI_LINE[0], left[2] + 0.02, BIAS_NBI_LINE[1])
+    head = via_stack(cell, *res["b"], "met1", "met2")
+    box(cell, "met2", BIAS_NBI_X[0], head[1], BIAS_NBI_X[1], BIAS_NBI_LINE[1])
+
+    # TA AND TB
+    # Each pull-up drains on a met4 riser that crosses both tail bars and lands
+    # on its own, so the two source nodes see the same wiring.
+    for hold, bar in zip(holds, (ta, tb)):
+        metal2 = strap(cell, hold["sd"][1::2], *BIAS_HOLD_BAND)
+        via_stack(cell, metal2[0], metal2[1], metal2[2], metal2[3], "met2", "met4")
+        box(cell, "met4", metal2[0], BIAS_RISER_Y, metal2[2], metal2[3])
+        via_row(cell, "via3", metal2[0], metal2[2], max(bar[1], BIAS_RISER_Y), bar[3])
+
+    # RAILS
+    box(cell, "met3", cap["bottom"][0], BIAS_VSS_RAIL[0], row_right, BIAS_VSS_RAIL[1])
+    vdd = box(cell, "met4", top[2] + 2.5, BIAS_VDD_RAIL[0], row_right, BIAS_VDD_RAIL[1])
+
     # PORTS
-    label(cell, "ib", "met4", head_ib)
+    label(cell, "ib", "met3", ib)
     label(cell, "nb", "met4", top)
     label(cell, "ta", "met3", ta)
     label(cell, "tb", "met3", tb)
+    label(cell, "pd", "met1", pd)
+    label(cell, "pdb", "met2", pdb)
+    label(cell, "vdd", "met4", vdd)
     label(cell, "vss", "met3", cap["bottom"])
 
 
@@ -523,6 +647,7 @@ QUAD_CAP_Y = 6.0                          # |y| of the MIM's capm edge nearest t
 QUAD_RES_W, QUAD_RES_L = 1.41, 40.0
 QUAD_RES_Y = 37.3                         # |y| of the resistor body edge nearest the row
 QUAD_VDD_X = (20.0, 22.0)
+QUAD_HOLD = (17.6, 8.0)                   # lower left of the gp hold's diffusion; the gn hold is its mirror image
 
 
 def stripe_nets(order=QUAD_ORDER):
@@ -544,6 +669,33 @@ def check_order(order=QUAD_ORDER):
         assert abs(sum(places) / QUAD_NF - centre) < 1e-9, f"M{device} is off centre"
         assert sum(nets[i] == QUAD_SOURCE[device] for i in places) == QUAD_NF // 2, f"M{device} is not balanced"
     assert all(QUAD_PAIR_SWAP[a] == b for a, b in zip(order, reversed(order)))
+
+
+def quad_hold(cell):
+    """The gp hold beside its MIM, its gate led down to the row's axis on met2."""
+    x, y = QUAD_HOLD
+    hold = mos(cell, "p", 4, 0.15, 1, gates="b", x=x, y=y, with_tap=False)
+    drain, source = hold["sd"]
+    ntap = tank_well_tap(cell, x, x + 1.8, y + 4.6, y + 5.6)
+    box(cell, "nwell", x - 0.18, y - 0.18, x + 1.98, y + 5.78)
+
+    # DRAIN TO THE PLATE
+    edge = QUAD_CAP / 2
+    pad = via_stack(cell, edge + 1.5, y + 1.5, edge + 2.3, y + 2.5, "met1", "met3")
+    box(cell, "met1", pad[0], pad[1], drain[2], pad[3])
+    box(cell, "met3", edge, pad[1], pad[2], pad[3])
+
+    # SOURCE AND TAP TO VDD
+    stripe_via(cell, source, y + 2.8, y + 3.4)
+    box(cell, "met2", source[0] - 0.02, y + 2.8, QUAD_VDD_X[0], y + 3.4)
+    stack = via_stack(cell, *ntap, "met1", "met2")
+    box(cell, "met2", stack[0], stack[1], QUAD_VDD_X[0], stack[3])
+
+    # GATE
+    bar = hold["bottom"]
+    bar_via(cell, bar)
+    middle = (bar[0] + bar[2]) / 2
+    return box(cell, "met2", middle - 0.175, 0.0, middle + 0.175, bar[3])
 
 
 def okemix_quad(cell):
@@ -631,11 +783,19 @@ def okemix_quad(cell):
         heads_b.append(via_stack(cell, *heads["b"], "met1", "met2"))
     box(cell, "met2", QUAD_VDD_X[0], heads_b[1][1], QUAD_VDD_X[1], heads_b[0][3])
 
+    # GATE HOLDS
+    upper = gdstk.Cell("okemix_quad_hold")
+    gate = quad_hold(upper)
+    for polygon in upper.polygons:
+        cell.add(polygon.copy())
+        cell.add(polygon.copy().mirror((0, 0), (1, 0)))
+
     # PORTS
     label(cell, "lop", "met4", plates[1]["top"])
     label(cell, "lon", "met4", plates[-1]["top"])
     for net in QUAD_BANDS:
         label(cell, net, "met3", ports[net])
+    label(cell, "pdb", "met2", (gate[0], -0.5, gate[2], 0.5))
     label(cell, "vdd", "met2", (QUAD_VDD_X[0], -0.5, QUAD_VDD_X[1], 0.5))
     label(cell, "vss", "met1", ring)
 
