@@ -9,18 +9,18 @@ The core is placed along the RF signal flow. The two balun spirals sit beside th
 | Cell | Size (um) | Area (um2) | Contents |
 |:--|:--|--:|:--|
 | okemix_tcap | 136.6 x 102.9 | 14056 | CT as 12 MIM units of 21.1 um, CB and CA as 7 and 4 units of 20.6 um, local VSS plane, CT star |
-| okemix_bias | 103.6 x 25.9 | 2684 | reference, two tails of 46 fingers, NB filter |
-| okemix_quad | 44.6 x 77.8 | 3468 | four switches in one common-centroid row, LO coupling and gate bias |
+| okemix_bias | 103.6 x 25.9 | 2683 | reference, two tails of 46 fingers, NB filter, power-down row |
+| okemix_quad | 44.6 x 77.8 | 3468 | four switches in one common-centroid row, LO coupling, gate bias and gate holds |
 | okemix_tank | 146.5 x 55.7 | 8161 | tank capacitors of 47.6 um, both resistor pairs, mode switches, MODE inverter |
 | okemix_buf | 61.4 x 37.8 | 2320 | two followers and two sinks in interdigitated rows, twelve output strips a side |
 
-The sizes are the bounding boxes of the GDS that `make gds` draws, on commit d2a1c78 for the bias, quad and tank and on commit b7d03a1 for the redrawn tcap, and the areas agree with the `area_um2` figures of the cells' own signoff runs (14056 um2 for the tcap in `signoff run signoff/okemix_tcap.toml` on b7d03a1, 8161 um2 for the tank). The four cells add up to 28368 um2 (0.028 mm2) before the space between them. okemix_buf reads 2319.7 um2 in `signoff run signoff/okemix_buf.toml` on 32a0ea7, which brings the five cells to 30688 um2.
+The sizes are the bounding boxes of the GDS that `make gds` draws, on commit d2a1c78 for the tank, on commit b7d03a1 for the redrawn tcap and on commit 75d7d5b for the bias and quad with their power-down devices, which left both outlines as they were. The areas agree with the `area_um2` figures of the cells' own signoff runs (14056 um2 for the tcap in `signoff run signoff/okemix_tcap.toml` on b7d03a1, 8161 um2 for the tank, and 2683.5 and 3467.7 um2 in `signoff run signoff/okemix_bias.toml -j 2` and `signoff run signoff/okemix_quad.toml -j 2` on 75d7d5b). The four cells add up to 28368 um2 (0.028 mm2) before the space between them. okemix_buf reads 2319.7 um2 in `signoff run signoff/okemix_buf.toml` on 32a0ea7, which brings the five cells to 30688 um2.
 
 ## What is matched, and how
 
 - **okemix_tcap.** The units sit on a 22.6 um pitch in a block of six columns and four rows, every unit of a net the same size (21.1 um for CT, 20.6 um for CB and CA). The two CT halves (six units each, the top two rows) are mirror images about the vertical axis and meet at the star, so each half has its own short feed from the coil junction. CB (seven units) and CA (four units) fill the two lower rows, with one slot empty between CA and CB. One met3 plane forms every bottom plate and is tied to the substrate by a ptap strip along the bottom edge.
-- **okemix_bias.** The row holds five diffusions: an end dummy, one half of each tail, the reference between two shorted dummies, the mirror image of the first half, and an end dummy. Within each half the tail fingers run A, then drain pairs B B, A A and so on, which gives 23 fingers of each tail a half with both centroids on the reference. The tail drains leave on met3 bars along opposite long edges (TA at the top, TB at the bottom), each 75.6 x 4.85 um.
-- **okemix_quad.** The 32 fingers (7/0.15 um) form one row in the order 1432 1432 2341 2341 2341 2341 1432 1432, where M1 and M4 share the IFP drains and M2 and M3 the IFN drains. Every switch has its centroid at the row centre, half its fingers with the source on the left, and the row read from the right is the row read from the left with M1 and M2, and M3 and M4, exchanged. The script checks these rules when it draws the row. Pair A holds both end fingers. The dummies are poly on field beside the diffusion, tied to VSS, because a dummy finger on the diffusion would need all its terminals on one net to drop out of LVS. The LO coupling capacitors and the gate resistors are mirror images about the row, and each gate bar is fed at the row centre.
+- **okemix_bias.** The row holds five diffusions: an end dummy, one half of each tail, the reference between two shorted dummies, the mirror image of the first half, and an end dummy. Within each half the tail fingers run A, then drain pairs B B, A A and so on, which gives 23 fingers of each tail a half with both centroids on the reference. The tail drains leave on met3 bars along opposite long edges (TA at the top, TB at the bottom), each 75.6 x 4.85 um. The power-down devices form a second row above the TA bar. Every gate bar is at the foot of that row, and every device has a tap of its own at the top edge, where VSS runs on met3 (the NB capacitor's bottom plate carried along the edge) and VDD on met4 over it. From the left the row holds the NB pull-down XMnb, the PD inverter, the NB transmission gate (XMsp and XMsn) and the IB clamp XMcl. The source-node pull-ups XMua and XMub are mirror images about the reference's axis, as the tail halves are. Each drains onto a met4 riser that crosses both tail bars and lands on its own bar through via3, so both nodes carry the same riser. The reference switch XMsr and its pull-up XMur sit just left of the axis. The reference's left dummy is now on SREF, which rises on met1 to the switch's drain strap, and IB rises on met1 from the drain side and runs left on met3 to the clamp and the transmission gate. NBI runs on met2 from the transmission gate down the left end of the row to the resistor head, and PDB on met2 along the gate bars from the inverter to XMub. PDB and IB pass under and beside the TA bar, which puts 6.5 fF more on TA than on TB in Magic's netlist (PDB 5.5 against 0.7 fF, IB 3.1 against 1.4 fF, `signoff extract signoff/okemix_bias.toml okemix_bias` on commit 75d7d5b).
+- **okemix_quad.** The 32 fingers (7/0.15 um) form one row in the order 1432 1432 2341 2341 2341 2341 1432 1432, where M1 and M4 share the IFP drains and M2 and M3 the IFN drains. Every switch has its centroid at the row centre, half its fingers with the source on the left, and the row read from the right is the row read from the left with M1 and M2, and M3 and M4, exchanged. The script checks these rules when it draws the row. Pair A holds both end fingers. The dummies are poly on field beside the diffusion, tied to VSS, because a dummy finger on the diffusion would need all its terminals on one net to drop out of LVS. The LO coupling capacitors and the gate resistors are mirror images about the row, and each gate bar is fed at the row centre. The gate holds XMhp and XMhn sit beside the MIMs on the VDD side, one the mirror image of the other about the row. Each drain joins its MIM's bottom plate on a 2 um met3 stub, and the two gate bars meet on one met2 line that carries PDB across the row's axis. GP and GN carry the same wiring capacitance in Magic's netlist.
 - **okemix_buf.** The followers sit in one row above the sinks, each row of 24 fingers of 10 um with one dummy at each end. The fingers go in pairs around a shared source (followers) or drain (sinks), in the order p n p n n n p p p n p n, so each row read from the right is the row read from the left with P and N exchanged, and both sides have their centroid on the axis. The script checks that order when it draws the rows. The dummies have gate, source and drain on one net (VDD in the followers, VSS in the sinks), so LVS drops them. A ptap ring closes round both rows, VSS and VDD run on wide met3 straps, and each source leaves on met2 and met3 bands to its block of twelve output strips. The two blocks are mirror images, with OUTP and OUTN on met4 over each. The ifn route passes the followers on met2, so IFN carries 15.0 fF of wiring against 13.1 fF on IFP (Magic's netlist in `signoff run signoff/okemix_buf.toml` on 9c8de77). SOURCEP and SOURCEN carry text labels, not pins, so buf_ac can probe them.
 - **okemix_tank.** The IFN half is the IFP half mirrored about the vertical axis. The two mode switches sit on the axis (the virtual ground), the linear switch below the gain switch, and each leaves its two terminals on straps of equal length to its own side. The MODE inverter sits on the axis at the top, away from the IF nets. A met3 plate under the switches joins the two capacitor bottom plates.
 
@@ -90,4 +90,4 @@ Each device function was checked alone before any cell was placed: `make devices
 
 ## Images
 
-doc/img/layout_CELL.png is rendered from the GDS by layout/render.py (`make images`, with the klayout module of $PYTHON_EXE). The images are committed and the GDS is not.
+doc/img/layout_CELL.png is rendered from the GDS by layout/render.py (`make images`, with the klayout module of $PYTHON_EXE). The images are committed and the GDS is not. The bias and quad images were remade on commit 75d7d5b with `$PYTHON_EXE layout/render.py okemix_bias okemix_quad` after `make gds`.
