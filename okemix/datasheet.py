@@ -173,7 +173,7 @@ class Run:
 
     def figure(self, bench, name, figure):
         path = self.bench_folder(bench, name)
-        log = path / ("post.log" if (path / "post.log").exists() else "command.log")
+        log = next((path / name for name in ("post.log", "command.log") if (path / name).exists()), path / "run.log")
         if log not in self.logs:
             self.logs[log] = read_figures(log)
         if figure not in self.logs[log]:
@@ -628,10 +628,22 @@ PINS = [
     ["VDD, VSS", "supply", "1.08 to 1.32 V", "one supply, one ground"],
     ["IB", "input", "about 0.6 V", "50 uA bias current, sunk by the mirror"],
     ["MODE", "input", "CMOS", "low selects the linear mode, high the gain mode"],
+    ["PD", "input", "CMOS", "high powers the mixer down; MODE keeps its meaning while PD is low"],
     ["LOP, LON", "input", "AC", "differential LO, coupled on chip"],
     ["RFA", "inout", "VDD less one VGS", "RF pad and quad source node A, needs a series capacitor on the board"],
     ["IFP, IFN", "inout", "VDD", "tank nodes, to the off-chip IF coils"],
     ["OUTP, OUTN", "output", "VDD less one VGS", "buffered IF, DC-coupled into the next stage"],
+]
+
+PD_STATES = [
+    ["VDD, VSS", "supplied"],
+    ["PD", "high"],
+    ["IB", "clamped to VDD by a pfet, so the board's IB source may stay on"],
+    ["MODE", "either level, static"],
+    ["LOP, LON", "either, AC-coupled, with the quad gates held at VDD"],
+    ["RFA", "held at VDD by the source-node pull-ups, behind the board's series capacitor"],
+    ["IFP, IFN", "at VDD through the IF coils"],
+    ["OUTP, OUTN", "undriven, pulled to VSS by the load"],
 ]
 
 CONDITIONS = [
@@ -678,7 +690,7 @@ def not_covered(raw):
         "Magic extracts capacitance only. The straps that carry RF current into a low impedance are estimated from "
         "their drawn geometry and held in the netlist (50 pH to CT, 20 pH to CB).",
         mim,
-        "The package (1 nH and 0.1 ohm a bond wire, their mutuals and the pads) is an estimate, and IB and MODE "
+        "The package (1 nH and 0.1 ohm a bond wire, their mutuals and the pads) is an estimate, and IB, MODE and PD "
         "are DC only.",
         "ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is "
         "an estimate from .noise and AC runs through the model. Its coupling is held against the transistors "
@@ -717,6 +729,48 @@ def raw_section(raw, rows, with_model):
         text += " The raw run holds no model bench, so the model lines are not given."
     header = ["Figure"] + [f"{corner} {view}" for corner in CORNERS for view in ("foundry-true", "Magic raw")]
     return ["## Magic's raw extraction", text, table(header, rows, [":--"] + ["--:"] * 2 * len(CORNERS))]
+
+
+# MODES
+
+def corner_folders(run, bench, corner):
+    """The run folders of a bench at one corner, one for each setting of its rows."""
+    path = run.folder / "spec" / bench
+    if not path.is_dir():
+        raise DatasheetError(f"{path}: no such folder (bench {bench} did not run)")
+    names = sorted(item.name for item in path.iterdir()
+                   if item.is_dir() and (item.name == corner or item.name.startswith(corner + "_")))
+    if not names:
+        raise DatasheetError(f"{path}: no folder at {corner}")
+    return names
+
+
+def worst(run, bench, corner, figure):
+    return max(run.figure(bench, name, figure) for name in corner_folders(run, bench, corner))
+
+
+def modes(run):
+    """Supply current and gain in each mode, and the times of the mode changes."""
+    centre = {corner: folder_name(corner, CENTRE) for corner in CORNERS}
+    table_modes = [
+        ["Linear", "low", "low", *(f"{run.figure('conv', centre[c], 'i_lin_ma'):.2f} mA" for c in CORNERS),
+         f"{run.figure('conv', centre['tt'], 'cg_lin_db'):.2f}"],
+        ["Gain", "low", "high", *(f"{run.figure('conv', centre[c], 'i_gain_ma'):.2f} mA" for c in CORNERS),
+         f"{run.figure('conv', centre['tt'], 'cg_gain_db'):.2f}"],
+        ["Power-down", "high", "either", *(f"{worst(run, 'pd', c, 'pd_ua') * 1e3:.2f} nA" for c in CORNERS), "none"],
+    ]
+    turnon = {run.figure("turnon", name, "turnon_ns") for name in corner_folders(run, "turnon", "tt")}
+    times = [
+        ["PD falling, tail and buffer currents within 1%",
+         *(f"{run.figure('turnon_bias', name, 'turnon_bias_ns'):.0f}" for c in CORNERS
+           for name in corner_folders(run, "turnon_bias", c))],
+        ["PD falling, IF line within 0.5 dB, worse mode", f"{max(turnon):.0f}", "", ""],
+        ["MODE edge while running, IF line within 0.5 dB, worse edge",
+         *(f"{worst(run, 'mode_settle', c, 'mode_settle_ns'):.0f}" for c in CORNERS)],
+    ]
+    if any(len(row) != 1 + len(CORNERS) for row in times):
+        raise DatasheetError(f"{run.folder}: turnon_bias did not run once a corner")
+    return table_modes, times
 
 
 def document(run, limits, sheet):
@@ -773,6 +827,19 @@ def document(run, limits, sheet):
         "it, and the output power of one fundamental and one IM3 product for two tones at each level, at tt "
         f"(model bench, {name}). The dotted line is the P1dB of the p1db bench at tt.",
         *(raw_section(raw, *sheet["raw_rows"]) if raw else []),
+        "## Modes",
+        "Supply current is the mean from the board supply over 10 IF cycles at 2.6 GHz and -30 dBm (conv bench), "
+        "with the 50 uA bias current included. In power-down it is the largest reading at 0.2, 0.5, 1 and 2 us "
+        "after the PD rising edge, with the board's IB source on and off, from a transient with the LO and RF at "
+        "rest (pd bench). The gain is the conversion gain at tt.",
+        table(["Mode", "PD", "MODE", *CORNERS, "Gain at tt (dB)"], sheet["modes"][0],
+              [":--", ":--", ":--", "--:", "--:", "--:", "--:"]),
+        "The times below run from the edge. The bias path is read with the LO and RF at rest (turnon_bias bench), "
+        "the IF line at the load in windows of 4 IF cycles with the LO and RF running (turnon bench at tt in each "
+        "mode, mode_settle bench with both MODE edges in one run).",
+        table(["Change (ns)", *CORNERS], sheet["modes"][1], [":--", "--:", "--:", "--:"]),
+        "In power-down every current path is cut and every node is held at a rail:",
+        table(["Pin", "State in power-down"], PD_STATES, [":--", ":--"]),
         "## Noise",
         "The noise figure is an SSB estimate from .noise and AC runs of the blocks, through the model at each "
         "corner (model bench). Every RF-side source reaches the IF through both pairs, as the signal does, and "
@@ -830,7 +897,7 @@ def build(run_folder, raw_folder, config_path, limits_path, root, out, commit=No
     check_view(run, netlists, "foundry-true")
     sheet = {"netlists": netlists, "areas": cell_areas(root, run.report, netlists),
              "performance": performance(run, limits), "isolation": lo_isolation(run),
-             "agreement": model_agreement(run), "commit": commit}
+             "agreement": model_agreement(run), "modes": modes(run), "commit": commit}
     if raw_folder is not None:
         raw = Run(raw_folder, rows)
         raw_netlists = drawn_netlists(root, raw)

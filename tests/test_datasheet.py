@@ -72,6 +72,12 @@ def small_run(root, cases):
             folder = spec / "leak" / f"{centre}_sample_{sample}"
             place(given / "leak_post.log", folder / "post.log")
             place(given / "cells_extracted.spice", folder / "cells.spice")
+        for ib_on in (0, 1):
+            place(given / "pd_run.log", spec / "pd" / f"{corner}_ib_on_{ib_on}" / "run.log")
+        place(given / "turnon_bias_post.log", spec / "turnon_bias" / corner / "post.log")
+        place(given / "mode_settle_post.log", spec / "mode_settle" / corner / "post.log")
+    for mode in (0, 1):
+        place(given / "turnon_post.log", spec / "turnon" / f"tt_mode0_{mode}" / "post.log")
 
     # drawn cells, 10 x 20 um each, and their two extracted views
     gds = root / "build" / "gds"
@@ -464,3 +470,20 @@ def test_noise_budget_that_does_not_add_up_fails(tree):
                                            "noise_gain_switches_share = 0.5200"))
     with pytest.raises(datasheet.DatasheetError, match="do not add up"):
         datasheet.noise_budget(datasheet.Run(run, datasheet.bench_rows(datasheet.read_limits(LIMITS))))
+
+
+def test_modes_section(tree):
+    root, run = tree
+    assert generate(root, run) == 0
+    section = text_of(root).split("## Modes", 1)[1].split("## Noise", 1)[0]
+    assert "| Power-down | high | either | 0.58 nA | 0.58 nA | 0.58 nA | none |" in section
+    assert "| PD falling, tail and buffer currents within 1% | 213 | 213 | 213 |" in section
+    assert "| PD falling, IF line within 0.5 dB, worse mode | 345 |  |  |" in section
+    assert "| MODE edge while running, IF line within 0.5 dB, worse edge | 21 | 21 | 21 |" in section
+    assert "| IB | clamped to VDD by a pfet, so the board's IB source may stay on |" in section
+
+
+def test_modes_need_every_bench(tree, capsys):
+    root, run = tree
+    shutil.rmtree(run / "spec" / "turnon_bias" / "ss_cold")
+    fails_and_writes_nothing(root, run, capsys)
