@@ -27,15 +27,15 @@ Ecopy_a copy_a vss_die rfa vss_die 1
 Ecopy_b copy_b vss_die xdut.rfb vss_die 1
 Ecopy_p copy_p vss_die ifp vss_die 1
 Ecopy_n copy_n vss_die ifn vss_die 1
-Xrest copy_lop copy_lon copy_a copy_b rest_p rest_n copy_vdd vss_die okemix_quad
+Xrest copy_lop copy_lon copy_a copy_b rest_p rest_n copy_vdd copy_vdd vss_die okemix_quad
 Vrest_p copy_p rest_p 0
 Vrest_n copy_n rest_n 0
 Vtone_a copy_a tone_a dc 0 sin(0 {-rf_probe} {frf})
-Xtone_a copy_lop copy_lon tone_a copy_b tone_a_p tone_a_n copy_vdd vss_die okemix_quad
+Xtone_a copy_lop copy_lon tone_a copy_b tone_a_p tone_a_n copy_vdd copy_vdd vss_die okemix_quad
 Vtone_a_p copy_p tone_a_p 0
 Vtone_a_n copy_n tone_a_n 0
 Vtone_b copy_b tone_b dc 0 sin(0 {-rf_probe} {frf})
-Xtone_b copy_lop copy_lon copy_a tone_b tone_b_p tone_b_n copy_vdd vss_die okemix_quad
+Xtone_b copy_lop copy_lon copy_a tone_b tone_b_p tone_b_n copy_vdd copy_vdd vss_die okemix_quad
 Vtone_b_p copy_p tone_b_p 0
 Vtone_b_n copy_n tone_b_n 0
 
