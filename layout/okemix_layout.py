@@ -526,11 +526,12 @@ def okemix_bias(cell):
     x = inverter_n["sd"][-1][2] + pitch
     inverter_p = pd_device(cell, "p", 2, 0.15, 1, x, [1])
     x = inverter_p["sd"][-1][2] + pitch
-    gate_p = pd_device(cell, "p", 6, 0.18, 1, x, [])
+    # Both devices of the transmission gate are lvt, under one lvtn box.
+    gate_p = pd_device(cell, "p", 10, 0.5, 1, x, [])
+    start = x
     x = gate_p["sd"][-1][2] + pitch
     gate_n = pd_device(cell, "n", 2, 0.15, 1, x, [])
-    length = gate_n["sd"][-1][2] + 0.02 - x
-    box(cell, "lvtn", x - 0.25, BIAS_PD_Y - 0.25, x + length + 0.25, BIAS_PD_Y + 2 + 0.25)
+    box(cell, "lvtn", start - 0.25, BIAS_PD_Y - 0.25, gate_n["sd"][-1][2] + 0.27, BIAS_PD_Y + 10 + 0.25)
     x = gate_n["sd"][-1][2] + pitch
     clamp = pd_device(cell, "p", 20, 0.15, 2, x, [0, 2])
     hold_length = 2 * END + 4 * 0.15 + 3 * SD
