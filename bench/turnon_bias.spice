@@ -45,9 +45,9 @@ Cw_nb nb vss_die 20f
 Cw_pdb pdb vss_die 10f
 
 * RUN
-* The settled values are read over the last 200 ns, which must be flat. The run
-* goes on for 40 us after the edge so that a slow turn-on still gives a figure.
-* With the LO at rest it costs about a second of CPU.
+* The settled values are read over the last fifth of the run, which must be
+* flat. The run goes on for 40 us after the edge so that a slow turn-on still
+* gives a figure. With the LO at rest it costs about 3 s of CPU.
 .tran 0.1n 40.05u 0 5n
 .save i(vtail_a) i(vtail_b) i(vbuf)
 .options reltol=1e-4

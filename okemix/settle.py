@@ -9,10 +9,13 @@ import numpy as np
 
 from okemix.spectrum import MeasureError, read_wrdata, tone
 
+# The IF amplitude is read over flat-top windows of 4 IF cycles. A line 4 bins
+# from the IF (a drifting DC, 2fIF) comes through 36 dB down, and the LO and RF
+# lines, 20 bins and more away, fall in the far sidelobes.
 FIF = 374e6
 CYCLE = 1 / FIF
-WINDOW = 4 * CYCLE        # flat-top window of the IF amplitude
-STEP = CYCLE              # window step
+WINDOW = 4 * CYCLE
+STEP = CYCLE
 TOLERANCE_DB = 0.5
 SETTLED = 10 * CYCLE      # shortest settled stretch of the IF amplitude
 FLAT_DB = 0.1             # largest spread of the windows in that stretch
