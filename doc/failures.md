@@ -86,3 +86,15 @@ p1db no longer slows down at 1e-4, so it is back at 1e-4. leak is back at 1e-4 t
 - **Buffer resistors the kit cannot draw.** The schematic's single res_high_po of 60 by 0.5 um has no kit width, and Magic's DRC counts a body 0.16 um shorter than drawn, so a 0.5 um body fails the 0.35 um minimum (P+poly.1a). Each side is now twelve strips of 5.73 by 0.79 um, 9.79 ohm at tt as before (an op point of the resistors alone), and buf_ac moved by 0.002 dB. layout/foundry_mim.py stops on a cell with no MIM, so `make gds` draws the buffer on its own line outside DRAWN.
 - **The drawn buffer past the CI bar.** okemix_buf is drawn (32a0ea7) and its own configuration ends SIGNOFF PASS: zero DRC errors in Magic and KLayout, LVS with 28 devices and 7 ports matched, and buffer_gain_drawn at -2.035, -2.262 and -1.939 dB at tt, ss_cold and ff_hot. With the mixer's configurations on the extracted buffer as well (branch buf-drawn, b113ced), the clean-clone `.ci/run` passed on all seven configurations but took 26 min 26 s of wall and 173 min of CPU, against 15 min 27 s and 99.5 min for 48dbe7c. Side by side, four conv runs on each view at once (tt and ss_cold at both band edges, `-j 4`), the extracted buffer took 31% more CPU a run (188.8 s against 143.6 s for the four, b113ced against 354d0e1), while the twelve output strips a side on the schematic cost 2% (148.4 s against 145.8 s, 32a0ea7 against 354d0e1), so the rest is the extracted followers and sinks, 48 fingers and their wiring. The CI's conv runs took 1.9 times as long in sum, more than those 31%, and that is not traced yet: the host, or a larger slowdown with the ten or more simulations that CI runs at once, could explain it. The mixer's configurations keep the buffer's schematic until CI can carry it, and buf-drawn holds the configuration and datasheet changes for that step. With the buffer's own configuration alone, the clean-clone `.ci/run` of 5bab2d2 passed on all seven configurations in 15 min 42 s of wall and 98 min of CPU.
 - **The drawn buffer carried into CI by merging fingers.** The cost of the extracted cells was their fingers: Magic writes each as an instance, so the four transistor cells held 263 BSIM4 instances where the schematics hold 15. layout/merge_fingers.py merges identical parallel fingers into one instance with m=N and mult=N, which is exact for ngspice and keeps the kit's mismatch spread (doc/layout.md, Merged fingers). With it a conv run at tt took 12.8 s instead of 31.4 s, and the whole mixer's configuration with all five drawn cells ran in 3 min 50 s of wall and 19 min of CPU on 19d6b2b, so the buffer comes in extracted in every mixer run. The first trial merged by nf instead of m and read up to 0.27% off in drain admittance at 2.5 GHz where drain and source were swapped, and m on the kit's resistor cells does not reach their bodies, so resistors are not merged.
+
+## Power-down
+
+The runs below are `signoff sim signoff/okemix.toml pd` (or the bench named) on the schematic view of this work's first cuts, unless a commit is named.
+
+- **Reference switch at the drain.** With the series switch between IB and the reference's drain, the switch's gate stood only about 0.4 V above its source at ss_cold, and the tails rose by 3% at tt and 6.5% at ss_cold (bias_dc). The switch now opens the reference at its source, where its gate has the whole VDD, and the tails rise by 0.8 to 1.4%.
+- **Power-down current near the corner bar.** The first header (600/0.15 um) and an lvt pfet of 4/0.35 um in the NB filter gate left 4.4 uA at ff_hot against 5: 3.1 uA through the header and 1.3 uA through the gate's pfet. The header went to 1200/0.18 um, whose channel leaks a thousandth of L 0.15, and the gate's pfet to a standard device.
+- **The bias path off for microseconds.** That standard pfet (6/0.18 um) and the gate's lvt nfet sat near 0.75 V, where threshold and body effect leave both nearly off: about 300 kohm together at tt, so turnon_bias read 5647 ns at tt and 21588 ns at ss_cold. An ideal 1 kohm switch in its place settled the tails in 252 ns (a scratch copy of the bench). The gate's pfet is now lvt at 10/0.5 um, about 6 kohm at ss_cold and about 60 nA of leakage at ff_hot, and turnon_bias reads 377, 531 and 282 ns on the extracted cells (01fa128).
+- **Supply current not flat at 0.2 us.** Three things moved it after the edge: the source-node pull-ups of 4 um, which left 54 uA charging the source nodes at 0.2 us at ss_cold (now 40 um a side), the reference's source, which crept up through the reference in subthreshold (now held at VDD by XMur), and the quad gates, which the source nodes' rise kicks through Cgs and which then decay with about 22 ns behind the gate resistors, 1.1 nA at 0.2 us at ss_cold against 0.03 nA settled (now shorted to VDD by XMhp and XMhn). Below a nanoampere the trapezoidal rule still rang in the held nodes, by tens of pA at tt, and Gear integration reads the four times within 0.04%.
+- **IB above VDD.** The first clamp (4/0.15 um) held IB 79 mV above VDD at tt while it sank the IB source's 50 uA. At 20 um it is 17 mV.
+- **quad_tail's knee on a false point.** With the power-down devices in, the knee sweep after the transient settled on a point with die VDD at 0.12 V and read a knee of 0.39 V at ss_cold, so tail_headroom read -0.18 V. The deck now resets before the sweep, and the knee reads 0.142 V as before.
+- **buf_ac through the header.** The drain drive reaches the followers through the header, whose gate stays at VSS, so the header acted as a transconductor and buf_gm_gds read 1.5 at ss_cold with the 600 um header. The bench now drives PD with the buffer supply in that step, and gm/gds reads 44.6, 50.4 and 32.3 at tt, ss_cold and ff_hot, against 45.3, 52.7 and 32.7 before the header.
