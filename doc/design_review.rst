@@ -271,32 +271,47 @@ MIM (doc/layout.md). A finding whose test belongs to a later part says so.
    * - R21
      - In power-down the followers still conduct into the 1 kohm loads.
      - blocks the power-down rows
-     - Taken by the part that draws the buffer and adds power-down.
-     - That part's power-down bench of the buffer alone.
+     - A pfet header of 1200/0.18 um, drawn in okemix_buf on the cell's
+       axis, cuts the followers' drains. It drops about 60 mV at ss_cold,
+       and buffer_gain_drawn reads -2.039, -2.276 and -1.943 dB against
+       -2.035, -2.262 and -1.939 dB before it (`signoff run
+       signoff/okemix_buf.toml -j 2` on ba14c74). The planted fault
+       buf_header_bypassed puts the drains back on VDD.
+     - pd_current_tt and pd_current on the whole mixer (doc/power_down.md),
+       which catch buf_header_bypassed; buf_ac drives PD with the buffer
+       supply for its drain drive.
    * - R22
      - The IB pin and the bias source are undefined in power-down, and a
        current read at the die pin can pass falsely.
      - blocks a requirement or gives a false figure
-     - Taken by the power-down part.
-     - Power-down rows with the IB source on and off, read at the board
-       supply.
+     - IB is clamped to VDD by a pfet, the reference is opened at its
+       source and its source held at VDD, the NB filter is opened at IB by
+       a transmission gate, and NB is pulled to VSS. The current is read at
+       the board supply, and the die pin current and V(IB) are printed
+       beside it.
+     - pd bench with the IB source on and off at every corner: at most
+       1.20 nA at tt and 116 nA at ff_hot, with the die pin at -50 uA while
+       the IB source is on (`signoff run signoff/okemix.toml -j 8` on
+       01fa128, five cells extracted).
    * - R23
      - Each new bench adds CPU time, and the configurations ran one after
        another.
      - blocks each part's time bar
      - No separate foundry configuration: signoff/okemix.toml itself runs on
-       the foundry-true view. The mixer's configuration now runs beside the
-       drawn cells' and the crossing's (`make signoff`). The leak rows at
-       ss_cold and ff_hot are in the README's CPU table. Turn-on and MODE
-       settling are the power-down part's. The noise part put p1db at 7
-       levels instead of 12 and runs noise_inj's four transients side by
-       side, but its bench, fault and longer model runs left CI at
-       29 min 27 s on 6ec16ad. Windows of 10 IF cycles timed on the bias and
-       MODE settling, the model's LO runs side by side and pytest beside the
-       signoff run brought it to 15 min 27 s on 48dbe7c, and 15 min 42 s on
-       5bab2d2 with the drawn buffer's own configuration. The mixer on the
-       extracted buffer took 26 min 26 s (b113ced), so it keeps the buffer's
-       schematic for now (doc/failures.md).
+       the foundry-true view. The mixer's configuration runs beside the
+       drawn cells' and the crossing's (`make signoff`). The noise part put
+       p1db at 7 levels instead of 12 and runs noise_inj's four transients
+       side by side. Windows of 10 IF cycles timed on the bias and MODE
+       settling, the model's LO runs side by side and pytest beside the
+       signoff run brought CI to 15 min 27 s on 48dbe7c. The extracted
+       buffer then took it to 26 min 26 s (b113ced). Merging each
+       transistor's identical fingers into one instance
+       (layout/merge_fingers.py) took a conv run from 31.4 s to 12.8 s, so
+       all five cells come in extracted, and the power-down benches run as
+       R23 asks: turn-on at every corner on the bias path with the LO at
+       rest, once a mode on the whole mixer at tt, and MODE settling with
+       both edges in one run a corner. The whole mixer's configuration with
+       them took 7 min 14 s of wall and 37.5 min of CPU on 01fa128.
      - The README's CPU table and the timed clean-clone `.ci/run`.
    * - R24
      - Centring between Magic's view and foundry values leaves silicon at
@@ -310,8 +325,14 @@ MIM (doc/layout.md). A finding whose test belongs to a later part says so.
      - In power-down the switches charge the source nodes in subthreshold,
        so the supply current falls as 1/t.
      - false figure
-     - Taken by the power-down part: every node held, the source nodes too.
-     - That part's power-down bench, read at four times after the edge.
+     - Every node is held at a rail: the source nodes by pull-ups to VDD
+       (40 um a side, mirror images in okemix_bias), the quad gates by two
+       pfets to VDD, which keep the source nodes' rise from kicking them,
+       and the reference's source. S11 and the balun were rerun with the
+       pull-ups' capacitance and hold (S11 at -14.4 dB and the balun phase
+       at 9.5 degrees at worst on 01fa128).
+     - pd_flat: the readings at 0.2, 0.5, 1 and 2 us after the edge agree
+       within 0.04% at every corner, IB source on and off (01fa128).
    * - R26
      - The balun coils were ideal 0.65 nH inductors with no capacitance and no
        row moved them, so the worst balun_ac case failed from about +1.2% of

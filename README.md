@@ -1,6 +1,6 @@
 # OKEMIX
 
-OKEMIX is a low-voltage downconversion mixer, a hard IP macro for a SKY130 receiver. It takes 2.5 to 2.69 GHz at a single-ended RF pad and gives a differential IF at a fixed 374 MHz, from a 1.08 to 1.32 V supply over 0 to 70 C. A static MODE pin selects a linear mode for strong signals (MODE low) or a gain mode for weak ones (MODE high).
+OKEMIX is a low-voltage downconversion mixer, a hard IP macro for a SKY130 receiver. It takes 2.5 to 2.69 GHz at a single-ended RF pad and gives a differential IF at a fixed 374 MHz, from a 1.08 to 1.32 V supply over 0 to 70 C. A static MODE pin selects a linear mode for strong signals (MODE low) or a gain mode for weak ones (MODE high), and a PD pin powers the mixer down between a receiver's slots (PD high).
 
 There is no transconductance pair. The RF pad is the source node of one half of an NMOS switching quad, and a passive L-C-L T-network drives the source node of the other half in antiphase. The stack from VDD to ground is one switch and one current sink, with an inductive IF load that drops no DC voltage, and this is what lets the mixer run from 1.08 V.
 
@@ -30,6 +30,7 @@ The two balun coils are spirals on the die beside the core (2 turns of 20 um met
 | VDD, VSS | supply | 1.08 to 1.32 V | one supply, one ground |
 | IB | input | about 0.6 V | 50 uA bias current, sunk by the mirror |
 | MODE | input | CMOS | 0 selects the linear mode, 1 the gain mode |
+| PD | input | CMOS | 1 powers the mixer down; MODE keeps its meaning while PD is 0 |
 | LOP, LON | input | AC | differential LO, coupled on chip |
 | RFA | inout | VDD less one VGS | RF pad and quad source node A, needs a series capacitor on the board |
 | IFP, IFN | inout | VDD | tank nodes, to the off-chip IF coils |
@@ -46,35 +47,55 @@ The board model (bench/board.spice) holds the package as estimates. Every bond w
 | LO | LOP, LON | 2 | 100 fF of pad and 200 fF of ESD a pad, behind the 50 ohm source |
 | IF | IFP, IFN | 2 | pad and ESD as above, in series with the off-chip coils |
 | Output | OUTP, OUTN | 2 | pad and ESD as above, to the next stage on the board |
-| Bias and mode | IB, MODE | 2 | DC only, not modelled |
+| Bias and control | IB, MODE, PD | 3 | DC only, not modelled |
 
 RFA is the quad's source node and the tail drain, so its ESD is the kit's analog ESD pad in the board model: five 1 x 50 um stripes of sky130_fd_pr__diode_pw2nd_05v5_esd from VSS and five of sky130_fd_pr__diode_pd2nw_05v5_esd to VDD, each with the ESD model's 1.11 ohm in series, 710 fF in all at tt with the pad near 0.35 V. Both diodes discharge into the VDD to VSS rail clamp of the supply group, whose VDD and VSS pads are the kit's clamped core supply pads (sky130_ef_io__vccd_lvc_clamped3_pad and sky130_ef_io__vssd_lvc_clamped3_pad, with the kit's sky130_fd_io__top_lvclamp between the rails). The clamp conducts only in a discharge, so the board model leaves it out. Their capacitance follows the pad voltage in every conv, p1db, leak, model and two-tone run. The own rows s11_loop and cg_lin_loop hold S11 and the linear gain with the RF wire 0.2 nH above and below its estimate. No on-die decoupling was added, because no figure needs it (design review R12).
 
+## Modes
+
+| Mode | PD | MODE | Supply current at tt, ss_cold, ff_hot | Conversion gain at tt | Entry |
+|:--|:--|:--|:--|--:|:--|
+| Linear | 0 | 0 | 7.91, 7.49, 8.27 mA | 5.82 dB | within 0.5 dB 18.7 ns after a MODE edge at worst |
+| Gain | 0 | 1 | 7.87, 7.44, 8.23 mA | 11.85 dB | as above |
+| Power-down | 1 | either | 1.2, 0.34, 116 nA | none | back within 0.5 dB 179 ns after PD falls at tt, the bias path within 1% in 531 ns at worst |
+
+The supply currents are the conv bench's at 2.6 GHz and -30 dBm, from the board supply with the 50 uA bias current. The power-down current is the largest of four readings from 0.2 to 2 us after PD rises, with the board's IB source on or off, read at the board supply (pd bench). All are from `signoff run signoff/okemix.toml -j 8` on 01fa128 with the five cells extracted, and doc/power_down.md gives the circuit and every figure. In power-down every node is held:
+
+| Pin | State in power-down |
+|:--|:--|
+| PD | 1 |
+| IB | at VDD, clamped by a pfet, so the board's IB source may stay on |
+| MODE | either level, static |
+| LOP, LON | AC-coupled, with the quad gates held at VDD |
+| RFA | at VDD, behind the board's series capacitor |
+| IFP, IFN | at VDD through the IF coils |
+| OUTP, OUTN | undriven, pulled to VSS by the load |
+
 ## Results
 
-The figures come from the `.ci/run` of a clean clone of commit 48dbe7c (`signoff run signoff/okemix.toml` inside `make check`, verdict SIGNOFF PASS), on the foundry-true view: okemix_tcap, okemix_bias and okemix_tank as Magic extracts them (capacitance only) less the MIM term that layout/foundry_mim.py takes out, okemix_quad on Magic's own extraction (doc/layout.md, Extraction), and the buffer from its schematic. The worst value over 2.5, 2.6 and 2.69 GHz is given where a row covers the band. Magic's raw view (`make raw-view`) was not rerun on this design, whose buffer changed for the noise figure, and the schematic was not rerun for this table. doc/datasheet.md is generated from the same run, and doc/model.md describes the model.
+The figures come from `signoff run signoff/okemix.toml -j 8` on commit 01fa128 (verdict SIGNOFF PASS), on the foundry-true view with all five drawn cells extracted: okemix_tcap, okemix_bias and okemix_tank as Magic extracts them (capacitance only) less the MIM term that layout/foundry_mim.py takes out, okemix_quad and okemix_buf on Magic's own extraction (doc/layout.md, Extraction), each transistor's fingers merged. The worst value over 2.5, 2.6 and 2.69 GHz is given where a row covers the band. Magic's raw view (`make raw-view`) and the schematic were not rerun for this table. doc/datasheet.md is generated from the clean-clone CI run, and doc/model.md describes the model.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |:--|:--|--:|--:|--:|
-| IF tone over the largest other output line (dB) | at least 10 | 22.4 | 26.2 | 18.5 |
-| Linear-mode conversion gain (dB) | at least 0 | 5.82 | 6.91 | 4.15 |
-| Gain step, gain mode over linear (dB) | at least 4 | 6.03 | 5.57 | 5.73 |
-| Input 1 dB compression, linear mode (dBm) | at least -15 | -2.25 | -2.94 | -1.61 |
-| Balun amplitude error (dB) | at most 2 | 0.56 | 0.58 | 0.43 |
-| Balun phase error (deg) | at most 15 | 5.2 | 8.5 | 9.5 |
-| Input S11, both modes (dB) | at most -8 | -19.8 | -18.3 | -14.2 |
-| LO leakage at the RF port, worst of 16 samples (dBm) | at most -45 | -51.0 | -50.5 | -52.1 |
-| Linear-mode supply power (mW) | at most 12 at tt | 9.41 | | |
-| Model gain against transistors (dB) | at most 1 | 0.15 | 0.31 | 0.23 |
-| Input 1 dB compression from the model (dBm) | none | -2.41 | -2.28 | -2.42 |
-| IIP3 from the model (dBm, stretch) | at least -3 | 7.59 | 7.79 | 7.48 |
-| SSB noise figure estimate, worse mode (dB, stretch) | at most 18 | 18.11 | 17.63 | 19.25 |
-| SSB noise figure estimate, linear mode (dB) | none | 18.11 | 17.63 | 19.25 |
-| SSB noise figure estimate, gain mode (dB) | none | 17.01 | 16.73 | 17.83 |
+| IF tone over the largest other output line (dB) | at least 10 | 22.6 | 26.4 | 18.8 |
+| Linear-mode conversion gain (dB) | at least 0 | 5.81 | 6.90 | 4.14 |
+| Gain step, gain mode over linear (dB) | at least 4 | 6.02 | 5.55 | 5.73 |
+| Input 1 dB compression, linear mode (dBm) | at least -15 | -2.19 | -2.89 | -1.57 |
+| Balun amplitude error (dB) | at most 2 | 0.56 | 0.59 | 0.41 |
+| Balun phase error (deg) | at most 15 | 5.2 | 8.6 | 9.5 |
+| Input S11, both modes (dB) | at most -8 | -20.1 | -18.1 | -14.4 |
+| LO leakage at the RF port, worst of 16 samples (dBm) | at most -45 | -56.5 | -55.9 | -57.4 |
+| Linear-mode supply power (mW) | at most 12 at tt | 9.50 | | |
+| Model gain against transistors (dB) | at most 1 | 0.14 | 0.30 | 0.23 |
+| Input 1 dB compression from the model (dBm) | none | -2.35 | -2.17 | -2.37 |
+| IIP3 from the model (dBm, stretch) | at least -3 | 7.66 | 7.91 | 7.54 |
+| SSB noise figure estimate, worse mode (dB, stretch) | at most 18 | 18.13 | 17.68 | 19.26 |
+| SSB noise figure estimate, linear mode (dB) | none | 18.13 | 17.68 | 19.26 |
+| SSB noise figure estimate, gain mode (dB) | none | 17.03 | 16.80 | 17.84 |
 
-LO leakage is the worst of 16 fixed-seed mismatch samples at each corner (the specification's row runs at tt, and the own rows lo_leak_ss_cold and lo_leak_ff_hot at the two extremes), and supply power is bounded at tt alone. The noise figure is an estimate from .noise and AC runs through the model, with every RF-side source taken through both pairs (design review R17). The linear mode misses the stretch 18 dB at tt and ff_hot, and signoff/pending keeps the row with the three attempts of doc/model.md. The switches give 59% of the linear-mode output noise at tt and the IF side 33%.
+LO leakage is the worst of 16 fixed-seed mismatch samples at each corner (the specification's row runs at tt, and the own rows lo_leak_ss_cold and lo_leak_ff_hot at the two extremes), and supply power is bounded at tt alone. The leakage rows read 4.4 to 4.9 dB lower than in `signoff run signoff/okemix.toml -j 8` on 19d6b2b, before the power-down devices, because the new devices changed the mismatch draws: with no mismatch the leakage at tt moved by 0.5 dB (-92.8 dBm on this work against -92.3 dBm on 4ac4ddd, `signoff sim signoff/okemix.toml leak --corner tt --samples 0`). The noise figure is an estimate from .noise and AC runs through the model, with every RF-side source taken through both pairs (design review R17). The linear mode misses the stretch 18 dB at tt and ff_hot, and signoff/pending keeps the row with the three attempts of doc/model.md. The switches give 59% of the linear-mode output noise at tt and the IF side 33%.
 
-The foundry-true run also holds the project's own rows, all met at every corner: the T-network alone within 0.79 dB and 13.73 degrees with the strap estimates doubled and more and coil coupling of plus and minus 0.05, within 0.69 dB and 12.63 degrees with both coils 3% off, the whole mixer's balun phase within 10.67 degrees with both coils 3% off, S11 within -10.39 dB with the input loop 0.2 nH off, a gain step of at least 5.57 dB (the own row asks for 5), a tail headroom of at least 69 mV over the 8% knee, the gain-mode loaded Q within 3 (2.99 at ss_cold), and the buffer at -2.24 dB or better. Over the 16 samples at tt the IF tone stays at least 18.9 dB over every other output line and the gain step at least 5.97 dB. The noise_inj rows hold the model's transfers from a tail drain and from the RF port within 1 dB of the transistors at tt.
+The same run also holds the project's own rows, all met at every corner: the T-network alone within 0.79 dB and 13.73 degrees with the strap estimates doubled and more and coil coupling of plus and minus 0.05, within 0.69 dB and 12.63 degrees with both coils 3% off, the whole mixer's balun phase within 10.80 degrees with both coils 3% off, S11 within -10.56 dB with the input loop 0.2 nH off, a gain step of at least 5.55 dB (the own row asks for 5), a tail headroom of at least 66 mV over the 8% knee, the gain-mode loaded Q within 3 (2.99 at ss_cold), and the buffer at -2.28 dB or better. Over the 16 samples at tt the IF tone stays at least 19.8 dB over every other output line and the gain step at least 5.86 dB. The noise_inj rows hold the model's transfers from a tail drain and from the RF port within 1 dB of the transistors at tt. The power-down rows are in the Modes section above.
 
 ## Drawn cells
 
@@ -96,7 +117,7 @@ The areas are the `area_um2` figures of each cell's DRC and LVS run. The five ce
 
 The sign-off command `signoff` is a tool this project needs. It is installed on the machine and is not part of the repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. The list holds the rows not met yet, the stretch noise figure that the model misses, and the parts not built yet.
 
-OKEMIX has no logic. MODE is a static pin that drives the tank switches through an inverter drawn as transistors, so there is no RTL, and signoff reports logic as not applicable.
+OKEMIX has no logic. MODE and PD are static pins, each with one inverter drawn as transistors (MODE's drives the tank switches, PD's the power-down switches), so there is no RTL, and signoff reports logic as not applicable.
 
 ## Set-up
 
@@ -121,29 +142,33 @@ Every command makes the Python virtual environment (.venv, from requirements.txt
 
 | Bench | What it runs | Prints | CPU time at ss_cold, extracted |
 |:--|:--|:--|--:|
-| conv | whole mixer, -30 dBm, linear then gain mode, 104 ns, post script okemix/conv.py | cg_lin_db, cg_gain_db, cg_step_db, s11_db, if_dominance_db, balun errors, p_lin_mw, if_offset_lin_mv | 554 s for 15 runs (3 frequencies, each with the nominal loop and coils, 2 loop and 2 coil settings) |
-| p1db | command bench okemix/p1db.py, one 57 ns transient a level, 7 levels for a smooth curve, linear mode | p1db_dbm | 116 s |
-| model | command bench okemix/model.py: block runs (a 60 ns LO run a mode side by side, the linear one with replica quads, switch curves and noise, input network with its .noise at fRF and the image, IF node and noise in each mode), with conv beside them | cg_model_db, cg_transistor_db, cg_err_db, cg_err_gain_db, iip3_dbm, p1db_model_dbm, nf_ssb_db, nf_ssb_lin_db, nf_ssb_gain_db, each noise group's share and the model's own parts | 142 s, 80 s of wall |
-| noise_inj | command bench okemix/noise_inj.py: the model's block runs, and four 104 ns transients, run beside the block runs, with a current at tail A's drain or the RF port at fRF or the image, at tt only | transfers of model and transistors, their errors and the tail-over-source ratio errors | 295 s at tt, 67 s of wall with the four transients side by side |
-| leak | LO only, RF source at rest, 47 ns, post script okemix/leak.py | lo_leak_dbm (fLO bin), lo2_leak_dbm (2fLO, information) | 294 s for 16 mismatch samples |
-| quad_tail | whole mixer at -15 dBm with ammeters at the quad source pins, and a second bias cell swept for the sink knee | pair_min_ma, tail currents, sink headroom over the knee | 85 s |
-| tank_ac | okemix_tank with its IF pads and coils, AC in each mode | per-side impedance, resonance, Q, step | 3.6 s |
-| tank_loaded_ac | whole mixer with the LO at rest, AC into the IF nodes in each mode | loaded impedance, gain-mode Q | 8.1 s |
-| buf_ac | okemix_buf alone into the output pads and 1 kohm and 2 pF, gm and gds from terminal drives at 1 kHz | buf_gain_db, buf_gm_ms, buf_gm_gds | 3.7 s (9c8de77) |
-| balun_ac | T-network with the board, its package and the source-node loads, AC | tnet_amp_err_db, tnet_phase_err_deg, tnet_s11_db | 5.4 s for 8 cases (commit 2243f32) |
-| bias_dc | okemix_bias alone, tail drains at 0.3 V (signoff/okemix_bias.toml) | tail_a_ma, tail_b_ma, tail_mismatch_pct | 3.4 s |
-| quad_dc | okemix_quad alone, 2.2 mA a pair, gates at VDD (signoff/okemix_quad.toml) | sa_v, sb_v, quad_split_pct | 2.6 s |
+| conv | whole mixer, -30 dBm, linear then gain mode, 104 ns, post script okemix/conv.py | cg_lin_db, cg_gain_db, cg_step_db, s11_db, if_dominance_db, balun errors, p_lin_mw, if_offset_lin_mv | 162 s for 15 runs (3 frequencies, each with the nominal loop and coils, 2 loop and 2 coil settings) |
+| p1db | command bench okemix/p1db.py, one 57 ns transient a level, 7 levels for a smooth curve, linear mode | p1db_dbm | 46 s |
+| model | command bench okemix/model.py: block runs (a 60 ns LO run a mode side by side, the linear one with replica quads, switch curves and noise, input network with its .noise at fRF and the image, IF node and noise in each mode), with conv beside them | cg_model_db, cg_transistor_db, cg_err_db, cg_err_gain_db, iip3_dbm, p1db_model_dbm, nf_ssb_db, nf_ssb_lin_db, nf_ssb_gain_db, each noise group's share and the model's own parts | 59 s, 39 s of wall |
+| noise_inj | command bench okemix/noise_inj.py: the model's block runs, and four 104 ns transients, run beside the block runs, with a current at tail A's drain or the RF port at fRF or the image, at tt only | transfers of model and transistors, their errors and the tail-over-source ratio errors | 68 s at tt, 22 s of wall with the four transients side by side |
+| leak | LO only, RF source at rest, 47 ns, post script okemix/leak.py | lo_leak_dbm (fLO bin), lo2_leak_dbm (2fLO, information) | 108 s for 16 mismatch samples |
+| quad_tail | whole mixer at -15 dBm with ammeters at the quad source pins, and a second bias cell swept for the sink knee | pair_min_ma, tail currents, sink headroom over the knee | 21 s |
+| pd | whole mixer, LO and RF at rest, PD rising at 100 ns, 2.2 us with Gear integration, IB source on and off | pd_ua and the four readings, die pin current, V(IB), pd_flat_pct | 35 s for 2 runs |
+| turnon_bias | the mixer opened up with ammeters at the tails and the buffer supply, LO and RF at rest, PD falling, post script okemix/settle.py | turnon_bias_ns and each current's time | 17 s |
+| turnon | whole mixer, LO and RF running, PD falling, 1.22 us, one run a mode at tt, post script okemix/settle.py | turnon_ns, if_settled_mv | 208 s for 2 runs at tt, 109 s of wall |
+| mode_settle | whole mixer, LO and RF running, MODE up and down in one run, post script okemix/settle.py | mode_settle_ns and each edge's time, mode_step_db | 29 s |
+| tank_ac | okemix_tank with its IF pads and coils, AC in each mode | per-side impedance, resonance, Q, step | 3.9 s |
+| tank_loaded_ac | whole mixer with the LO at rest, AC into the IF nodes in each mode | loaded impedance, gain-mode Q | 10 s |
+| buf_ac | okemix_buf alone into the output pads and 1 kohm and 2 pF, gm and gds from terminal drives at 1 kHz | buf_gain_db, buf_gm_ms, buf_gm_gds | 7.5 s |
+| balun_ac | T-network with the board, its package and the source-node loads, AC | tnet_amp_err_db, tnet_phase_err_deg, tnet_s11_db | 5.2 s for 8 cases |
+| bias_dc | okemix_bias alone, tail drains at 0.3 V (signoff/okemix_bias.toml) | tail_a_ma, tail_b_ma, tail_mismatch_pct | 4.1 s |
+| quad_dc | okemix_quad alone, 2.2 mA a pair, gates at VDD (signoff/okemix_quad.toml) | sa_v, sb_v, quad_split_pct | 3.0 s |
 
-CPU times are user plus system time of `signoff sim signoff/okemix.toml BENCH --corner ss_cold --samples 0` with the four cells extracted, one ngspice thread a run (leak with its 16 samples, noise_inj at tt, its only corner). conv, p1db, model, noise_inj, leak and quad_tail were measured on commit 48dbe7c on the foundry-true view, conv and leak with `-j 3` (three runs at a time; with eight at a time the same 16 leak samples took 528 s, the runs slowing each other), the command benches and quad_tail alone on a quiet machine. The others were measured before the tank capacitors went from 46.5 to 45.5 um. The extracted cells hold every finger as a device, so a conv transient takes about ten times its schematic time. The whole of CI (`.ci/run` on a clean clone with an empty HOME: `make mixer`, then `signoff run` on the six configurations with pytest beside it) took 15 min 27 s of wall time and 99.5 min of CPU on 8 cores on commit 48dbe7c, against 25 min 37 s for a clean clone of 8cc3c8a on this machine and 29 min (1740 s) for its landing CI. With the drawn buffer's own configuration added, the clean-clone `.ci/run` of 5bab2d2 took 15 min 42 s and 98 min of CPU. The benches now read windows of 10 IF cycles, timed on the bias and MODE settling, in place of 20-cycle windows after 40 ns of settling, and the model runs its LO runs side by side; every row, corner, sample and fault is run as before. doc/failures.md keeps the note, with the change of every figure.
+CPU times are user plus system time of `signoff sim CONFIG BENCH --corner ss_cold --samples 0` with the five cells extracted and their fingers merged, one ngspice thread a run (leak with its 16 samples, noise_inj and turnon at tt, their only corner), measured one bench after another on commit 01fa128, conv and leak with `-j 3` (three runs at a time). Each time includes signoff's own netlisting of the run. Merging the identical fingers of each transistor (layout/merge_fingers.py) took a conv run at tt from 31.4 s to 12.8 s (doc/layout.md, Merged fingers), which is what lets every run carry the extracted buffer and the power-down benches.
 
 ## Layout of the repository
 
 | Path | Contents |
 |:--|:--|
 | spice/ | one hand-written subcircuit a cell (okemix_tcap, okemix_bias, okemix_quad, okemix_tank, okemix_buf) and the top level okemix.spice with the T-network, its held straps and the wire estimates between cells |
-| layout/ | okemix_layout.py, the gdstk script that draws the four core cells, foundry_mim.py, which writes each cell's foundry-true netlist from Magic's, render.py for the pictures, and devices/ with the test cell of each device function |
+| layout/ | okemix_layout.py, the gdstk script that draws the five core cells, foundry_mim.py, which writes each cell's foundry-true netlist from Magic's, merge_fingers.py, which merges each transistor's identical fingers in the extracted netlists, render.py for the pictures, and devices/ with the test cell of each device function |
 | bench/ | ngspice decks, board.spice with the board, package and test sources, crossings.toml for `make crossings` and two_tone.toml for `make two-tone` |
 | okemix/ | gm/ID tables (gmid.py), the measurement code of the benches, the model (model.py), the datasheet generator (datasheet.py) and the crossings table |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases, and planted faults in tests/faults |
 | signoff/ | the locked limits, the mixer's configuration with benches and own rows, one configuration a drawn cell, the crossing that CI holds, and the pending list |
-| doc/ | the datasheet (generated), design review table, block notes, the model, layout note, crossings, two-tone run, and the design failures met with their fixes |
+| doc/ | the datasheet (generated), design review table, block notes, power-down, the model, layout note, crossings, two-tone run, and the design failures met with their fixes |
