@@ -25,6 +25,7 @@ Each IF node drives an nfet_01v8_lvt source follower with its body at VSS, and e
 |:--|:--|:--|
 | XMfp, XMfn | nfet_01v8_lvt 120/0.25, nf 12 | gm/ID 12, tt, L 0.25: 12.9 uA/um, gm/gds 45. Wider adds IF node capacitance (about 26 fF and 0.013 of loaded gain-mode Q at ss_cold for each 40 um) |
 | XMsp, XMsn | nfet_01v8_lvt 120/1, nf 12 | gm/ID 6.6 at VGS 0.76 V, tt, L 1: 10.7 uA/um, within 5% of the standard sinks' current at the three corners and 12% low at the ss_hot crossing |
+| XMh | pfet_01v8 1200/0.18, nf 120 | power-down header in the followers' drains, about 60 mV at 3.1 mA at ss_cold. L 0.18 leaks a thousandth of L 0.15 at ff_hot (doc/power_down.md) |
 | XRop1 to XRop12, XRon1 to XRon12 | res_high_po 5.73/0.79, twelve in parallel a side | 9.79 ohm a side at tt, as the former single 60/0.5 body, which keeps the LO at the load where it was with the first cut's narrower followers. The kit offers no 60 um width, and Magic's DRC needs a body of at least 0.51 um, where ten strips would give 10.16 ohm |
 
 The noise-figure attempts that led to these sizes are in doc/model.md, section Noise figure attempts.
@@ -33,7 +34,7 @@ The noise-figure attempts that led to these sizes are in doc/model.md, section N
 
 bench/tank_ac.spice runs okemix_tank with okemix_board_ifcoils and a differential AC current between the IF nodes. Half the differential voltage is the per-side impedance. MODE comes from okemix_board_mode through 1 kohm, held low for the first run and high for the second (alterparam and reset). The resonance is the zero-phase frequency and the loaded Q is that frequency over the 3 dB bandwidth of the impedance. The bench holds the tank alone, so its Q and impedance do not include the quad.
 
-bench/buf_ac.spice runs okemix_buf alone. Each gate is driven from a source at VDD behind 125 ohm (the linear-mode per-side impedance), into okemix_board_load. NB comes from an okemix_bias instance fed by okemix_board_bias, with its tail outputs held at VDD/2. The gain is the differential output over the differential IF node voltage at 374 MHz. The gm and gds come from the followers' terminals, so the bench reads no device name and runs on an extracted buffer too. At 1 kHz, where no capacitance counts, a test current into one output gives gm + gmbs + gds from the source node's voltage, that side's gate drive then gives gm, and both drains driven together give gds. These are the followers' terminal values, which include the model's source and drain resistance: at tt, ss_cold and ff_hot they read gm 1.2% under the device's own gm (19.57 against 19.81 mS at tt) and gm/gds the same as the device's to five digits (`signoff sim signoff/okemix.toml buf_ac --corner tt,ss_cold,ff_hot` on the schematic buffer, against the device names in the CI of 48dbe7c). The buffer has its own supply, which gives the current per side including the load.
+bench/buf_ac.spice runs okemix_buf alone. Each gate is driven from a source at VDD behind 125 ohm (the linear-mode per-side impedance), into okemix_board_load. NB comes from an okemix_bias instance fed by okemix_board_bias, with its tail outputs held at VDD/2. The gain is the differential output over the differential IF node voltage at 374 MHz. The gm and gds come from the followers' terminals, so the bench reads no device name and runs on an extracted buffer too. At 1 kHz, where no capacitance counts, a test current into one output gives gm + gmbs + gds from the source node's voltage, that side's gate drive then gives gm, and both drains driven together give gds. These are the followers' terminal values, which include the model's source and drain resistance: at tt, ss_cold and ff_hot they read gm 1.2% under the device's own gm (19.57 against 19.81 mS at tt) and gm/gds the same as the device's to five digits (`signoff sim signoff/okemix.toml buf_ac --corner tt,ss_cold,ff_hot` on the schematic buffer, against the device names in the CI of 48dbe7c). The buffer has its own supply, which gives the current per side including the load. The drains are driven through the power-down header, so PD is driven with the supply in that step: the header then keeps its gate-source voltage and adds only its on resistance.
 
 ## Results
 
