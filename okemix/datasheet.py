@@ -546,17 +546,28 @@ FOUNDRY_TRUE = [cell for cell in DRAWN if cell not in MAGIC_BY_DESIGN and cell n
 ON_MAGIC = [cell for cell in DRAWN if cell in MAGIC_BY_DESIGN or cell in NO_MIM]
 
 
-def view_text():
+def origin(netlists, cell, whose="the cell's"):
+    """Where the run took a cell on Magic's view: its own extraction of the GDS, or a netlist file."""
+    key = netlists[cell][0] if cell in netlists else ""
+    if key.endswith(".gds"):
+        return f"made by the run from {whose} GDS"
+    merged = " with the identical fingers of each transistor merged by layout/merge_fingers.py" * ("merged" in key)
+    return f"read from {key}{merged}"
+
+
+def view_text(netlists):
     """What the foundry-true view of the signed-off run is, cell by cell."""
     text = (f"That view is {names(FOUNDRY_TRUE)} as Magic extracts them (capacitance only) less the met4 over met3 "
             "term that Magic counts as wiring under every MIM, written by layout/foundry_mim.py")
+    merged = [cell for cell in FOUNDRY_TRUE if "merged" in netlists.get(cell, ("",))[0]]
+    if merged:
+        text += f", with the identical fingers of each transistor of {names(merged)} merged by layout/merge_fingers.py"
     for cell, effect in MAGIC_BY_DESIGN.items():
-        text += (f", and {cell} on Magic's extraction itself, made by the run from the cell's GDS. That is by "
+        text += (f", and {cell} on Magic's extraction itself, {origin(netlists, cell)}. That is by "
                  f"design: {effect}")
     text += "."
-    if NO_MIM:
-        text += (f" {names(NO_MIM)} holds no MIM, so Magic's extraction of it, made by the run from its GDS, "
-                 "is its foundry-true view.")
+    for cell in NO_MIM:
+        text += f" {cell} holds no MIM, so Magic's extraction of it, {origin(netlists, cell, 'its')}, is its foundry-true view."
     return text
 
 
@@ -806,7 +817,7 @@ def document(run, limits, sheet):
         f"as the worst of {LEAK_SAMPLES} fixed-seed mismatch samples at each corner.",
         table(["Figure", "Limit", *CORNERS, "Source"], sheet["performance"],
               [":--", ":--", "--:", "--:", "--:", ":--"]),
-        f"The source is foundry-true where the run simulated the drawn cells on the foundry-true view. {view_text()} "
+        f"The source is foundry-true where the run simulated the drawn cells on the foundry-true view. {view_text(sheet['netlists'])} "
         "The source is schematic where the run simulated every cell from its schematic. "
         "Model figures come from the behavioural model at the same corner. "
         "Conversion gain is the differential IF amplitude at the load over the RF pad amplitude. "

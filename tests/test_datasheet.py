@@ -487,3 +487,12 @@ def test_modes_need_every_bench(tree, capsys):
     root, run = tree
     shutil.rmtree(run / "spec" / "turnon_bias" / "ss_cold")
     fails_and_writes_nothing(root, run, capsys)
+
+
+def test_origin_names_the_merged_netlist():
+    netlists = {"okemix_buf": ("build/extracted/merged/okemix_buf.spice", "Magic raw", ""),
+                "okemix_quad": ("build/gds/okemix_quad.gds", "Magic raw", "")}
+    assert datasheet.origin(netlists, "okemix_buf", "its") == (
+        "read from build/extracted/merged/okemix_buf.spice with the identical fingers of each transistor merged by "
+        "layout/merge_fingers.py")
+    assert datasheet.origin(netlists, "okemix_quad") == "made by the run from the cell's GDS"
