@@ -73,7 +73,7 @@ The supply currents are the conv bench's at 2.6 GHz and -30 dBm, from the board 
 
 ## Results
 
-The figures come from `signoff run signoff/okemix.toml -j 8` on commit 01fa128 (verdict SIGNOFF PASS), on the foundry-true view with all five drawn cells extracted: okemix_tcap, okemix_bias and okemix_tank as Magic extracts them (capacitance only) less the MIM term that layout/foundry_mim.py takes out, okemix_quad and okemix_buf on Magic's own extraction (doc/layout.md, Extraction), each transistor's fingers merged. The worst value over 2.5, 2.6 and 2.69 GHz is given where a row covers the band. Magic's raw view (`make raw-view`) and the schematic were not rerun for this table. doc/datasheet.md is generated from the clean-clone CI run, and doc/model.md describes the model.
+The figures come from `signoff run signoff/okemix.toml -j 8` on commit 01fa128 (verdict SIGNOFF PASS), on the foundry-true view with all five drawn cells extracted: okemix_tcap, okemix_bias and okemix_tank as Magic extracts them (capacitance only) less the MIM term that layout/foundry_mim.py takes out, okemix_quad and okemix_buf on Magic's own extraction (doc/layout.md, Extraction), each transistor's fingers merged. The worst value over 2.5, 2.6 and 2.69 GHz is given where a row covers the band. Magic's raw view (`make raw-view`) and the schematic were not rerun for this table. The clean-clone `.ci/run` of 5e7a7e4 read every figure of the run the same, doc/datasheet.md is generated from that CI run, and doc/model.md describes the model.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |:--|:--|--:|--:|--:|
@@ -159,7 +159,7 @@ Every command makes the Python virtual environment (.venv, from requirements.txt
 | bias_dc | okemix_bias alone, tail drains at 0.3 V (signoff/okemix_bias.toml) | tail_a_ma, tail_b_ma, tail_mismatch_pct | 4.1 s |
 | quad_dc | okemix_quad alone, 2.2 mA a pair, gates at VDD (signoff/okemix_quad.toml) | sa_v, sb_v, quad_split_pct | 3.0 s |
 
-CPU times are user plus system time of `signoff sim CONFIG BENCH --corner ss_cold --samples 0` with the five cells extracted and their fingers merged, one ngspice thread a run (leak with its 16 samples, noise_inj and turnon at tt, their only corner), measured one bench after another on commit 01fa128, conv and leak with `-j 3` (three runs at a time). Each time includes signoff's own netlisting of the run. Merging the identical fingers of each transistor (layout/merge_fingers.py) took a conv run at tt from 31.4 s to 12.8 s (doc/layout.md, Merged fingers), which is what lets every run carry the extracted buffer and the power-down benches.
+CPU times are user plus system time of `signoff sim CONFIG BENCH --corner ss_cold --samples 0` with the five cells extracted and their fingers merged, one ngspice thread a run (leak with its 16 samples, noise_inj and turnon at tt, their only corner), measured one bench after another on commit 01fa128, conv and leak with `-j 3` (three runs at a time). Each time includes signoff's own netlisting of the run. Merging the identical fingers of each transistor (layout/merge_fingers.py) took a conv run at tt from 31.4 s to 12.8 s (doc/layout.md, Merged fingers), which is what lets every run carry the extracted buffer and the power-down benches. `make foundry`, which draws the cells, has Magic extract the five transistor cells and the MIM units with their LVS match, and writes the foundry-true and merged netlists, took 15.6 s of wall time and 25.9 s of CPU on 5e7a7e4. The whole of CI (`.ci/run` on a clean clone with an empty HOME: `make mixer`, then `signoff run` on the seven configurations with pytest beside it) passed in 9 min 1 s of wall time and 44.8 min of CPU on 8 cores on commit 5e7a7e4 (the mixer's spec check 340 s and its faults 100 s), against 15 min 27 s and 99.5 min on 48dbe7c, which ran four cells extracted and no power-down bench.
 
 ## Layout of the repository
 
