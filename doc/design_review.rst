@@ -311,7 +311,9 @@ MIM (doc/layout.md). A finding whose test belongs to a later part says so.
        R23 asks: turn-on at every corner on the bias path with the LO at
        rest, once a mode on the whole mixer at tt, and MODE settling with
        both edges in one run a corner. The whole mixer's configuration with
-       them took 7 min 14 s of wall and 37.5 min of CPU on 01fa128.
+       them took 7 min 14 s of wall and 37.5 min of CPU on 01fa128, and the
+       clean-clone `.ci/run` of 5e7a7e4 passed in 9 min 1 s of wall and
+       44.8 min of CPU.
      - The README's CPU table and the timed clean-clone `.ci/run`.
    * - R24
      - Centring between Magic's view and foundry values leaves silicon at
