@@ -88,7 +88,7 @@ The wire estimates between cells in spice/okemix.spice and okemix_tnet stay, bec
 
 ### Merged fingers
 
-Magic writes each finger of a drawn transistor as its own instance, so the four transistor cells extract as 263 fingers (bias 97, tank 82, buffer 52, quad 32), and BSIM4's device evaluation takes most of a whole-mixer transient. layout/merge_fingers.py merges the fingers that have the same model, the same terminals in the same order and the same w, l, ad, as, pd and ps into one instance with m=N and mult=N, and `make foundry` writes the result to build/foundry/merged (bias and tank, foundry-true) and build/extracted/merged (all four, Magic's raw view). ngspice multiplies an instance by m exactly, and the kit's mismatch terms scale as 1/sqrt(l w mult), so a merged group has the mismatch spread of its N fingers drawn independently. The end fingers, whose outer diffusion is larger, and fingers with drain and source swapped stay apart. The resistors are copied as they are, because the kit's resistor cells do not pass m down to their bodies (a trial with m=4 on res_high_po_5p73 read one strip's current). Wiring capacitors are untouched, so each merged netlist holds all of Magic's wiring for the `extracted` key. The four cells then simulate as 44 transistor instances.
+Magic writes each finger of a drawn transistor as its own instance, so the four transistor cells extract as 263 fingers (bias 97, tank 82, buffer 52, quad 32), and BSIM4's device evaluation takes most of a whole-mixer transient. layout/merge_fingers.py merges the fingers that have the same model, the same terminals in the same order and the same w, l, ad, as, pd and ps into one instance with m=N and mult=N, and `make foundry` writes the result to build/foundry/merged (bias and tank, foundry-true) and build/extracted/merged (all four, Magic's raw view). ngspice multiplies an instance by m exactly, and the kit's mismatch terms scale as 1/sqrt(l w mult), so a merged group has the mismatch spread of its N fingers drawn independently. The end fingers, whose outer diffusion is larger, and fingers with drain and source swapped stay apart. The resistors are copied as they are, because the kit's resistor cells do not pass m down to their bodies (a trial with m=4 on res_high_po_5p73 read one strip's current). Wiring capacitors are untouched, so each merged netlist holds all of Magic's wiring for the `extracted` key. The four cells then simulated as 44 transistor instances (19d6b2b). With the power-down devices drawn, `make foundry` on 5e7a7e4 merges the bias's 123 fingers into 33 instances, the quad's 34 into 12, the tank's 82 into 10 and the buffer's 172 into 16.
 
 The checks behind it, run here on 19d6b2b:
 - Three identical nfet_01v8 fingers against one instance with m=3, each beside a fourth finger with drain and source swapped, read the same DC current and the same drain admittance at 1, 1.6 and 2.5 GHz to seven digits. Four fingers of alternating orientation merged into one nf=4 instance read up to 0.27% apart at 2.5 GHz, which is why the merge uses m.
