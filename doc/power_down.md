@@ -57,4 +57,4 @@ From `signoff run signoff/okemix.toml -j 8` on 01fa128, all five cells extracted
 | IF line within 0.5 dB after PD falls, linear and gain mode (ns) | 179 and 166 | | |
 | IF line within 0.5 dB after a MODE edge, worse edge (ns) | 13.4 | 18.7 | 13.4 |
 
-The MODE settling times are in steps of one IF cycle (2.67 ns).
+The MODE settling times are in steps of one IF cycle (2.67 ns). The header costs the buffer 0.004 to 0.014 dB of gain (buffer_gain_drawn), and with the drawn buffer and its header buffer_gain_crossing reads -2.478 dB at ss_hot against its -2.5 dB in the clean-clone CI of 5e7a7e4 (signoff/okemix_crossings.toml), the thinnest margin of this work.
