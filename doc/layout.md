@@ -44,8 +44,10 @@ with the length l, width w and thickness t in mm.
 | RFB to the CB group | met4 plate, 43.2 um long and 42.2 um wide | 12.3 pH | 20 pH (Lw_cb) | 40 pH |
 | Quad source straps (SA, SB) | met2 and met3, 17 x 1.465 um | 10 pH | not held | |
 | Tank IF straps | met4, 6.2 x 19.1 um | 0.9 pH | not held | |
+| Buffer vdf riser, follower drains to the power-down header | met4, 10 x 23 um | 9.4 pH | not held | |
+| Any other buffer strap, bound | at most the cell's 61.4 um width, taken 1 um wide on met3 | 57.8 pH | not held | |
 
-The quad source straps sit in series with the pair's source, about 47 ohm at 2.6 GHz, where 10 pH is 0.16 ohm. The tank straps carry only the IF. Neither is held in the netlist for that reason.
+The quad source straps sit in series with the pair's source, about 47 ohm at 2.6 GHz, where 10 pH is 0.16 ohm. The tank straps carry only the IF. Neither is held in the netlist for that reason. The buffer's straps carry the IF into its 9.79 ohm output resistors and the 1 kohm load, and the vdf riser sits in series with the header's 20 ohm; the bound of 57.8 pH is 0.14 ohm at the IF and 0.8 ohm at the LO, so none of them is held either. The power-down pull-ups, gate holds and their risers carry no current while the mixer runs, and add only the capacitance that the extraction already holds.
 
 The CT path is the one that matters, because CT is about 7 ohm at 2.6 GHz. The plate sizes above are those of the tcap before it was redrawn on commit b7d03a1. The redrawn CT half is three units wide and two high, and the star-to-half estimate moves by 0.1 pH (11.9 pH for a plate 43 um long and 43.7 um wide). The other estimates were not recomputed, and the rows keep 17.4, 67.4 and 40 pH. On the foundry-true view balun_ac holds the phase error within 15 degrees at 17.4 and 67.4 pH at every corner (doc/balun.md). 100 pH, twice the held value, read 20.7 degrees at ss_cold in a `signoff run signoff/okemix.toml` with the drawn tcap extracted (commit 2a4088e's cells, before the rows were set at 17 and 67 pH). The coils must therefore land on the star directly, and the lead between them must stay within the 10 um that the estimate assumes.
 
