@@ -24,7 +24,8 @@ Rmode mode_drive mode 1k
 
 * RUN
 * Each mode's settled amplitude comes from the last 10 IF cycles before the next
-* edge or the end of the run. The run costs about 11 s of CPU.
+* edge or the end of the run. The run costs about 11 s of CPU on the schematic
+* and about 29 s at ss_cold on the extracted cells, signoff's netlisting included.
 .tran 10p 260n 0 10p
 .save v(outp) v(outn)
 .options reltol=1e-3

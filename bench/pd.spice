@@ -23,8 +23,8 @@ Xdut vdd_die vss_die ib mode pd lop lon rfa ifp ifn outp_die outn_die okemix
 
 * The board supply feeds the die, the IB source and, through the die, the loads.
 * The die pin current is the sum of the two VDD bond wires. Gear integration,
-* because the trapezoidal rule rings at tens of pA in the held nodes, which is
-* a tenth of the current at tt.
+* because the trapezoidal rule rings at tens of pA in the held nodes, a large
+* part of the nanoampere left at tt.
 .tran 1n 2.2u 0 2n
 .save i(vdd) i(l.xboard.xsupply.lv1) i(l.xboard.xsupply.lv2) v(ib) v(rfa) v(xdut.nb)
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9 method=gear

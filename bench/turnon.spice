@@ -20,7 +20,7 @@ Xdut vdd_die vss_die ib mode pd lop lon rfa ifp ifn outp_die outn_die okemix
 
 * RUN
 * 1.2 us after the edge. The settled amplitude comes from the last 240 ns, which
-* must be flat. The run costs about 45 s of CPU a mode.
+* must be flat. The run costs about 100 s of CPU a mode on the extracted cells.
 .tran 10p 1.22u 0 10p
 .save v(outp) v(outn)
 .options reltol=1e-3

@@ -47,7 +47,8 @@ Cw_pdb pdb vss_die 10f
 * RUN
 * The settled values are read over the last fifth of the run, which must be
 * flat. The run goes on for 40 us after the edge so that a slow turn-on still
-* gives a figure. With the LO at rest it costs about 3 s of CPU.
+* gives a figure. With the LO at rest it costs about 3 s of ngspice CPU on the
+* schematic and 17 s at ss_cold on the extracted cells, signoff's netlisting included.
 .tran 0.1n 40.05u 0 5n
 .save i(vtail_a) i(vtail_b) i(vbuf)
 .options reltol=1e-4

@@ -23,13 +23,13 @@ XCnb nb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, about 40 MHz corner w
 XMpi pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static
 XMni pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet width for a mid-rail threshold
 * IB to VDD, so the board's IB source sees no voltage and the 1 Mohm across it no current
-XMcl ib pdb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8 $ about 15 mV at 50 uA
+XMcl ib pdb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8 $ IB 17 mV above VDD at tt while it sinks the IB source's 50 uA
 * The reference opened at its source, where the switch has the whole VDD on its
 * gate. At its drain the switch's gate would stand only about 0.4 V above its
 * source at ss_cold, and its drop would raise the tails by 6%.
-XMsr sref pdb vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=15.95 pd=102.9 ps=113.19 $ about 0.4 mV at 50 uA: tails 0.5% up
-* The reference's source to VDD, so that it does not creep up through the reference
-* in subthreshold, which would draw about 2 nA a microsecond on for the first microseconds
+XMsr sref pdb vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=15.95 pd=102.9 ps=113.19 $ about 0.4 mV at 50 uA; the tails read 0.8 to 1.4% higher than before it (bias_dc)
+* The reference's source to VDD. Left open, it creeps up through the reference in
+* subthreshold for microseconds, and the supply current with it.
 XMur sref pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds only the switch's leakage
 * The NB filter opened, a transmission gate at the filter's input. It carries no
 * DC, and its on resistance adds to XRnb's 4.7 kohm.
@@ -38,6 +38,6 @@ XMsp ib pd nbi vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58
 * NB to VSS: the tails and the buffer sinks off
 XMnb nb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges about 6 pF in a few ns
 * The source nodes to VDD, so that no switch sees VGS or VDS (R25)
-XMua ta pdb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=7.25 pd=42.9 ps=53.6 $ with XMub charges the 20 pF of the source nodes with about 6 ns, so that the supply current is flat by 0.2 us
+XMua ta pdb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=7.25 pd=42.9 ps=53.6 $ with XMub charges the 20 pF of the source nodes within 0.2 us; 4 um left 54 uA flowing then at ss_cold
 XMub tb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=7.25 pd=42.9 ps=53.6 $ equal to XMua, for the balun
 .ends okemix_bias

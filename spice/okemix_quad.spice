@@ -10,8 +10,8 @@ XCn lon gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRp gp vdd vss sky130_fd_pr__res_high_po w=1.41 l=40
 XRn gn vdd vss sky130_fd_pr__res_high_po w=1.41 l=40
 * In power-down the gates are shorted to VDD as well, because the source nodes'
-* rise to VDD kicks them through the switches' Cgs, and behind XRp and the
-* coupling cap that takes about 25 ns a decade to leave the supply current.
+* rise to VDD kicks them through the switches' Cgs. Behind XRp and the coupling
+* cap alone the kick decays with about 22 ns and still left 1.1 nA at 0.2 us.
 XMhp gp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1.5 kohm at ss_cold, 6 fF on each gate
 XMhn gn pdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to XMhp
 

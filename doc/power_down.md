@@ -10,11 +10,11 @@ One inverter in okemix_bias makes PDB from PD. The devices sit in the cells whos
 |:--|:--|:--|:--|:--|
 | XMcl | bias | pfet 20/0.15 | IB to VDD | The board's IB source then sees no voltage and the 1 Mohm across it no current. Parked anywhere below VDD, IB would draw the source's 50 uA from the supply (design review R22). |
 | XMsr | bias | nfet 100/0.15 | opens the reference at its source | At the source its gate has the whole VDD. At the drain it would stand about 0.4 V above its source at ss_cold, and its drop would raise the tails by 6%. At the source they rise by 0.8 to 1.4% (bias_dc on the schematic). |
-| XMur | bias | pfet 1/0.15 | reference source to VDD | Left open, the source rose through the reference in subthreshold and drew about 2 nA for microseconds. |
+| XMur | bias | pfet 1/0.15 | reference source to VDD | Left open, the source rose through the reference in subthreshold for microseconds, about 2 nA by its rise of 20 mV a microsecond on some 100 fF (a probe run of the pd bench on the schematic). |
 | XMsp, XMsn | bias | lvt pfet 10/0.5, lvt nfet 2/0.15 | open the NB filter at IB | The filter carries no DC, so the gate's resistance only adds to the 4.7 kohm. |
 | XMnb | bias | nfet 1/0.15 | NB to VSS | The tails and the buffer sinks off. |
 | XMua, XMub | bias | pfet 40/0.15 each | source nodes to VDD | No switch sees VGS or VDS, so the current does not creep down as the switches charge the source nodes (R25). They are mirror images about the tails' axis. |
-| XMhp, XMhn | quad | pfet 4/0.15 each | quad gates to VDD | The source nodes' rise kicks the gates through Cgs. Behind the 9.5 kohm gate resistors alone the kick decays with about 22 ns, and the supply current 0.2 us after the edge read 1.1 nA at ss_cold against 0.03 nA settled. |
+| XMhp, XMhn | quad | pfet 4/0.15 each | quad gates to VDD | The source nodes' rise kicks the gates through Cgs. Behind the 9.5 kohm gate resistors alone the kick decays with about 22 ns, and the supply current 0.2 us after the edge read 1.1 nA at ss_cold against 0.03 nA settled (pd bench on the schematic). |
 | XMh | buffer | pfet 1200/0.18 | opens the followers' drains | Their gates sit at VDD through the IF coils and their outputs drive 1 kohm, so about 1 mA would flow with only the sinks off (R21). |
 
 The header carries the buffer's 3.1 mA in normal operation, with about 60 mV across it at ss_cold. Half its width at L 0.15 leaked 0.33 uA at ff_hot alone, and at L 0.18 a thousandth of that, so the header is drawn at 0.18. The NB filter gate sits near 0.75 V. The first cut's standard pfet (6/0.18 um, body at VDD) and lvt nfet read about 300 kohm together at tt, and held the bias path off for 5.6 us at tt and 21.6 us at ss_cold (turnon_bias on the schematic). An lvt pfet of 10/0.5 um reads about 6 kohm at ss_cold, and its length keeps its leakage in power-down near 60 nA at ff_hot (the device alone at its operating points).
