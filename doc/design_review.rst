@@ -272,7 +272,7 @@ MIM (doc/layout.md). A finding whose test belongs to a later part says so.
      - In power-down the followers still conduct into the 1 kohm loads.
      - blocks the power-down rows
      - A pfet header of 1200/0.18 um, drawn in okemix_buf on the cell's
-       axis, cuts the followers' drains. It drops about 60 mV at ss_cold,
+       axis, cuts the followers' drains. It drops 69 mV at ss_cold (extracted),
        and buffer_gain_drawn reads -2.039, -2.276 and -1.943 dB against
        -2.035, -2.262 and -1.939 dB before it (`signoff run
        signoff/okemix_buf.toml -j 2` on ba14c74). The planted fault

@@ -14,7 +14,7 @@ XMfn vdf ifn sourcen vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.25 nf=12 ad=17.4 
 * their outputs drive the 1 kohm loads, so the drain path is cut in power-down
 * (design review R21). One header for both followers on the cell's axis: the
 * differential signal currents cancel in it.
-XMh vdf pd vdd vdd sky130_fd_pr__pfet_01v8 w=1200 l=0.18 nf=120 ad=174 as=175.45 pd=1234.8 ps=1247.3 $ about 60 mV at 3.1 mA, ss_cold; L 0.18 leaks a thousandth of L 0.15 at ff_hot
+XMh vdf pd vdd vdd sky130_fd_pr__pfet_01v8 w=1200 l=0.18 nf=120 ad=174 as=175.45 pd=1234.8 ps=1247.3 $ 69 mV at 3.1 mA at ss_cold, extracted; L 0.18 leaks a thousandth of L 0.15 at ff_hot
 
 * SINKS
 * The lvt device on NB sits at gm/ID 6.6, in strong inversion, so its channel

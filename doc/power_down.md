@@ -17,7 +17,7 @@ One inverter in okemix_bias makes PDB from PD. The devices sit in the cells whos
 | XMhp, XMhn | quad | pfet 4/0.15 each | quad gates to VDD | The source nodes' rise kicks the gates through Cgs. Behind the 9.5 kohm gate resistors alone the kick decays with about 22 ns, and the supply current 0.2 us after the edge read 1.1 nA at ss_cold against 0.03 nA settled (pd bench on the schematic). |
 | XMh | buffer | pfet 1200/0.18 | opens the followers' drains | Their gates sit at VDD through the IF coils and their outputs drive 1 kohm, so about 1 mA would flow with only the sinks off (R21). |
 
-The header carries the buffer's 3.1 mA in normal operation, with about 60 mV across it at ss_cold. Half its width at L 0.15 leaked 0.33 uA at ff_hot alone, and at L 0.18 a thousandth of that, so the header is drawn at 0.18. The NB filter gate sits near 0.75 V. The first cut's standard pfet (6/0.18 um, body at VDD) and lvt nfet read about 300 kohm together at tt, and held the bias path off for 5.6 us at tt and 21.6 us at ss_cold (turnon_bias on the schematic). An lvt pfet of 10/0.5 um reads about 6 kohm at ss_cold, and its length keeps its leakage in power-down near 60 nA at ff_hot (the device alone at its operating points).
+The header carries the buffer's 3.1 mA in normal operation, with 69 mV across it at ss_cold and 31 mV at tt (an operating point of the extracted buffer alone, NB at 0.79 V). Half its width at L 0.15 leaked 0.33 uA at ff_hot alone, and at L 0.18 a thousandth of that, so the header is drawn at 0.18. The NB filter gate sits near 0.75 V. The first cut's standard pfet (6/0.18 um, body at VDD) and lvt nfet read about 300 kohm together at tt, and held the bias path off for 5.6 us at tt and 21.6 us at ss_cold (turnon_bias on the schematic). An lvt pfet of 10/0.5 um reads about 6 kohm at ss_cold, and its length keeps its leakage in power-down near 60 nA at ff_hot (the device alone at its operating points).
 
 In power-down the pins stand as follows:
 

@@ -25,7 +25,7 @@ Each IF node drives an nfet_01v8_lvt source follower with its body at VSS, and e
 |:--|:--|:--|
 | XMfp, XMfn | nfet_01v8_lvt 120/0.25, nf 12 | gm/ID 12, tt, L 0.25: 12.9 uA/um, gm/gds 45. Wider adds IF node capacitance (about 26 fF and 0.013 of loaded gain-mode Q at ss_cold for each 40 um) |
 | XMsp, XMsn | nfet_01v8_lvt 120/1, nf 12 | gm/ID 6.6 at VGS 0.76 V, tt, L 1: 10.7 uA/um, within 5% of the standard sinks' current at the three corners and 12% low at the ss_hot crossing |
-| XMh | pfet_01v8 1200/0.18, nf 120 | power-down header in the followers' drains, about 60 mV at 3.1 mA at ss_cold. L 0.18 leaks a thousandth of L 0.15 at ff_hot (doc/power_down.md) |
+| XMh | pfet_01v8 1200/0.18, nf 120 | power-down header in the followers' drains, 69 mV at 3.1 mA at ss_cold and 31 mV at 3.9 mA at tt (the extracted buffer alone with NB at 0.79 V). L 0.18 leaks a thousandth of L 0.15 at ff_hot (doc/power_down.md) |
 | XRop1 to XRop12, XRon1 to XRon12 | res_high_po 5.73/0.79, twelve in parallel a side | 9.79 ohm a side at tt, as the former single 60/0.5 body, which keeps the LO at the load where it was with the first cut's narrower followers. The kit offers no 60 um width, and Magic's DRC needs a body of at least 0.51 um, where ten strips would give 10.16 ohm |
 
 The noise-figure attempts that led to these sizes are in doc/model.md, section Noise figure attempts.
