@@ -191,7 +191,12 @@ MIM (doc/layout.md). A finding whose test belongs to a later part says so.
        the schematic buffer (9720914): gm/gds equal to the device's to five
        digits, gm 1.2% under it. On the drawn buffer in
        signoff/okemix_buf.toml (9c8de77): gm at least 19.21 mS, gain at
-       least -2.262 dB.
+       least -2.262 dB. With the power-down header, the drain drive takes
+       PD with the supply; gm/gds then reads 44.6, 50.4 and 32.3 on the
+       schematic against 45.3, 52.7 and 32.7 before the header. The knee
+       sweep now resets after the transient, which had left it on a false
+       point (doc/failures.md, Power-down); the headroom reads at least
+       66 mV at ss_cold (01fa128).
    * - R16
      - Magic counts the met4 over met3 overlap under every MIM as wiring, so
        each MIM extracted about 4.8% high and CT, CB, CA and the tank were
