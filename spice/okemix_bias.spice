@@ -34,7 +34,7 @@ XMur sref pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * The NB filter opened, a transmission gate at the filter's input. It carries no
 * DC, and its on resistance adds to XRnb's 4.7 kohm.
 XMsn ib pdb nbi vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off near 0.75 V with its body effect, the pfet carries it there
-XMsp ib pd nbi vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt: near 0.75 V a standard pfet reads 70 kohm at ss_cold, this one 6 kohm; L 0.5 keeps its leakage in power-down near 60 nA at ff_hot
+XMsp ib pd nbi vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt: near 0.79 V at ss_cold a standard 10/0.18 pfet reads 69 kohm even with its body on its source, this one 6 kohm; L 0.5 keeps its leakage in power-down near 60 nA at ff_hot
 * NB to VSS: the tails and the buffer sinks off
 XMnb nb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges about 6 pF in a few ns
 * The source nodes to VDD, so that no switch sees VGS or VDS (R25)
